@@ -28,8 +28,9 @@ def main(argv):
     except WaveformError as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

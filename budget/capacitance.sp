@@ -1,0 +1,95 @@
+mekta node capacitances in the precharge state
+.include ../spice/mekta.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vclk clk 0 0
+xmacro clk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss mekta
+cload0 dout0 0 10f
+cload1 dout1 0 10f
+cload2 dout2 0 10f
+cload3 dout3 0 10f
+cload4 dout4 0 10f
+cload5 dout5 0 10f
+cload6 dout6 0 10f
+cload7 dout7 0 10f
+
+* test currents, one switched on at a time
+
+ibl 0 xmacro.bl0 dc 0 ac 0
+irbl 0 xmacro.rbl dc 0 ac 0
+iwl 0 xmacro.wl0 dc 0 ac 0
+irwl 0 xmacro.rwl dc 0 ac 0
+ipre_b 0 xmacro.pre_b dc 0 ac 0
+iiso 0 xmacro.iso dc 0 ac 0
+isae 0 xmacro.sae dc 0 ac 0
+iwen 0 xmacro.wen dc 0 ac 0
+iclk_int 0 xmacro.clk_int dc 0 ac 0
+iwl_en 0 xmacro.wl_en dc 0 ac 0
+idout 0 dout0 dc 0 ac 0
+isense 0 xmacro.xsa0.sn dc 0 ac 0
+
+* c = im(y) / omega, at 100 mhz where every device resistance is small beside 1 / (omega c)
+.control
+alter @ibl[acmag] = 1
+ac lin 1 1e8 1e8
+let c_bl = imag(1 / v(xmacro.bl0)) / (2 * pi * 1e8)
+print c_bl
+alter @ibl[acmag] = 0
+alter @irbl[acmag] = 1
+ac lin 1 1e8 1e8
+let c_rbl = imag(1 / v(xmacro.rbl)) / (2 * pi * 1e8)
+print c_rbl
+alter @irbl[acmag] = 0
+alter @iwl[acmag] = 1
+ac lin 1 1e8 1e8
+let c_wl = imag(1 / v(xmacro.wl0)) / (2 * pi * 1e8)
+print c_wl
+alter @iwl[acmag] = 0
+alter @irwl[acmag] = 1
+ac lin 1 1e8 1e8
+let c_rwl = imag(1 / v(xmacro.rwl)) / (2 * pi * 1e8)
+print c_rwl
+alter @irwl[acmag] = 0
+alter @ipre_b[acmag] = 1
+ac lin 1 1e8 1e8
+let c_pre_b = imag(1 / v(xmacro.pre_b)) / (2 * pi * 1e8)
+print c_pre_b
+alter @ipre_b[acmag] = 0
+alter @iiso[acmag] = 1
+ac lin 1 1e8 1e8
+let c_iso = imag(1 / v(xmacro.iso)) / (2 * pi * 1e8)
+print c_iso
+alter @iiso[acmag] = 0
+alter @isae[acmag] = 1
+ac lin 1 1e8 1e8
+let c_sae = imag(1 / v(xmacro.sae)) / (2 * pi * 1e8)
+print c_sae
+alter @isae[acmag] = 0
+alter @iwen[acmag] = 1
+ac lin 1 1e8 1e8
+let c_wen = imag(1 / v(xmacro.wen)) / (2 * pi * 1e8)
+print c_wen
+alter @iwen[acmag] = 0
+alter @iclk_int[acmag] = 1
+ac lin 1 1e8 1e8
+let c_clk_int = imag(1 / v(xmacro.clk_int)) / (2 * pi * 1e8)
+print c_clk_int
+alter @iclk_int[acmag] = 0
+alter @iwl_en[acmag] = 1
+ac lin 1 1e8 1e8
+let c_wl_en = imag(1 / v(xmacro.wl_en)) / (2 * pi * 1e8)
+print c_wl_en
+alter @iwl_en[acmag] = 0
+alter @idout[acmag] = 1
+ac lin 1 1e8 1e8
+let c_dout = imag(1 / v(dout0)) / (2 * pi * 1e8)
+print c_dout
+alter @idout[acmag] = 0
+alter @isense[acmag] = 1
+ac lin 1 1e8 1e8
+let c_sense = imag(1 / v(xmacro.xsa0.sn)) / (2 * pi * 1e8)
+print c_sense
+alter @isense[acmag] = 0
+.endc
+.end

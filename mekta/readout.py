@@ -1,0 +1,144 @@
+"""Whole-macro figures: read access, bitline differential at sense enable, read energy, bit errors, standby current."""
+
+import numpy as np
+
+from . import sequence
+from .waveform import WaveformError, crossings, first_crossing, read_table, value_at
+
+NS = 1e-9
+MIDRAIL = (0.2, 0.8)
+
+
+def supply(table):
+    """The supply voltage of the run, from the vdd column."""
+    level = float(np.median(table["vdd"]))
+    if not 1.0 < level < 2.5:
+        raise WaveformError(f"{table.path}: vdd reads {level:.3g} V")
+    return level
+
+
+def word_at(table, names, at, vdd):
+    """The word on the named outputs at a time; an output between the rails is an error."""
+    word = 0
+    for bit, name in enumerate(names):
+        level = value_at(table.scale, table[name], at) / vdd
+        if MIDRAIL[0] < level < MIDRAIL[1]:
+            raise WaveformError(f"{name} sits at {level:.0%} of vdd at {at / NS:.2f} ns")
+        word |= (level >= 0.5) << bit
+    return word
+
+
+def bit_errors(table, cycles, names, vdd, start=None, before_ns=0.2):
+    """Wrong bits of dout at the end of each cycle, from the first read on."""
+    errors = []
+    for index, wanted in enumerate(sequence.expected(cycles, start)):
+        if wanted is None:
+            continue
+        at = sequence.edge_ns(index + 1) * NS - before_ns * NS
+        found = word_at(table, names, at, vdd)
+        for bit in range(len(names)):
+            if (found ^ wanted) >> bit & 1:
+                errors.append((index, bit, (wanted >> bit) & 1))
+    return errors
+
+
+def access_times(table, edge, names, vdd, window):
+    """Clock edge (clk at half rail) to each output's half-rail crossing, in seconds; each output must cross."""
+    times = []
+    for name in names:
+        found = crossings(table.scale, table[name], vdd / 2, after=edge)
+        found = [at for at in found if at < edge + window]
+        if not found:
+            raise WaveformError(f"{name} does not cross half rail within {window / NS:.3g} ns of {edge / NS:.3f} ns")
+        times.append(found[0] - edge)
+    return times
+
+
+def differentials(table, at, columns, word):
+    """The differential of each bitline pair at a time, positive when it points to the stored bit."""
+    found = []
+    for column, (true, complement) in enumerate(columns):
+        split = value_at(table.scale, table[true], at) - value_at(table.scale, table[complement], at)
+        found.append(split if word >> column & 1 else -split)
+    return found
+
+
+def energy(table, current, vdd, start, stop):
+    """Energy drawn from the supply between two times; the source's current flows into its positive node."""
+    time = table.scale
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"the window {start / NS:.3f} to {stop / NS:.3f} ns lies outside the table")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    drawn = -np.interp(points, time, table[current])
+    return vdd * float(np.sum((drawn[1:] + drawn[:-1]) * np.diff(points)) / 2)
+
+
+def midrail_nodes(table, times, vdd):
+    """Storage nodes (columns ending in .q or .qb) between 20 and 80 % of vdd at the given times."""
+    nodes = [name for name in table.names if name.endswith((".q", ".qb"))]
+    if not nodes:
+        raise WaveformError(f"{table.path}: no storage node was written")
+    found = []
+    for at in times:
+        for name in nodes:
+            level = value_at(table.scale, table[name], at) / vdd
+            if MIDRAIL[0] < level < MIDRAIL[1]:
+                found.append((name, at, level))
+    return found
+
+
+def check_storage(folder, times, vdd, nodes_expected):
+    table = read_table(folder / "nodes.dat", until=max(times))
+    count = sum(name.endswith((".q", ".qb")) for name in table.names)
+    if count < nodes_expected:
+        raise WaveformError(f"{table.path}: {count} storage nodes, {nodes_expected} expected")
+    if found := midrail_nodes(table, times, vdd):
+        name, at, level = found[0]
+        raise WaveformError(f"{len(found)} storage node samples sit mid-rail, first {name} at {level:.0%} of vdd, {at / NS:.1f} ns")
+
+
+DOUT = [f"dout{bit}" for bit in range(sequence.BITS)]
+COLUMNS = [(f"xmacro.bl{bit}", f"xmacro.blb{bit}") for bit in range(sequence.BITS)]
+SAE = "xmacro.sae"
+STORAGE_NODES = 2 * sequence.WORDS * sequence.BITS
+
+
+def post_read(folder):
+    cycles = sequence.read_cycles()
+    table = read_table(folder / "read.dat", ["clk", SAE, "vdd", "i(vsupply)", *DOUT, *sum(COLUMNS, ())],
+                       until=sequence.end_ns(cycles) * NS)
+    vdd = supply(table)
+    words = sequence.expected(cycles, sequence.READ_START)
+    figures = {"access_ns": [], "dv_sense_mv": [], "energy_pj": []}
+    for index in sequence.measured_reads(cycles):
+        start, stop = sequence.edge_ns(index) * NS, sequence.edge_ns(index + 1) * NS
+        edge = first_crossing(table.scale, table["clk"], vdd / 2, "rise", start - 1 * NS, "clk")
+        figures["access_ns"] += [time / NS for time in access_times(table, edge, DOUT, vdd, stop - edge)]
+        sense = first_crossing(table.scale, table[SAE], vdd / 2, "rise", edge, "sae")
+        figures["dv_sense_mv"] += [split * 1e3 for split in differentials(table, sense, COLUMNS, words[index])]
+        figures["energy_pj"].append(energy(table, "i(vsupply)", vdd, start, stop) * 1e12)
+    errors = bit_errors(table, cycles, DOUT, vdd, sequence.READ_START)
+    check_storage(folder, [sequence.edge_ns(index + 1) * NS - 0.2 * NS for index in range(len(cycles))], vdd, STORAGE_NODES)
+    return figures | {"bit_errors": len(errors)}
+
+
+def post_pattern(folder):
+    cycles = sequence.pattern_cycles()
+    table = read_table(folder / "pattern.dat", ["clk", "vdd", *DOUT], until=sequence.end_ns(cycles) * NS)
+    vdd = supply(table)
+    errors = bit_errors(table, cycles, DOUT, vdd)
+    check_storage(folder, [sequence.edge_ns(index + 1) * NS - 0.2 * NS for index in range(len(cycles))], vdd, STORAGE_NODES)
+    return {"bit_errors": len(errors), "cycles": len(cycles)}
+
+
+STANDBY_WINDOW_NS = (150.0, 250.0)
+
+
+def post_standby(folder):
+    start, stop = (time * NS for time in STANDBY_WINDOW_NS)
+    table = read_table(folder / "standby.dat", ["vdd", "i(vsupply)"], until=stop)
+    vdd = supply(table)
+    current = energy(table, "i(vsupply)", vdd, start, stop) / vdd / (stop - start)
+    check_storage(folder, [start, stop], vdd, STORAGE_NODES)
+    return {"leakage_ua": current * 1e6}

@@ -1,0 +1,177 @@
+* mekta: 16 x 8 self-timed sram macro
+.include input_latch.spice
+.include control.spice
+.include decoder.spice
+.include array.spice
+.include precharge.spice
+.include write_driver.spice
+.include sense_amp.spice
+.include output_latch.spice
+
+.subckt mekta clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss
+
+* input latches
+xlce ce clk_int ce_q vdd vss input_latch
+xlwe we clk_int we_q vdd vss input_latch
+xla0 a0 clk_int a0_q vdd vss input_latch
+xla1 a1 clk_int a1_q vdd vss input_latch
+xla2 a2 clk_int a2_q vdd vss input_latch
+xla3 a3 clk_int a3_q vdd vss input_latch
+xld0 din0 clk_int din0_q vdd vss input_latch
+xld1 din1 clk_int din1_q vdd vss input_latch
+xld2 din2 clk_int din2_q vdd vss input_latch
+xld3 din3 clk_int din3_q vdd vss input_latch
+xld4 din4 clk_int din4_q vdd vss input_latch
+xld5 din5 clk_int din5_q vdd vss input_latch
+xld6 din6 clk_int din6_q vdd vss input_latch
+xld7 din7 clk_int din7_q vdd vss input_latch
+
+* timing and rows
+xcontrol clk ce_q we_q rbl clk_int pre_b wl_en wen iso sae vdd vss control
+xdecoder a0_q a1_q a2_q a3_q wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl vdd vss decoder
+xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl vdd vss array
+
+* data columns
+xpre0 bl0 blb0 pre_b vdd precharge
+xpre1 bl1 blb1 pre_b vdd precharge
+xpre2 bl2 blb2 pre_b vdd precharge
+xpre3 bl3 blb3 pre_b vdd precharge
+xpre4 bl4 blb4 pre_b vdd precharge
+xpre5 bl5 blb5 pre_b vdd precharge
+xpre6 bl6 blb6 pre_b vdd precharge
+xpre7 bl7 blb7 pre_b vdd precharge
+xwd0 bl0 blb0 din0_q wen vdd vss write_driver
+xwd1 bl1 blb1 din1_q wen vdd vss write_driver
+xwd2 bl2 blb2 din2_q wen vdd vss write_driver
+xwd3 bl3 blb3 din3_q wen vdd vss write_driver
+xwd4 bl4 blb4 din4_q wen vdd vss write_driver
+xwd5 bl5 blb5 din5_q wen vdd vss write_driver
+xwd6 bl6 blb6 din6_q wen vdd vss write_driver
+xwd7 bl7 blb7 din7_q wen vdd vss write_driver
+xsa0 bl0 blb0 iso sae out0 outb0 vdd vss sense_amp
+xsa1 bl1 blb1 iso sae out1 outb1 vdd vss sense_amp
+xsa2 bl2 blb2 iso sae out2 outb2 vdd vss sense_amp
+xsa3 bl3 blb3 iso sae out3 outb3 vdd vss sense_amp
+xsa4 bl4 blb4 iso sae out4 outb4 vdd vss sense_amp
+xsa5 bl5 blb5 iso sae out5 outb5 vdd vss sense_amp
+xsa6 bl6 blb6 iso sae out6 outb6 vdd vss sense_amp
+xsa7 bl7 blb7 iso sae out7 outb7 vdd vss sense_amp
+xol0 out0 outb0 dout0 vdd vss output_latch
+xol1 out1 outb1 dout1 vdd vss output_latch
+xol2 out2 outb2 dout2 vdd vss output_latch
+xol3 out3 outb3 dout3 vdd vss output_latch
+xol4 out4 outb4 dout4 vdd vss output_latch
+xol5 out5 outb5 dout5 vdd vss output_latch
+xol6 out6 outb6 dout6 vdd vss output_latch
+xol7 out7 outb7 dout7 vdd vss output_latch
+
+* replica column periphery
+* Held inactive, these load rbl as the periphery loads a data bitline. The replica
+* sense amplifier keeps iso low so that its sense node stays on rbl, as a data
+* column's does until the trip.
+xpre_r rbl vdd pre_b vdd precharge
+xwd_r rbl vdd vss vss vdd vss write_driver
+xsa_r rbl vdd vss vss out_r outb_r vdd vss sense_amp
+
+* wire loads
+* Estimates at 0.2 fF/um until the macro is drawn: bitlines 60 um, wordlines and
+* column controls 70 um across ten columns, clk_int 150 um to fourteen latches.
+cbl0 bl0 vss 12f
+cbl1 bl1 vss 12f
+cbl2 bl2 vss 12f
+cbl3 bl3 vss 12f
+cbl4 bl4 vss 12f
+cbl5 bl5 vss 12f
+cbl6 bl6 vss 12f
+cbl7 bl7 vss 12f
+cblb0 blb0 vss 12f
+cblb1 blb1 vss 12f
+cblb2 blb2 vss 12f
+cblb3 blb3 vss 12f
+cblb4 blb4 vss 12f
+cblb5 blb5 vss 12f
+cblb6 blb6 vss 12f
+cblb7 blb7 vss 12f
+crbl rbl vss 12f
+cwl0 wl0 vss 14f
+cwl1 wl1 vss 14f
+cwl2 wl2 vss 14f
+cwl3 wl3 vss 14f
+cwl4 wl4 vss 14f
+cwl5 wl5 vss 14f
+cwl6 wl6 vss 14f
+cwl7 wl7 vss 14f
+cwl8 wl8 vss 14f
+cwl9 wl9 vss 14f
+cwl10 wl10 vss 14f
+cwl11 wl11 vss 14f
+cwl12 wl12 vss 14f
+cwl13 wl13 vss 14f
+cwl14 wl14 vss 14f
+cwl15 wl15 vss 14f
+crwl rwl vss 12f
+cpre_b pre_b vss 14f
+cwl_en wl_en vss 6f
+cwen wen vss 14f
+ciso iso vss 14f
+csae sae vss 14f
+cclk_int clk_int vss 30f
+cclk clk vss 6f
+cce ce vss 4f
+cwe we vss 4f
+cce_q ce_q vss 4f
+cwe_q we_q vss 4f
+ca0 a0 vss 4f
+ca1 a1 vss 4f
+ca2 a2 vss 4f
+ca3 a3 vss 4f
+ca0_q a0_q vss 6f
+ca1_q a1_q vss 6f
+ca2_q a2_q vss 6f
+ca3_q a3_q vss 6f
+cdin0 din0 vss 4f
+cdin1 din1 vss 4f
+cdin2 din2 vss 4f
+cdin3 din3 vss 4f
+cdin4 din4 vss 4f
+cdin5 din5 vss 4f
+cdin6 din6 vss 4f
+cdin7 din7 vss 4f
+cdin0_q din0_q vss 6f
+cdin1_q din1_q vss 6f
+cdin2_q din2_q vss 6f
+cdin3_q din3_q vss 6f
+cdin4_q din4_q vss 6f
+cdin5_q din5_q vss 6f
+cdin6_q din6_q vss 6f
+cdin7_q din7_q vss 6f
+cout0 out0 vss 2f
+cout1 out1 vss 2f
+cout2 out2 vss 2f
+cout3 out3 vss 2f
+cout4 out4 vss 2f
+cout5 out5 vss 2f
+cout6 out6 vss 2f
+cout7 out7 vss 2f
+coutb0 outb0 vss 2f
+coutb1 outb1 vss 2f
+coutb2 outb2 vss 2f
+coutb3 outb3 vss 2f
+coutb4 outb4 vss 2f
+coutb5 outb5 vss 2f
+coutb6 outb6 vss 2f
+coutb7 outb7 vss 2f
+cout_r out_r vss 1f
+coutb_r outb_r vss 1f
+cdout0 dout0 vss 4f
+cdout1 dout1 vss 4f
+cdout2 dout2 vss 4f
+cdout3 dout3 vss 4f
+cdout4 dout4 vss 4f
+cdout5 dout5 vss 4f
+cdout6 dout6 vss 4f
+cdout7 dout7 vss 4f
+.ends mekta
