@@ -20,7 +20,7 @@ def data_cells():
     cells = {}
     for line in (HERE.parent / "spice" / "array.spice").read_text().split("\n"):
         words = line.split()
-        if len(words) == 6 and words[-1] == "bitcell":
+        if len(words) == 7 and words[-1] == "bitcell":
             bl, wl = re.fullmatch(r"bl(\d+)", words[1]), re.fullmatch(r"wl(\d+)", words[3])
             if bl and wl:
                 cells[int(wl[1]), int(bl[1])] = words[0].lower()
@@ -68,12 +68,12 @@ def initial_conditions(words):
     for (row, column), name in sorted(data_cells().items()):
         one = words[row] >> column & 1
         q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
-        lines.append(f".ic v(xmacro.{name}.q)={q} v(xmacro.{name}.qb)={qb}")
+        lines.append(f".ic v(xmacro.xarray.{name}.q)={q} v(xmacro.xarray.{name}.qb)={qb}")
     return lines
 
 
 def storage_saves():
-    nodes = [f"xmacro.{name}.{node}" for name in data_cells().values() for node in ("q", "qb")]
+    nodes = [f"xmacro.xarray.{name}.{node}" for name in data_cells().values() for node in ("q", "qb")]
     return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
@@ -97,11 +97,11 @@ def deck(title, cycles, words, stop_ns, table, columns, step_ns, clocked=None):
 def main():
     everything = {word: sequence.checkerboard(word) for word in range(sequence.WORDS)}
     inverse = {word: data ^ 0xFF for word, data in everything.items()}
-    bitlines = [f"xmacro.{net}" for pair in readout.COLUMNS for net in pair]
+    bitlines = [net for pair in readout.COLUMNS for net in pair]
     cycles = sequence.read_cycles()
     (HERE / "read.sp").write_text(deck(
         "mekta read access, bitline differential and read energy", cycles, everything | sequence.READ_START,
-        sequence.end_ns(cycles), "read.dat", ["clk", "vdd", "i(vsupply)", readout.SAE, *readout.DOUT, *bitlines], 0.02))
+        sequence.end_ns(cycles), "read.dat", ["clk", "vdd", "i(vsupply)", readout.SAE, *readout.DOUT, *bitlines, *readout.TIMING], 0.02))
     cycles = sequence.pattern_cycles()
     (HERE / "pattern.sp").write_text(deck(
         "mekta checkerboard pattern at 50 mhz", cycles, inverse, sequence.end_ns(cycles), "pattern.dat",

@@ -101,6 +101,7 @@ def check_storage(folder, times, vdd, nodes_expected):
 DOUT = [f"dout{bit}" for bit in range(sequence.BITS)]
 COLUMNS = [(f"xmacro.bl{bit}", f"xmacro.blb{bit}") for bit in range(sequence.BITS)]
 SAE = "xmacro.sae"
+TIMING = [f"xmacro.{net}" for net in ("pre_b", "wl_en", "wl0", "wl15", "rwl", "rbl", "iso", "wen")]
 STORAGE_NODES = 2 * sequence.WORDS * sequence.BITS
 
 
