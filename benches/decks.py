@@ -101,10 +101,10 @@ def main():
     cycles = sequence.read_cycles()
     (HERE / "read.sp").write_text(deck(
         "mekta read access, bitline differential and read energy", cycles, everything | sequence.READ_START,
-        sequence.end_ns(cycles), "read.dat", ["clk", "vdd", "i(vsupply)", readout.SAE, *readout.DOUT, *bitlines, *readout.TIMING], 0.02))
+        sequence.end_ns(cycles) + 2, "read.dat", ["clk", "vdd", "i(vsupply)", readout.SAE, *readout.DOUT, *bitlines, *readout.TIMING], 0.02))
     cycles = sequence.pattern_cycles()
     (HERE / "pattern.sp").write_text(deck(
-        "mekta checkerboard pattern at 50 mhz", cycles, inverse, sequence.end_ns(cycles), "pattern.dat",
+        "mekta checkerboard pattern at 50 mhz", cycles, inverse, sequence.end_ns(cycles) + 2, "pattern.dat",
         ["clk", "vdd", *readout.DOUT], 0.1))
     cycles = sequence.standby_cycles()
     (HERE / "standby.sp").write_text(deck(

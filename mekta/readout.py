@@ -66,8 +66,10 @@ def differentials(table, at, columns, word):
 def energy(table, current, vdd, start, stop):
     """Energy drawn from the supply between two times; the source's current flows into its positive node."""
     time = table.scale
-    if not time[0] <= start < stop <= time[-1]:
+    slack = 1e-6 * (time[-1] - time[0])
+    if not time[0] - slack <= start < stop <= time[-1] + slack:
         raise WaveformError(f"the window {start / NS:.3f} to {stop / NS:.3f} ns lies outside the table")
+    start, stop = max(start, time[0]), min(stop, time[-1])
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
     drawn = -np.interp(points, time, table[current])

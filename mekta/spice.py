@@ -69,7 +69,8 @@ def deck_text(path, corner, seed=None, params=None):
     for line in body[1:]:
         match = re.match(r"""(\.include\s+)['"]?([^'"\s]+)['"]?""", line, re.I)
         if match and not Path(match[2]).is_absolute():
-            line = f"{match[1]}{(path.parent / match[2]).resolve()}"
+            beside = path.parent / match[2]
+            line = f"{match[1]}{(beside if beside.exists() else ROOT / match[2]).resolve()}"
         out.append(line)
     for name, value in (params or {}).items():
         out.insert(2, f".param {name}={value}")

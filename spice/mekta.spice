@@ -2,6 +2,9 @@
 .include input_latch.spice
 .include control.spice
 .include decoder.spice
+.include bitcell_half.spice
+.include bitcell.spice
+.include replica_cell.spice
 .include array.spice
 .include precharge.spice
 .include write_driver.spice

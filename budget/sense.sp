@@ -1,0 +1,29 @@
+mekta sense latch node capacitance and transconductance
+.include ../spice/sense_amp.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* isolated and idle: the latch node's own capacitance
+xidle vdd vdd vdd 0 out_idle outb_idle vdd vss sense_amp
+cout_idle out_idle 0 2f
+coutb_idle outb_idle 0 2f
+inode 0 xidle.sn dc 0 ac 1
+
+* firing, with the two nodes held at the latch's balance point
+xfire vdd vdd vdd vdd out_fire outb_fire vdd vss sense_amp
+cout_fire out_fire 0 2f
+coutb_fire outb_fire 0 2f
+vbalance xfire.sn xfire.snb 0
+
+.control
+ac lin 1 1e8 1e8
+let c_node = imag(1 / v(xidle.sn)) / (2 * pi * 1e8)
+print c_node
+op
+let v_balance = v(xfire.sn)
+let gm_n = @m.xfire.xm5.msky130_fd_pr__nfet_01v8[gm]
+let gm_p = @m.xfire.xm3.msky130_fd_pr__pfet_01v8[gm]
+print v_balance gm_n gm_p
+.endc
+.end
