@@ -108,7 +108,7 @@ def main():
         ["clk", "vdd", *readout.DOUT], 0.1))
     cycles = sequence.standby_cycles()
     (HERE / "standby.sp").write_text(deck(
-        "mekta standby current with the clock stopped", cycles, everything, readout.STANDBY_WINDOW_NS[1], "standby.dat",
+        "mekta standby current with the clock stopped", cycles, everything, readout.STANDBY_WINDOW_NS[1] + 2, "standby.dat",
         ["clk", "vdd", "i(vsupply)"], 0.1))
 
 

@@ -93,6 +93,7 @@ def first_crossing(time, signal, level, edge="either", after=0.0, name="signal")
 
 def value_at(time, signal, at):
     time = np.asarray(time)
-    if not time[0] <= at <= time[-1]:
+    slack = 1e-9 * (time[-1] - time[0])
+    if not time[0] - slack <= at <= time[-1] + slack:
         raise WaveformError(f"{at:.6g} lies outside the table ({time[0]:.6g} to {time[-1]:.6g})")
     return float(np.interp(at, time, signal))
