@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import re
 import statistics
 import sys
@@ -22,6 +23,7 @@ DIFFERENTIAL_LIMITS_MV = (90, 350)
 DIFFERENTIAL_AIM_MV = (110, 300, 180)
 ENERGY_LIMIT_PJ = 2.0
 OFFSET_LIMIT_MV = 12
+WORKERS = int(os.environ.get("BUDGET_JOBS", "4"))
 
 
 def replicas():
@@ -80,7 +82,7 @@ def offset_spread(corner):
         spice.run(ROOT / "benches" / "sa_offset.sp", corner, folder, seed=seed)
         return offset.post_sa_offset(folder)["offset_mv"]
 
-    with ThreadPoolExecutor() as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         values = list(pool.map(one, range(1, OFFSET_SEEDS + 1)))
     return statistics.fmean(values), statistics.stdev(values)
 
@@ -122,13 +124,11 @@ def energy_lines(corner, figures, dv):
 def main():
     corners = {corner["name"]: corner for corner in spice.corners()}
     count = replicas()
-    with ThreadPoolExecutor() as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         figures = dict(zip(corners, pool.map(block_figures, corners.values())))
         trips = dict(zip(corners, pool.map(lambda name: detector(corners[name], figures[name], count), corners)))
-        spread = pool.submit(offset_spread, corners["tt"])
-        cells = pool.submit(cell_spread, corners["tt"])
-        mean_offset, sigma_offset = spread.result()
-        cell_sigma = cells.result()
+    mean_offset, sigma_offset = offset_spread(corners["tt"])
+    cell_sigma = cell_spread(corners["tt"])
     chosen, by_count = choose_replicas(corners, figures, trips)
 
     print("Bitline differential at sense enable (mV), with the array's replica count")

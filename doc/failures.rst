@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each entry is a failure met while the macro was designed, with its cause and the fix. Open entries say so.
+
+Bitcell and array
+-----------------
+
+Unset cells settle at mid-rail
+   Data cells that no bench writes or sets settle with q and qb near mid-rail at the operating point, and the array then draws 75 uA at tt, 1.8 V (0.6 uA a cell). Cause: a symmetric cell with no mismatch has a stable operating-point solution at its metastable point. Fix: every whole-macro bench sets every data cell with ``.ic`` before the first cycle and checks the storage nodes at each cycle end. The dummies are replica cells with a tied node and never rest at mid-rail.
+
+Noise-margin lobes split in the wrong place
+   The first butterfly code took the largest gap on each side of the diagonal over the whole sweep, which gave a positive lobe for a pair of inverters with a gain below one. Fix: the lobes are split where the gap between the curves passes through zero (the metastable point), or on the diagonal where it never does, so a closed lobe reads zero or below.
+
+At-speed write counted once
+   The at-speed write of the write_trip bench started its second direction from whatever state the first left, so a cell too slow to write was counted once instead of twice. Fix: a long write between the two short ones sets every cell before the second short write.
+
+Leakage from a short transient
+   A 20 ns transient started with ``uic`` read 0.77 uA a cell at ff, 1.95 V, 85 C, where the settled figure is about 20 pA. Cause: the internal nodes had not settled. Fix: the standby bench averages over a window that starts 80 ns after the last clock edge.
+
+Column periphery
+----------------
+
+Offset depended on the last decision
+   The offset bench showed 5.6 mV of hysteresis between rising and falling ramps. Cause: the floating middle node of each output gate's PMOS stack kept the last decision and loaded the two latch nodes unequally. Fix: one PMOS header on the inverted sae, shared by both output gates. Rising and falling ramps now agree within one 1.5 mV step.
+
+Undecided dout near balance
+   Two of eight offset samples left dout at mid-rail when sae fell, because the latch resolves slowly near its switching point. Fix: the bench holds sae for 1 ns and reads the decision just before the next strobe.
+
+Slow sense at ss
+   The first sense amplifier (2/0.5 um pair and stacked output gates) took 0.45 ns at ss, 1.5 V, 0 C. Fix: a 2.8/0.36 um pair (the same 1 um2) and the shared-header output stage, 0.35 to 0.39 ns.
+
+Output latch fall at ss (open)
+   The output latch's 1 to 0 edge passes three stages and takes 0.39 ns at ss against the 0.3 ns line of the access budget. Access at ss is still far inside its limit.
+
+Control and decoder
+-------------------
+
+Slow detector-to-sae path
+   t_D was 0.49 ns with iso and sae from NOR2 gates with stacked PMOS devices. Fix: an OAI21 and a NAND2, each followed by an inverter driver, gave 0.20 ns at tt. This is still twice the 0.1 ns design point, and the budget takes the simulated figure.
+
+Wordline ended late
+   The wordline ended about 0.5 ns after the trip, because wl_en passed through the iso gate and a NAND3. Fix: the trip ends wl_en in one gate (about 80 ps).
+
+Write pulse cut by the clock
+   The first write extension (three inverter pairs at L = 2 um) gave a 9.8 ns pulse, which the falling clock cut, so the wordline fell 0.93 ns after the clock edge. Fix: two pairs at L = 1.21 um give 3.4 to 7.8 ns over the corners.
+
+Precharge before the wordline fell
+   On a write, pre_b fell 0.53 ns and later 0.05 ns before the wordline. Fix: the write end is taken from wl_en delayed by three inverters, and the wordline fall was made faster.
+
+Whole macro
+-----------
+
+Read energy over the limit (open)
+   The first complete macro drew 3.84 pJ per read at tt, 1.8 V, 27 C against the 2 pJ limit. A run with each block group on its own supply split it as control 1.28 pJ, precharge 0.71 pJ, decoder 0.69 pJ, sense amplifiers 0.42 pJ, output latches 0.39 pJ and input latches 0.27 pJ. The control lines (pre_b, iso, sae, clk_int, wl_en) alone hold about 215 fF, and the replica bitline is discharged to 0 V because rwl stays on about 0.4 ns after the trip.
+
+Replica bitline undershoot
+   rbl undershoots to -0.28 V at tt (-0.34 V at sf) when rwl falls, through the ten access gates, because it is already fully discharged.
+
+Standby leakage (open, stretch)
+   The macro draws 8.4 uA at ff, 1.95 V, 85 C with the clock stopped, against the 1 uA stretch row.
