@@ -1,12 +1,12 @@
 .subckt control clk ce_q we_q rbl clk_int pre_b wl_en wen iso sae vdd vss
 
 * clock buffer
-XM1 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives clk_int driver and local clock
-XM2 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives clk_int driver and local clock
-XM3 clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local clock, five gates
-XM4 clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local clock, five gates
-XM5 clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 90 fF of input latches in 0.1 ns
-XM6 clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 90 fF of input latches in 0.1 ns
+XM1 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clock drivers
+XM2 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the clock drivers
+XM3 clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ local clock, light gates
+XM4 clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ local clock, light gates
+XM5 clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 60 fF of clk_int in 0.2 ns
+XM6 clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 60 fF of clk_int in 0.2 ns
 
 * access latch
 * hold the access type until done, sae, iso and the trip have cleared, because the input latches
@@ -61,14 +61,14 @@ XM53 write write_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XM54 write write_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static during the cycle
 
 * precharge release and its end
-XM55 pre clk_buf pre_n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of three, drives the pre_b driver
-XM56 pre_n1 ce_held pre_n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.1764 pd=2.8 ps=2.8 $ stack of three, drives the pre_b driver
-XM57 pre_n2 stop_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of three, drives the pre_b driver
+XM55 pre clk_buf pre_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of three, drives the pre_b driver
+XM56 pre_n1 ce_held pre_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.96 ps=1.96 $ stack of three, drives the pre_b driver
+XM57 pre_n2 stop_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of three, drives the pre_b driver
 XM58 pre clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pre_b driver
 XM59 pre ce_held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pre_b driver
 XM60 pre stop_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pre_b driver
-XM61 pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre_b into 70 fF
-XM62 pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pre_b into 70 fF
+XM61 pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre_b into 40 fF
+XM62 pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre_b into 40 fF, no tight edge
 XM63 stop_b sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pre_b fall has no deadline
 XM64 stop_b write_done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pre_b fall has no deadline
 XM65 stop_b sae stop_b_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ minimum, pre_b fall has no deadline
@@ -81,50 +81,53 @@ XM71 write_done_p1 done_b write_done_p2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 XM72 write_done_p2 write_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ minimum, write end has no deadline
 
 * replica detector
-XM73 trip rbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold near vdd/2
-XM74 trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ threshold near vdd/2
+XM73 trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on rbl
+XM74 trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 $ wide against the nfet, raises the threshold on the slow rbl ramp
 
 * wordline enable, ended by the trip on a read and by done on a write
 XM75 stall pre_b stall_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ drives one wl_en device pair
 XM76 stall_n done_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ drives one wl_en device pair
-XM77 stall pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one wl_en device pair
-XM78 stall done_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one wl_en device pair
-XM79 wl_en trip wl_en_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ ends wl_en one gate after the trip
-XM80 wl_en_n read vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ ends wl_en one gate after the trip
-XM81 wl_en stall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds wl_en off
-XM82 wl_en_p stall vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.42 as=0.87 pd=6.28 ps=6.58 $ stack of two into 25 fF
-XM83 wl_en trip wl_en_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.42 pd=6.58 ps=6.28 $ stack of two into 25 fF
-XM84 wl_en read wl_en_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.42 pd=6.58 ps=6.28 $ stack of two into 25 fF
-XM85 wl_en_b wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives wen gate
-XM86 wl_en_b wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives wen gate
-XM87 wen wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wen into 50 fF
-XM88 wen write_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wen into 50 fF
-XM89 wen wl_en_b wen_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.42 pd=6.58 ps=6.28 $ wen rise near 0.2 ns into 50 fF
-XM90 wen_p write_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.42 as=0.87 pd=6.28 ps=6.58 $ wen rise near 0.2 ns into 50 fF
+XM77 stall pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives one wl_en device pair
+XM78 stall done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives one wl_en device pair
+XM79 wl_en trip wl_en_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ ends wl_en one gate after the trip
+XM80 wl_en_n read vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ ends wl_en one gate after the trip
+XM81 wl_en stall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds wl_en off
+XM82 wl_en_p stall vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.435 pd=3.28 ps=3.58 $ stack of two into 20 fF
+XM83 wl_en trip wl_en_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.21 pd=3.58 ps=3.28 $ stack of two into 20 fF
+XM84 wl_en read wl_en_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.21 pd=3.58 ps=3.28 $ stack of two into 20 fF
+XM85 wl_en_b wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, wen has no deadline
+XM86 wl_en_b wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, wen has no deadline
+XM87 wen wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ wen into 30 fF
+XM88 wen write_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ wen into 30 fF
+XM89 wen wl_en_b wen_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.21 pd=3.58 ps=3.28 $ wen rise near 0.3 ns into 30 fF
+XM90 wen_p write_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.435 pd=3.28 ps=3.58 $ wen rise near 0.3 ns into 30 fF
 
 * precharge waits for the wordline to fall on a write
+* the chain starts with a nor on write_b, so it stays idle on reads
 XM91 wl_en_late1 wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum delay stage
-XM92 wl_en_late1 wl_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
+XM141 wl_en_late1 write_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XM92 wl_en_late1 wl_en_b late1_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ minimum delay stage
+XM142 late1_p write_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ minimum
 XM93 wl_en_late2 wl_en_late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum delay stage
 XM94 wl_en_late2 wl_en_late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
 XM95 wl_en_late wl_en_late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum delay stage
 XM96 wl_en_late wl_en_late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
 
 * isolation and sense enable
-XM97 iso_b trip iso_b_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.42 pd=6.58 ps=6.28 $ fast fall at the trip
+XM97 iso_b trip iso_b_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.21 pd=3.58 ps=3.28 $ fast fall at the trip
 XM98 iso_b done iso_b_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ holds iso after the trip
-XM99 iso_b_n read vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.42 as=0.87 pd=6.28 ps=6.58 $ stacked with the trip device
+XM99 iso_b_n read vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.435 pd=3.28 ps=3.58 $ stacked with the trip device
 XM100 iso_b read vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rise has no deadline
 XM101 iso_b trip iso_b_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ rise has no deadline
 XM102 iso_b_p done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ rise has no deadline
-XM103 iso iso_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ iso into 50 fF
-XM104 iso iso_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ iso into 50 fF
-XM105 sae_b iso sae_b_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.35 pd=5.58 ps=5.28 $ fast fall after iso
-XM106 sae_b_n clk_buf vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.35 as=0.725 pd=5.28 ps=5.58 $ fast fall after iso
+XM103 iso iso_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iso into 30 fF
+XM104 iso iso_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ iso into 30 fF
+XM105 sae_b iso sae_b_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ fast fall after iso
+XM106 sae_b_n clk_buf vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ fast fall after iso
 XM107 sae_b iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rise clears sae at the clock fall
 XM108 sae_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rise clears sae at the clock fall
-XM109 sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sae into 35 fF
-XM110 sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sae into 35 fF
+XM109 sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sae into 35 fF
+XM110 sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sae into 35 fF
 
 * done latch, cleared while clk is low
 XM111 done_b clk_buf done_b_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ minimum stack

@@ -37,151 +37,143 @@ XM31 p3 pb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XM32 p3 pb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n, drives four row gates
 
 * predecode a2 a3 gated by wl_en
-XM33 qb0 wl_en q0s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of three, wl_en nearest the output
-XM34 q0s1 a3b q0s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.1764 pd=2.8 ps=2.8 $ stack of three
-XM35 q0s2 a2b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of three
-XM36 qb0 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM37 qb0 a3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM38 qb0 a2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM39 q0 qb0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four row gates
-XM40 q0 qb0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice n
-XM41 qb1 wl_en q1s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of three, wl_en nearest the output
-XM42 q1s1 a3b q1s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.1764 pd=2.8 ps=2.8 $ stack of three
-XM43 q1s2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of three
-XM44 qb1 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM45 qb1 a3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM46 qb1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM47 q1 qb1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four row gates
-XM48 q1 qb1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice n
-XM49 qb2 wl_en q2s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of three, wl_en nearest the output
-XM50 q2s1 a3 q2s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.1764 pd=2.8 ps=2.8 $ stack of three
-XM51 q2s2 a2b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of three
-XM52 qb2 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM53 qb2 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM54 qb2 a2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM55 q2 qb2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four row gates
-XM56 q2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice n
-XM57 qb3 wl_en q3s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of three, wl_en nearest the output
-XM58 q3s1 a3 q3s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.1764 pd=2.8 ps=2.8 $ stack of three
-XM59 q3s2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of three
-XM60 qb3 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM61 qb3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM62 qb3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM63 q3 qb3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four row gates
-XM64 q3 qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice n
+XM33 qb0 wl_en q0s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of three, wl_en nearest the output
+XM34 q0s1 a3b q0s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.96 ps=1.96 $ stack of three
+XM35 q0s2 a2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of three
+XM36 qb0 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends the wordline after wl_en falls
+XM37 qb0 a3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
+XM38 qb0 a2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
+XM39 q0 qb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four row gates
+XM40 q0 qb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n
+XM41 qb1 wl_en q1s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of three, wl_en nearest the output
+XM42 q1s1 a3b q1s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.96 ps=1.96 $ stack of three
+XM43 q1s2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of three
+XM44 qb1 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends the wordline after wl_en falls
+XM45 qb1 a3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
+XM46 qb1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
+XM47 q1 qb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four row gates
+XM48 q1 qb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n
+XM49 qb2 wl_en q2s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of three, wl_en nearest the output
+XM50 q2s1 a3 q2s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.96 ps=1.96 $ stack of three
+XM51 q2s2 a2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of three
+XM52 qb2 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends the wordline after wl_en falls
+XM53 qb2 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
+XM54 qb2 a2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
+XM55 q2 qb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four row gates
+XM56 q2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n
+XM57 qb3 wl_en q3s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of three, wl_en nearest the output
+XM58 q3s1 a3 q3s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.96 ps=1.96 $ stack of three
+XM59 q3s2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of three
+XM60 qb3 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends the wordline after wl_en falls
+XM61 qb3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
+XM62 qb3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
+XM63 q3 qb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four row gates
+XM64 q3 qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n
 
-* replica predecode, same gates and depth as a row
-XM65 rqb wl_en rqs1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of three, wl_en nearest the output
-XM66 rqs1 vdd rqs2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.1764 pd=2.8 ps=2.8 $ stack of three
-XM67 rqs2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of three
-XM68 rqb wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM69 rqb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM70 rqb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends the wordline after wl_en falls
-XM71 rq rqb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as a row predecode
-XM72 rq rqb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as a row predecode
+* replica wordline
+* two stages from wl_en rather than a row's four, so that rwl ends soon after the trip
+* rwl then leads the wordlines by about 0.1 ns at tt, which the replica count absorbs
+XM65 rb wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the rwl driver
+XM66 rb wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast rise ends rwl
+XM67 rwl rb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as a wordline driver
+XM68 rwl rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as a wordline driver
 
-* row gates and wordline drivers, rwl last
-XM73 w0b q0 w0s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM74 w0s p0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM75 w0b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM76 w0b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM77 wl0 w0b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM78 wl0 w0b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM79 w1b q0 w1s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM80 w1s p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM81 w1b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM82 w1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM83 wl1 w1b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM84 wl1 w1b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM85 w2b q0 w2s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM86 w2s p2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM87 w2b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM88 w2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM89 wl2 w2b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM90 wl2 w2b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM91 w3b q0 w3s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM92 w3s p3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM93 w3b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM94 w3b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM95 wl3 w3b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM96 wl3 w3b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM97 w4b q1 w4s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM98 w4s p0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM99 w4b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM100 w4b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM101 wl4 w4b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM102 wl4 w4b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM103 w5b q1 w5s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM104 w5s p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM105 w5b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM106 w5b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM107 wl5 w5b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM108 wl5 w5b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM109 w6b q1 w6s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM110 w6s p2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM111 w6b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM112 w6b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM113 wl6 w6b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM114 wl6 w6b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM115 w7b q1 w7s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM116 w7s p3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM117 w7b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM118 w7b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM119 wl7 w7b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM120 wl7 w7b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM121 w8b q2 w8s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM122 w8s p0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM123 w8b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM124 w8b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM125 wl8 w8b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM126 wl8 w8b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM127 w9b q2 w9s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM128 w9s p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM129 w9b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM130 w9b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM131 wl9 w9b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM132 wl9 w9b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM133 w10b q2 w10s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM134 w10s p2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM135 w10b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM136 w10b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM137 wl10 w10b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM138 wl10 w10b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM139 w11b q2 w11s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM140 w11s p3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM141 w11b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM142 w11b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM143 wl11 w11b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM144 wl11 w11b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM145 w12b q3 w12s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM146 w12s p0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM147 w12b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM148 w12b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM149 wl12 w12b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM150 wl12 w12b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM151 w13b q3 w13s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM152 w13s p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM153 w13b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM154 w13b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM155 wl13 w13b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM156 wl13 w13b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM157 w14b q3 w14s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM158 w14s p2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM159 w14b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM160 w14b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM161 wl14 w14b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM162 wl14 w14b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM163 w15b q3 w15s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ stack of two, drives the driver gate
-XM164 w15s p3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ stack of two, drives the driver gate
-XM165 w15b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM166 w15b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the driver off quickly
-XM167 wl15 w15b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wordline fall near 0.2 ns into 130 fF
-XM168 wl15 w15b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wordline rise near 0.2 ns into 130 fF
-XM169 rb rq rs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=4.28 $ same as a row
-XM170 rs vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=4.28 ps=4.58 $ same as a row
-XM171 rb rq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as a row
-XM172 rb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as a row
-XM173 rwl rb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as a row
-XM174 rwl rb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ same as a row
+* row gates and wordline drivers
+XM69 w0b q0 w0s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM70 w0s p0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM71 w0b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM72 w0b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM73 wl0 w0b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM74 wl0 w0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM75 w1b q0 w1s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM76 w1s p1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM77 w1b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM78 w1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM79 wl1 w1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM80 wl1 w1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM81 w2b q0 w2s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM82 w2s p2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM83 w2b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM84 w2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM85 wl2 w2b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM86 wl2 w2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM87 w3b q0 w3s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM88 w3s p3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM89 w3b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM90 w3b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM91 wl3 w3b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM92 wl3 w3b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM93 w4b q1 w4s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM94 w4s p0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM95 w4b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM96 w4b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM97 wl4 w4b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM98 wl4 w4b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM99 w5b q1 w5s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM100 w5s p1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM101 w5b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM102 w5b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM103 wl5 w5b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM104 wl5 w5b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM105 w6b q1 w6s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM106 w6s p2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM107 w6b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM108 w6b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM109 wl6 w6b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM110 wl6 w6b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM111 w7b q1 w7s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM112 w7s p3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM113 w7b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM114 w7b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM115 wl7 w7b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM116 wl7 w7b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM117 w8b q2 w8s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM118 w8s p0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM119 w8b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM120 w8b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM121 wl8 w8b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM122 wl8 w8b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM123 w9b q2 w9s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM124 w9s p1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM125 w9b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM126 w9b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM127 wl9 w9b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM128 wl9 w9b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM129 w10b q2 w10s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM130 w10s p2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM131 w10b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM132 w10b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM133 wl10 w10b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM134 wl10 w10b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM135 w11b q2 w11s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM136 w11s p3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM137 w11b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM138 w11b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM139 wl11 w11b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM140 wl11 w11b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM141 w12b q3 w12s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM142 w12s p0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM143 w12b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM144 w12b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM145 wl12 w12b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM146 wl12 w12b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM147 w13b q3 w13s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM148 w13s p1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM149 w13b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM150 w13b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM151 wl13 w13b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM152 wl13 w13b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM153 w14b q3 w14s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM154 w14s p2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM155 w14b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM156 w14b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM157 wl14 w14b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM158 wl14 w14b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
+XM159 w15b q3 w15s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ stack of two, drives the driver gate
+XM160 w15s p3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
+XM161 w15b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM162 w15b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the driver off quickly
+XM163 wl15 w15b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wordline fall near 0.2 ns into 70 fF
+XM164 wl15 w15b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wordline rise near 0.2 ns into 70 fF
 
 .ends
