@@ -52,10 +52,10 @@ Whole macro
 -----------
 
 Read energy over the limit (open)
-   The first complete macro drew 3.84 pJ per read at tt, 1.8 V, 27 C against the 2 pJ limit. A run with each block group on its own supply split it as control 1.28 pJ, precharge 0.71 pJ, decoder 0.69 pJ, sense amplifiers 0.42 pJ, output latches 0.39 pJ and input latches 0.27 pJ. The control lines (pre_b, iso, sae, clk_int, wl_en) alone hold about 215 fF, and the replica bitline is discharged to 0 V because rwl stays on about 0.4 ns after the trip.
+   The first complete macro drew 3.84 pJ per read at tt, 1.8 V, 27 C against the 2 pJ limit. A run with each block group on its own supply split it as control 1.28 pJ, precharge 0.71 pJ, decoder 0.69 pJ, sense amplifiers 0.42 pJ, output latches 0.39 pJ and input latches 0.27 pJ. The control lines (pre_b, iso, sae, clk_int, wl_en) alone held about 215 fF, and the replica bitline was discharged to 0 V because rwl stayed on about 0.5 ns after the trip. Two recorded attempts (signoff/attempts) brought it to 2.84 pJ: five replica cells on a smaller rbl capacitor, a two-stage rwl path that ends sooner after the trip, and smaller drivers, decoder gates, isolation devices, sense pair, output latch, precharge and write driver. About 1.1 pJ of what remains is set by the wordline's access gates, the dout loads, the estimated wire loads and the bitline restore, so the limit needs a change of the cell or of the bitline capacitance.
 
-Replica bitline undershoot
-   rbl undershoots to -0.28 V at tt (-0.34 V at sf) when rwl falls, through the ten access gates, because it is already fully discharged.
+Bitline undershoot at the wordline's fall
+   rbl undershoots to -0.27 V at tt when rwl falls, and every data wordline's fall pulls both bitlines of each column down by about 50 mV. Cause: the channel charge of the long (L = 2 um) access devices is dumped onto the bitlines when the wordline turns off. Ending rwl sooner after the trip did not remove it. It is left as it is, since the precharge restores both lines before the next access.
 
 Standby leakage (open, stretch)
    The macro draws 8.4 uA at ff, 1.95 V, 85 C with the clock stopped, against the 1 uA stretch row.
