@@ -154,6 +154,7 @@ let read_trip_ns = (trip1 - clk1) * 1e9
 let read_iso_rise_ns = (iso_rise1 - clk1) * 1e9
 let read_sae_rise_ns = (sae_rise1 - clk1) * 1e9
 let read_pre_b_fall_ns = (pre_b_fall1 - clk1) * 1e9
+let read_wl_fall_ns = (wl_fall1 - clk1) * 1e9
 
 * checks
 let control_errors = 0
@@ -164,6 +165,7 @@ let control_errors = control_errors + (read_rwl_rise_ns lt read_trip_ns ? 0 : 1)
 let control_errors = control_errors + (read_trip_ns lt read_iso_rise_ns ? 0 : 1)
 let control_errors = control_errors + (read_iso_rise_ns lt read_sae_rise_ns ? 0 : 1)
 let control_errors = control_errors + (read_sae_rise_ns lt read_pre_b_fall_ns ? 0 : 1)
+let control_errors = control_errors + (read_wl_fall_ns lt read_pre_b_fall_ns ? 0 : 1)
 let control_errors = control_errors + (write_pulse_ns gt 3 ? 0 : 1) + (write_pulse_ns lt 8 ? 0 : 1)
 let control_errors = control_errors + (write_pulse2_ns gt 3 ? 0 : 1) + (write_pulse2_ns lt 8 ? 0 : 1)
 let control_errors = control_errors + (write_end_before_clk_fall_ns gt 0 ? 0 : 1)
@@ -193,6 +195,7 @@ echo "read_trip_ns = $&read_trip_ns"
 echo "read_iso_rise_ns = $&read_iso_rise_ns"
 echo "read_sae_rise_ns = $&read_sae_rise_ns"
 echo "read_pre_b_fall_ns = $&read_pre_b_fall_ns"
+echo "read_wl_fall_ns = $&read_wl_fall_ns"
 echo "rbl_min_v = $&rbl_min_v"
 echo "read_energy_pj = $&read_energy_pj"
 echo "control_errors = $&control_errors"

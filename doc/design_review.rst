@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - One sae line on both the tail and the isolation gates lets the tail conduct through the isolation devices, whose mismatch then enters the offset.
      - medium
      - Separate iso and sae. sae is taken from iso, and pre_b falls only after sae.
-     - Sign-off row sa_offset (isolation devices in the bench, iso before sae); the read bench's waveform order.
+     - Sign-off row sa_offset (isolation devices in the bench, iso before sae); project row read_order (read bench, every corner: iso before sae, pre_b falling after sae, the wordline and every dout).
    * - R4
      - During a write the isolation devices conduct, a latch node follows its bitline to 0 V, and ungated output buffers set the output latch to the written data.
      - high

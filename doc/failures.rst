@@ -48,6 +48,9 @@ Write pulse cut by the clock
 Precharge before the wordline fell
    On a write, pre_b fell 0.53 ns and later 0.05 ns before the wordline. Fix: the write end is taken from wl_en delayed by three inverters, and the wordline fall was made faster.
 
+Precharge released before the outputs settled
+   In the tt read waveform of the first complete macro, pre_b fell 0.24 ns after sae, only 80 ps after the wordline's half-rail fall, and dout crossed half rail 0.2 ns later still (sf: 0.45 ns later). The sense amplifiers were already isolated, so no read failed, but the precharge fought the cell through a wordline that was still partly on, and drew its current while the output latches switched. Cause: pre_b was released by sae directly. Fix: sae delayed by two inverters at L = 0.7 um releases pre_b; it now falls 0.18 ns after the last dout at tt and 0.31 ns at sf (read bench, one corner each), for about 0.03 pJ more a read. The read bench now counts read events out of order (project row read_order), and the control bench checks that pre_b falls after the wordline on a read.
+
 Whole macro
 -----------
 

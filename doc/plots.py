@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet, from the tables of a read bench run (default: the last sign-off run at tt)."""
+"""Plots for the datasheet, from the tables of a read bench run (default: the last sign-off run at tt).
+
+Use: python3 doc/plots.py [READ_FOLDER] [RUN_LABEL]; the label names the run in the title."""
 
 import sys
 from pathlib import Path
@@ -20,7 +22,7 @@ SIGNALS = [("clk", "clk"), ("xmacro.pre_b", "pre_b"), ("xmacro.wl_en", "wl_en"),
            ("dout0", "dout0")]
 
 
-def read_waveform(folder, path):
+def read_waveform(folder, path, run):
     table = read_table(Path(folder) / "read.dat", [name for name, _ in SIGNALS])
     index = sequence.measured_reads(sequence.read_cycles())[1]
     start = sequence.edge_ns(index) - 0.5
@@ -32,10 +34,11 @@ def read_waveform(folder, path):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (ns)", fontsize=8)
-    figure.suptitle(f"read of word 15 after a write to word 0, {folder}", fontsize=7)
+    figure.suptitle(f"read of word 15 after a write to word 0, tt, 1.8 V, 27 C; {run}", fontsize=7)
     figure.savefig(path, dpi=80, bbox_inches="tight")
 
 
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mekta/spec/read/tt"
-    read_waveform(folder, HERE / "read_tt.png")
+    run = sys.argv[2] if len(sys.argv) > 2 else "read bench, last sign-off run"
+    read_waveform(folder, HERE / "read_tt.png", run)

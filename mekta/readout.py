@@ -100,20 +100,52 @@ def check_storage(folder, times, vdd, nodes_expected):
         raise WaveformError(f"{len(found)} storage node samples sit mid-rail, first {name} at {level:.0%} of vdd, {at / NS:.1f} ns")
 
 
+def read_order_errors(table, edge, stop, wordlines, outputs, vdd):
+    """Events of one read out of their order, from half-rail crossings between the clock edge and stop.
+
+    The order is the one the control is built for: pre_b rises before the selected wordline and rwl;
+    both are up before iso; iso rises before sae (the latch resolves on its own nodes); the wordline,
+    rwl and every output settle before pre_b falls, so the precharge neither fights a cell nor draws
+    its current while the output latches switch. The selected wordline is the one that rises; every
+    event must occur once in the window, or the read fails.
+    """
+    def first(name, edge_kind):
+        found = [at for at in crossings(table.scale, table[name], vdd / 2, edge_kind, edge) if at < stop]
+        if not found:
+            raise WaveformError(f"{name} does not {edge_kind} through half rail between {edge / NS:.3f} and {stop / NS:.3f} ns")
+        return found[0]
+
+    rising = [name for name in wordlines
+              if any(at < stop for at in crossings(table.scale, table[name], vdd / 2, "rise", edge))]
+    if len(rising) != 1:
+        raise WaveformError(f"{len(rising)} of the saved wordlines rise in the read at {edge / NS:.3f} ns, one expected")
+    wordline = rising[0]
+    pre_up, pre_down = first("xmacro.pre_b", "rise"), first("xmacro.pre_b", "fall")
+    word_up, word_down = first(wordline, "rise"), first(wordline, "fall")
+    rwl_up, rwl_down = first("xmacro.rwl", "rise"), first("xmacro.rwl", "fall")
+    iso, sae = first("xmacro.iso", "rise"), first(SAE, "rise")
+    settled = max(first(name, "either") for name in outputs)
+    pairs = [(pre_up, word_up), (pre_up, rwl_up), (word_up, iso), (rwl_up, iso), (iso, sae),
+             (sae, pre_down), (word_down, pre_down), (rwl_down, pre_down), (settled, pre_down)]
+    return sum(not before < after for before, after in pairs)
+
+
 DOUT = [f"dout{bit}" for bit in range(sequence.BITS)]
 COLUMNS = [(f"xmacro.bl{bit}", f"xmacro.blb{bit}") for bit in range(sequence.BITS)]
 SAE = "xmacro.sae"
 TIMING = [f"xmacro.{net}" for net in ("pre_b", "wl_en", "wl0", "wl15", "rwl", "rbl", "iso", "wen")]
 STORAGE_NODES = 2 * sequence.WORDS * sequence.BITS
+WORDLINES = ["xmacro.wl0", "xmacro.wl15"]
+ORDER = ["xmacro.pre_b", "xmacro.rwl", "xmacro.iso", *WORDLINES]
 
 
 def post_read(folder):
     cycles = sequence.read_cycles()
-    table = read_table(folder / "read.dat", ["clk", SAE, "vdd", "i(vsupply)", *DOUT, *sum(COLUMNS, ())],
+    table = read_table(folder / "read.dat", ["clk", SAE, "vdd", "i(vsupply)", *DOUT, *sum(COLUMNS, ()), *ORDER],
                        until=sequence.end_ns(cycles) * NS)
     vdd = supply(table)
     words = sequence.expected(cycles, sequence.READ_START)
-    figures = {"access_ns": [], "dv_sense_mv": [], "energy_pj": []}
+    figures = {"access_ns": [], "dv_sense_mv": [], "energy_pj": [], "order_errors": []}
     for index in sequence.measured_reads(cycles):
         start, stop = sequence.edge_ns(index) * NS, sequence.edge_ns(index + 1) * NS
         edge = first_crossing(table.scale, table["clk"], vdd / 2, "rise", start - 1 * NS, "clk")
@@ -121,6 +153,7 @@ def post_read(folder):
         sense = first_crossing(table.scale, table[SAE], vdd / 2, "rise", edge, "sae")
         figures["dv_sense_mv"] += [split * 1e3 for split in differentials(table, sense, COLUMNS, words[index])]
         figures["energy_pj"].append(energy(table, "i(vsupply)", vdd, start, stop) * 1e12)
+        figures["order_errors"].append(read_order_errors(table, edge, stop, WORDLINES, DOUT, vdd))
     errors = bit_errors(table, cycles, DOUT, vdd, sequence.READ_START)
     check_storage(folder, [sequence.edge_ns(index + 1) * NS - 0.2 * NS for index in range(len(cycles))], vdd, STORAGE_NODES)
     return figures | {"bit_errors": len(errors)}

@@ -69,9 +69,9 @@ XM59 pre ce_held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XM60 pre stop_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pre_b driver
 XM61 pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre_b into 40 fF
 XM62 pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre_b into 40 fF, no tight edge
-XM63 stop_b sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pre_b fall has no deadline
+XM63 stop_b sae_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pre_b fall has no deadline
 XM64 stop_b write_done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pre_b fall has no deadline
-XM65 stop_b sae stop_b_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ minimum, pre_b fall has no deadline
+XM65 stop_b sae_late stop_b_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ minimum, pre_b fall has no deadline
 XM66 stop_b_p write_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ minimum, pre_b fall has no deadline
 XM67 write_done wl_en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, write end has no deadline
 XM68 write_done done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, write end has no deadline
@@ -79,6 +79,14 @@ XM69 write_done write_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XM70 write_done wl_en_late write_done_p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ minimum, write end has no deadline
 XM71 write_done_p1 done_b write_done_p2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.96 ps=1.96 $ minimum, write end has no deadline
 XM72 write_done_p2 write_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ minimum, write end has no deadline
+
+* precharge release on a read waits for the output latches: sae delayed by two long-l stages,
+* so pre_b falls after the wordline is down and after dout has settled, and the precharge
+* current does not flow while the latches resolve
+XM143 sae_d sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l sets the delay, about 0.2 ns a stage at tt
+XM144 sae_d sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l sets the delay
+XM145 sae_late sae_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l sets the delay
+XM146 sae_late sae_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l sets the delay; its rise ends the precharge release
 
 * replica detector
 XM73 trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on rbl

@@ -152,3 +152,48 @@ def test_expected_dout_holds_through_writes():
     assert sequence.expected(cycles) == [None, 0x11, 0x11, 0x11, 0x22]
     with pytest.raises(ValueError):
         sequence.expected([sequence.read(4)])
+
+
+ORDER_NOMINAL = {"xmacro.pre_b": (1.3, 2.8), "xmacro.wl15": (1.8, 2.6), "xmacro.rwl": (1.7, 2.4), "xmacro.iso": (2.3, 9.0),
+                 "xmacro.sae": (2.45, 9.0), "dout0": (2.7, None), "dout1": (2.75, None)}
+
+
+def order_case(name, changes=None):
+    """One read from 1 ns on: (rise, fall) of each control in ns; a dout falls at its time; wl0 stays low."""
+    events = ORDER_NOMINAL | (changes or {})
+    # the signals are piecewise linear, so the coarse grid plus every ramp's ends holds them exactly
+    corners = [at for pair in events.values() for at in pair if at is not None]
+    time = np.unique(np.concatenate([np.linspace(0, 10, 101), corners, np.add(corners, 0.02)])) * NS
+    columns = {"xmacro.wl0": np.zeros_like(time)}
+    for name_, (up, down) in events.items():
+        if name_.startswith("dout"):
+            columns[name_] = 1.8 - np.clip((time - up * NS) / (0.02 * NS), 0, 1) * 1.8 if up is not None else np.full_like(time, 1.8)
+        else:
+            rise = np.clip((time - up * NS) / (0.02 * NS), 0, 1)
+            fall = np.clip((time - down * NS) / (0.02 * NS), 0, 1)
+            columns[name_] = (rise - fall) * 1.8
+    table = read_table(write_case(name, ["time", *columns], np.column_stack([time, *columns.values()])))
+    return readout.read_order_errors(table, 1 * NS, 9.5 * NS, readout.WORDLINES, ["dout0", "dout1"], 1.8)
+
+
+def test_read_order_nominal():
+    assert order_case("readout_order.dat") == 0
+
+
+def test_read_order_precharge_before_the_last_output():
+    # pre_b falls between the two outputs, with the late output first or second in the list
+    assert order_case("readout_order_late1.dat", {"xmacro.pre_b": (1.3, 2.72)}) == 1
+    assert order_case("readout_order_late0.dat", {"xmacro.pre_b": (1.3, 2.72), "dout0": (2.75, None), "dout1": (2.7, None)}) == 1
+
+
+def test_read_order_swapped_edges():
+    # sae before iso is one error; pre_b falling before the wordline and both outputs is two
+    assert order_case("readout_order_sae.dat", {"xmacro.sae": (2.2, 9.0)}) == 1
+    assert order_case("readout_order_early.dat", {"xmacro.pre_b": (1.3, 2.5)}) == 2
+
+
+def test_read_order_missing_event_fails():
+    with pytest.raises(WaveformError, match="dout1 does not"):
+        order_case("readout_order_stuck.dat", {"dout1": (None, None)})
+    with pytest.raises(WaveformError, match="0 of the saved wordlines"):
+        order_case("readout_order_nowl.dat", {"xmacro.wl15": (9.7, 9.8)})
