@@ -49,16 +49,16 @@ Precharge before the wordline fell
    On a write, pre_b fell 0.53 ns and later 0.05 ns before the wordline. Fix: the write end is taken from wl_en delayed by three inverters, and the wordline fall was made faster.
 
 Precharge released before the outputs settled
-   In the tt read waveform of the first complete macro, pre_b fell 0.24 ns after sae, only 80 ps after the wordline's half-rail fall, and dout crossed half rail 0.2 ns later still (sf: 0.45 ns later). The sense amplifiers were already isolated, so no read failed, but the precharge fought the cell through a wordline that was still partly on, and drew its current while the output latches switched. Cause: pre_b was released by sae directly. Fix: sae delayed by two inverters at L = 0.7 um releases pre_b; it now falls 0.18 ns after the last dout at tt and 0.31 ns at sf (read bench, one corner each), for about 0.03 pJ more a read. The read bench now counts read events out of order (project row read_order), and the control bench checks that pre_b falls after the wordline on a read.
+   In the tt read waveform of the first complete macro, pre_b fell 0.24 ns after sae, only 80 ps after the wordline's half-rail fall, and dout crossed half rail 0.2 ns later still (sf: 0.45 ns later). The sense amplifiers were already isolated, so no read failed, but the precharge fought the cell through a wordline that was still partly on, and drew its current while the output latches switched. Cause: pre_b was released by sae directly. Fix: sae delayed by two inverters at L = 0.7 um releases pre_b; it now falls 0.17 to 0.31 ns after the last dout over the five corners (0.18 ns at tt; read bench of the sign-off run of 2026-12-25 on commit 2961fef), for about 0.03 pJ more a read. The read bench now counts read events out of order (project row read_order), and the control bench checks that pre_b falls after the wordline on a read.
 
 Whole macro
 -----------
 
 Read energy over the limit (open)
-   The first complete macro drew 3.84 pJ per read at tt, 1.8 V, 27 C against the 2 pJ limit. A run with each block group on its own supply split it as control 1.28 pJ, precharge 0.71 pJ, decoder 0.69 pJ, sense amplifiers 0.42 pJ, output latches 0.39 pJ and input latches 0.27 pJ. The control lines (pre_b, iso, sae, clk_int, wl_en) alone held about 215 fF, and the replica bitline was discharged to 0 V because rwl stayed on about 0.5 ns after the trip. Two recorded attempts (signoff/attempts) brought it to 2.84 pJ: five replica cells on a smaller rbl capacitor, a two-stage rwl path that ends sooner after the trip, and smaller drivers, decoder gates, isolation devices, sense pair, output latch, precharge and write driver. About 1.1 pJ of what remains is set by the wordline's access gates, the dout loads, the estimated wire loads and the bitline restore, so the limit needs a change of the cell or of the bitline capacitance.
+   The first complete macro drew 3.84 pJ per read at tt, 1.8 V, 27 C against the 2 pJ limit. A run with each block group on its own supply split it as control 1.28 pJ, precharge 0.71 pJ, decoder 0.69 pJ, sense amplifiers 0.42 pJ, output latches 0.39 pJ and input latches 0.27 pJ. The control lines (pre_b, iso, sae, clk_int, wl_en) alone held about 215 fF, and the replica bitline was discharged to 0 V because rwl stayed on about 0.5 ns after the trip. Two recorded attempts (signoff/attempts) brought it to 2.84 pJ, and the later delay of the precharge release to 2.87 pJ (sign-off run of 2026-12-25 on commit 2961fef): five replica cells on a smaller rbl capacitor, a two-stage rwl path that ends sooner after the trip, and smaller drivers, decoder gates, isolation devices, sense pair, output latch, precharge and write driver. About 1.1 pJ of what remains is set by the wordline's access gates, the dout loads, the estimated wire loads and the bitline restore, so the limit needs a change of the cell or of the bitline capacitance.
 
 Bitline undershoot at the wordline's fall
    rbl undershoots to -0.27 V at tt when rwl falls, and every data wordline's fall pulls both bitlines of each column down by about 50 mV. Cause: the channel charge of the long (L = 2 um) access devices is dumped onto the bitlines when the wordline turns off. Ending rwl sooner after the trip did not remove it. It is left as it is, since the precharge restores both lines before the next access.
 
 Standby leakage (open, stretch)
-   The macro draws 8.4 uA at ff, 1.95 V, 85 C with the clock stopped, against the 1 uA stretch row.
+   The macro draws 4.30 uA at ff, 1.95 V, 85 C with the clock stopped (sign-off run of 2026-12-25 on commit 2961fef; 8.4 uA before the smaller periphery of the second energy attempt), against the 1 uA stretch row.

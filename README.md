@@ -25,36 +25,37 @@ Mekta is a 16-word by 8-bit single-port SRAM macro in SKY130, built from nfet_01
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads; no layout is drawn yet. They come from spec/table.md and spec/values.csv of the sign-off run of 2026-12-25 on commit b067be6, run by `.ci/run` in a clean clone with an empty HOME (verdict SIGNOFF OPEN). Corners: tt 1.8 V 27 C; ss 1.5 V 0 C; ff 1.95 V 85 C; sf 1.5 V 0 C; fs 1.95 V 85 C. Where a row has several values at a corner (one a read, bit or sample), the range is given.
+All figures below are from the schematic with estimated wire loads; no layout is drawn yet. They come from spec/table.md and spec/values.csv of the sign-off run of 2026-12-25 on commit 2961fef, run by `.ci/run` in a clean clone with an empty HOME (verdict SIGNOFF OPEN). Corners: tt 1.8 V 27 C; ss 1.5 V 0 C; ff 1.95 V 85 C; sf 1.5 V 0 C; fs 1.95 V 85 C. Where a row has several values at a corner (one a read, bit or sample), the range is given.
 
 | Row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | pattern_tt: checkerboard and inverse at 50 MHz (bits) | 0 | 0 | | | | | met |
 | pattern: all 16 words, read back at 50 MHz (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| access: clock edge to dout at half rail (ns) | at most 6 | 1.89 to 1.94 | 3.50 to 3.60 | 1.48 to 1.52 | 2.99 to 3.01 | 1.73 to 1.81 | met |
-| differential at sense enable (mV) | 90 to 350 | 189.8 to 190.0 | 172.9 to 173.1 | 198.6 to 198.8 | 203.6 to 203.8 | 167.5 to 167.9 | met |
-| read_energy per access (pJ) | at most 2 | 2.63 to 2.84 | | | | | missed, open |
+| access: clock edge to dout at half rail (ns) | at most 6 | 1.90 to 1.95 | 3.51 to 3.61 | 1.49 to 1.52 | 3.00 to 3.02 | 1.74 to 1.82 | met |
+| differential at sense enable (mV) | 90 to 350 | 191.5 to 191.6 | 174.1 to 174.3 | 200.3 to 200.5 | 205.4 to 205.6 | 168.8 to 169.2 | met |
+| read_energy per access (pJ) | at most 2 | 2.66 to 2.87 | | | | | missed, open |
 | sa_offset sigma, 60 samples (mV) | at most 12 | 6.92 | | | | | met |
 | read_snm at 1.5 V, 0 and 85 C, mean minus 4 sigma (mV) | at least 50 | 341.8 to 364.0 | 357.4 to 375.3 | 327.0 to 352.7 | 303.8 to 325.9 | 375.5 to 396.5 | met |
 | write_trip at 1.5 V, 0 and 85 C, mean minus 4 sigma (mV) | at least 150 | 389.7 to 405.5 | 353.7 to 372.4 | 421.2 to 436.2 | 434.9 to 452.1 | 341.1 to 356.7 | met |
 | leakage, standby at 1.95 V, 85 C (uA) | at most 1 (stretch) | | | 4.30 | | | missed (stretch, gates nothing) |
 | write_at_speed: mismatched cells not written by a short pulse (cells) | 0 | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | control_sequence: control order errors (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met (project row) |
+| read_order: read events out of order (events) | 0 | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | model_access, bist, bist_reset, flow_setup, flow_hold, flow_route | | | | | | | not built yet, open |
 
-Every open row is listed with its reason in signoff/pending. The whole `make check` took 707 s of wall time on 8 cores (the sign-off spec check 705 s of it).
+Every open row is listed with its reason in signoff/pending. The whole `make check` took 735 s of wall time on 8 cores (the sign-off spec check 733 s of it).
 
-The read budget (`make budget`, run on 2026-12-25 on the same commit) beside the read bench at tt:
+The read budget (`make budget`, run on 2026-12-25 on commit b067be6; the later change of the precharge release does not enter it) beside the read bench at tt:
 
 | Figure at tt | Budget | Read bench |
 |---|---|---|
-| bitline differential at sense enable | 224 mV (from I_CELL, C_BL, C_RBL, the trip voltage and t_D of block simulations) | 190 mV |
-| read energy | 1.70 pJ (the node lines only; internal nodes of control, latches and decoder left out) | 2.63 to 2.84 pJ |
-| needed differential | 40 mV (6 sigma of a 24-seed offset, mean offset, kT/C noise, weakest of 128 cells) | smallest differential 167 mV (fs) |
+| bitline differential at sense enable | 224 mV (from I_CELL, C_BL, C_RBL, the trip voltage and t_D of block simulations) | 191.5 to 191.6 mV |
+| read energy | 1.70 pJ (the node lines only; internal nodes of control, latches and decoder left out) | 2.66 to 2.87 pJ |
+| needed differential | 40 mV (6 sigma of a 24-seed offset, mean offset, kT/C noise, weakest of 128 cells); with the sign-off run's 60-sample sigma of 6.92 mV it would be 52 mV | smallest differential 168.8 mV (fs) |
 
-The budget's centred replica count is 8; the array has 5, on a smaller rbl capacitor, which keeps every corner inside the differential limit with less replica-bitline energy (budget 195 to 255 mV over the corners, bench 167 to 204 mV).
+The budget's centred replica count is 8; the array has 5, on a smaller rbl capacitor, which keeps every corner inside the differential limit with less replica-bitline energy (budget 195 to 255 mV over the corners, bench 168.8 to 205.6 mV).
 
-The tt read waveform of the same run (doc/read_tt.png) shows the order pre_b up, wl_en, wordline and rwl up, rbl falling, the trip, wl_en, wordline and rwl down, iso, sae, dout, pre_b down:
+The tt read waveform of the same run (doc/read_tt.png) shows pre_b up, wl_en, wordline and rwl up, rbl falling, the trip, then wl_en down, iso, sae, rwl and the wordline down (the wordline falls through the decoder, about 0.17 ns after sae, with the sense amplifiers already isolated), dout, and pre_b down about 0.18 ns after the last dout:
 
 ![tt read](doc/read_tt.png)
 
