@@ -10,9 +10,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # generated netlists and decks must match their generators
-generated:
-	$(PYTHON) spice/array.py
-	$(PYTHON) benches/decks.py
+generated: decks
 	git diff --exit-code -- spice/array.spice benches/read.sp benches/pattern.sp benches/standby.sp
 
 signoff: generated

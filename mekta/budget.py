@@ -19,10 +19,12 @@ COLUMNS = 8
 CELLS = 128
 WEAKEST_SIGMA = 2.7  # the weakest of 128 cells
 OFFSET_SEEDS = 24
-DIFFERENTIAL_LIMITS_MV = (90, 350)
+# the specification's limits, from its limits file
+DIFFERENTIAL_LIMITS_MV = spice.limit("differential")
+ENERGY_LIMIT_PJ = spice.limit("read_energy")[1]
+OFFSET_LIMIT_MV = spice.limit("sa_offset")[1]
+# the design aim inside the differential limits (low, high, centre for tt), with room for mismatch and layout
 DIFFERENTIAL_AIM_MV = (110, 300, 180)
-ENERGY_LIMIT_PJ = 2.0
-OFFSET_LIMIT_MV = 12
 WORKERS = int(os.environ.get("BUDGET_JOBS", "4"))
 
 
@@ -141,7 +143,7 @@ def main():
         both |= {"dv": total, "tau": tau, "sense_time": tau * math.log(corner["vdd"] / total)}
         result["corners"][name] = both
         print(f"{name:8}{both['i_cell'] * 1e6:10.1f}{both['bl'] * 1e15:9.1f}{both['rbl'] * 1e15:9.1f}{both['v_trip']:9.3f}"
-              f"{both['t_d'] * 1e12:8.0f}{tracked * 1e3:9.0f}{untracked * 1e3:10.0f}{total * 1e3:7.0f}{'90 to 350':>10}")
+              f"{both['t_d'] * 1e12:8.0f}{tracked * 1e3:9.0f}{untracked * 1e3:10.0f}{total * 1e3:7.0f}{'{} to {}'.format(*DIFFERENTIAL_LIMITS_MV):>10}")
     print(f"replica cells: {count} in the array; {chosen} puts every corner nearest the aim of "
           f"{DIFFERENTIAL_AIM_MV[0]} to {DIFFERENTIAL_AIM_MV[1]} mV ({', '.join(f'{n} {v:.0f}' for n, v in by_count.items())})")
 
@@ -152,7 +154,7 @@ def main():
     print("\nNeeded differential at tt (mV)")
     for label, value in [(f"6 sigma of offset ({OFFSET_SEEDS} seeds, sigma {sigma_offset:.2f} mV, limit {OFFSET_LIMIT_MV} mV)", 6 * sigma_offset * 1e-3),
                          (f"mean offset ({mean_offset:+.2f} mV)", abs(mean_offset) * 1e-3),
-                         (f"3 sigma of kT/C noise, latch nodes of {tt['c_node'] * 1e15:.1f} fF (estimate from .noise-free kT/C)", 3 * noise),
+                         (f"3 sigma of kT/C noise on both latch nodes of {tt['c_node'] * 1e15:.1f} fF", 3 * noise),
                          (f"weakest of {CELLS} cells ({WEAKEST_SIGMA} x {cell_sigma:.2%} of cell current)", weakest)]:
         print(f"  {label:95}{value * 1e3:7.1f}")
     worst = min(corner["dv"] for corner in result["corners"].values())

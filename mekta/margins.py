@@ -62,6 +62,13 @@ def statistics(samples):
     return {"mean": mean, "sigma": sigma, "mean_minus_4sigma": mean - SIGMAS * sigma}
 
 
+def summary_mv(samples):
+    """The bench figures of a set of margins in volts: mean minus 4 sigma, mean and sigma, in mV."""
+    figures = statistics(samples)
+    return {"mean_minus_4sigma_mv": 1e3 * figures["mean_minus_4sigma"], "mean_mv": 1e3 * figures["mean"],
+            "sigma_mv": 1e3 * figures["sigma"]}
+
+
 def trip_voltage(time, bitline, node, other, start, end, name="cell"):
     """Bitline voltage at which a cell flips while that bitline ramps down from start to end.
 
@@ -116,14 +123,7 @@ def post_snm(folder):
         lobes.extend(pair)
         margins.append(min(pair))
 
-    figures = statistics(lobes)
-    return {
-        "mean_minus_4sigma_mv": 1e3 * figures["mean_minus_4sigma"],
-        "mean_mv": 1e3 * figures["mean"],
-        "sigma_mv": 1e3 * figures["sigma"],
-        "min_cell_mv": 1e3 * min(margins),
-        "cells": len(margins),
-    }
+    return summary_mv(lobes) | {"min_cell_mv": 1e3 * min(margins), "cells": len(margins)}
 
 
 def post_write_trip(folder):
@@ -142,12 +142,4 @@ def post_write_trip(folder):
             if value_at(time, high, WRITE_CHECKS[side]) >= value_at(time, low, WRITE_CHECKS[side]):
                 failures += 1
 
-    figures = statistics(trips)
-    return {
-        "mean_minus_4sigma_mv": 1e3 * figures["mean_minus_4sigma"],
-        "mean_mv": 1e3 * figures["mean"],
-        "sigma_mv": 1e3 * figures["sigma"],
-        "min_mv": 1e3 * min(trips),
-        "write_fails": failures,
-        "cells": len(trips) // 2,
-    }
+    return summary_mv(trips) | {"min_mv": 1e3 * min(trips), "write_fails": failures, "cells": len(trips) // 2}

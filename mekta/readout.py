@@ -7,6 +7,7 @@ from .waveform import WaveformError, crossings, first_crossing, read_table, valu
 
 NS = 1e-9
 MIDRAIL = (0.2, 0.8)
+CYCLE_END_NS = 0.2
 
 
 def supply(table):
@@ -28,13 +29,17 @@ def word_at(table, names, at, vdd):
     return word
 
 
-def bit_errors(table, cycles, names, vdd, start=None, before_ns=0.2):
+def cycle_ends(cycles):
+    """The time at which each cycle's outputs and storage nodes are judged: 0.2 ns before the next edge."""
+    return [sequence.edge_ns(index + 1) * NS - CYCLE_END_NS * NS for index in range(len(cycles))]
+
+
+def bit_errors(table, cycles, names, vdd, start=None):
     """Wrong bits of dout at the end of each cycle, from the first read on."""
     errors = []
-    for index, wanted in enumerate(sequence.expected(cycles, start)):
+    for (index, wanted), at in zip(enumerate(sequence.expected(cycles, start)), cycle_ends(cycles)):
         if wanted is None:
             continue
-        at = sequence.edge_ns(index + 1) * NS - before_ns * NS
         found = word_at(table, names, at, vdd)
         for bit in range(len(names)):
             if (found ^ wanted) >> bit & 1:
@@ -136,12 +141,11 @@ SAE = "xmacro.sae"
 TIMING = [f"xmacro.{net}" for net in ("pre_b", "wl_en", "wl0", "wl15", "rwl", "rbl", "iso", "wen")]
 STORAGE_NODES = 2 * sequence.WORDS * sequence.BITS
 WORDLINES = ["xmacro.wl0", "xmacro.wl15"]
-ORDER = ["xmacro.pre_b", "xmacro.rwl", "xmacro.iso", *WORDLINES]
 
 
 def post_read(folder):
     cycles = sequence.read_cycles()
-    table = read_table(folder / "read.dat", ["clk", SAE, "vdd", "i(vsupply)", *DOUT, *sum(COLUMNS, ()), *ORDER],
+    table = read_table(folder / "read.dat", ["clk", SAE, "vdd", "i(vsupply)", *DOUT, *sum(COLUMNS, ()), *TIMING],
                        until=sequence.end_ns(cycles) * NS)
     vdd = supply(table)
     words = sequence.expected(cycles, sequence.READ_START)
@@ -155,7 +159,7 @@ def post_read(folder):
         figures["energy_pj"].append(energy(table, "i(vsupply)", vdd, start, stop) * 1e12)
         figures["order_errors"].append(read_order_errors(table, edge, stop, WORDLINES, DOUT, vdd))
     errors = bit_errors(table, cycles, DOUT, vdd, sequence.READ_START)
-    check_storage(folder, [sequence.edge_ns(index + 1) * NS - 0.2 * NS for index in range(len(cycles))], vdd, STORAGE_NODES)
+    check_storage(folder, cycle_ends(cycles), vdd, STORAGE_NODES)
     return figures | {"bit_errors": len(errors)}
 
 
@@ -164,7 +168,7 @@ def post_pattern(folder):
     table = read_table(folder / "pattern.dat", ["clk", "vdd", *DOUT], until=sequence.end_ns(cycles) * NS)
     vdd = supply(table)
     errors = bit_errors(table, cycles, DOUT, vdd)
-    check_storage(folder, [sequence.edge_ns(index + 1) * NS - 0.2 * NS for index in range(len(cycles))], vdd, STORAGE_NODES)
+    check_storage(folder, cycle_ends(cycles), vdd, STORAGE_NODES)
     return {"bit_errors": len(errors), "cycles": len(cycles)}
 
 

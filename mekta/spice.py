@@ -23,6 +23,14 @@ def corners():
     return found
 
 
+def limit(name):
+    """(min, max) of a row of the specification's limits file, None where the row has no such bound."""
+    for row in tomllib.loads(LIMITS.read_text())["spec"]:
+        if row["name"] == name:
+            return row.get("min"), row.get("max")
+    raise KeyError(f"{LIMITS} has no row {name}")
+
+
 def corner(name):
     for one in corners():
         if one["name"] == name:
