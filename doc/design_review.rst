@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - With the detector-to-sae delay taken from the access budget (0.22 ns) and a cell current of 0.7 mV/ps on the bitline, the untracked part of the differential alone is 154 mV at tt, and the fs corner exceeds 350 mV. The plan's bitline capacitance also left out the sense node.
      - high
-     - I_CELL/C_BL near 0.35 mV/ps counting the sense node (long access device, a MIM capacitor on every bitline and on rbl), the detector driving iso and sae directly, and the replica count chosen by the budget from simulated figures at every corner.
+     - I_CELL/C_BL near 0.35 mV/ps counting the sense node (long access device, a MIM capacitor on every bitline and on rbl), the detector driving iso and sae directly, and the replica count checked by the budget from simulated figures at every corner. The budget's count nearest the centre of its aim is 8; the array has 5 on a smaller rbl capacitor, which the budget also puts inside the aim at every corner (196 to 256 mV, ``make budget`` of 2026-12-25 on commit e45342b), for less replica-bitline energy.
      - Sign-off row differential (read bench, every corner); ``make budget`` prints its predicted differential beside the read bench's at tt.
    * - R2
      - Sense latches with large devices, clocked input latches, output loads and a replica bitline discharged to ground put read energy at 1.9 to 2.4 pJ against the 2 pJ limit.

@@ -45,15 +45,15 @@ All figures below are from the schematic with estimated wire loads; no layout is
 
 Every open row is listed with its reason in signoff/pending. The whole `make check` took 735 s of wall time on 8 cores (the sign-off spec check 733 s of it).
 
-The read budget (`make budget`, run on 2026-12-25 on commit b067be6; the later change of the precharge release does not enter it) beside the read bench at tt:
+The read budget (`make budget`, run on 2026-12-25 on commit e45342b, whose circuits are those of the sign-off run) beside the read bench at tt:
 
 | Figure at tt | Budget | Read bench |
 |---|---|---|
-| bitline differential at sense enable | 224 mV (from I_CELL, C_BL, C_RBL, the trip voltage and t_D of block simulations) | 191.5 to 191.6 mV |
-| read energy | 1.70 pJ (the node lines only; internal nodes of control, latches and decoder left out) | 2.66 to 2.87 pJ |
+| bitline differential at sense enable | 225 mV (from I_CELL, C_BL, C_RBL, the trip voltage and t_D of block simulations) | 191.5 to 191.6 mV |
+| read energy | 1.71 pJ (the node lines only; internal nodes of control, latches and decoder left out) | 2.66 to 2.87 pJ |
 | needed differential | 40 mV (6 sigma of a 24-seed offset, mean offset, kT/C noise, weakest of 128 cells); with the sign-off run's 60-sample sigma of 6.92 mV it would be 52 mV | smallest differential 168.8 mV (fs) |
 
-The budget's centred replica count is 8; the array has 5, on a smaller rbl capacitor, which keeps every corner inside the differential limit with less replica-bitline energy (budget 195 to 255 mV over the corners, bench 168.8 to 205.6 mV).
+The budget's centred replica count is 8; the array has 5, on a smaller rbl capacitor, which keeps every corner inside the differential limit with less replica-bitline energy (budget 196 to 256 mV over the corners, bench 168.8 to 205.6 mV).
 
 The tt read waveform of the same run (doc/read_tt.png) shows pre_b up, wl_en, wordline and rwl up, rbl falling, the trip, then wl_en down, iso, sae, rwl and the wordline down (the wordline falls through the decoder, about 0.17 ns after sae, with the sense amplifiers already isolated), dout, and pre_b down about 0.18 ns after the last dout:
 
