@@ -25,7 +25,7 @@ Mekta is a 16-word by 8-bit single-port SRAM macro in SKY130, built from nfet_01
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads; no layout is drawn yet. They come from spec/table.md and spec/values.csv of the sign-off run of 2026-12-25 on commit 2961fef, run by `.ci/run` in a clean clone with an empty HOME (verdict SIGNOFF OPEN). Corners: tt 1.8 V 27 C; ss 1.5 V 0 C; ff 1.95 V 85 C; sf 1.5 V 0 C; fs 1.95 V 85 C. Where a row has several values at a corner (one a read, bit or sample), the range is given.
+All figures below are from the schematic with estimated wire loads; no layout is drawn yet. They come from spec/table.md and spec/values.csv of the sign-off run of 2026-12-25 on commit 50ff87b, run by `.ci/run` in a clean clone with an empty HOME (verdict SIGNOFF OPEN). Corners: tt 1.8 V 27 C; ss 1.5 V 0 C; ff 1.95 V 85 C; sf 1.5 V 0 C; fs 1.95 V 85 C. Where a row has several values at a corner (one a read, bit or sample), the range is given.
 
 | Row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ All figures below are from the schematic with estimated wire loads; no layout is
 | read_order: read events out of order (events) | 0 | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | model_access, bist, bist_reset, flow_setup, flow_hold, flow_route | | | | | | | not built yet, open |
 
-Every open row is listed with its reason in signoff/pending. The whole `make check` took 735 s of wall time on 8 cores (the sign-off spec check 733 s of it).
+Every open row is listed with its reason in signoff/pending. The whole `make check` took 794 s of wall time on 8 cores (the sign-off spec check 792 s of it). An earlier run of the same circuits on commit 2961fef gave the same figures in 735 s.
 
 The read budget (`make budget`, run on 2026-12-25 on commit e45342b, whose circuits are those of the sign-off run) beside the read bench at tt:
 
@@ -55,7 +55,7 @@ The read budget (`make budget`, run on 2026-12-25 on commit e45342b, whose circu
 
 The budget's centred replica count is 8; the array has 5, on a smaller rbl capacitor, which keeps every corner inside the differential limit with less replica-bitline energy (budget 196 to 256 mV over the corners, bench 168.8 to 205.6 mV).
 
-The tt read waveform of the same run (doc/read_tt.png) shows pre_b up, wl_en, wordline and rwl up, rbl falling, the trip, then wl_en down, iso, sae, rwl and the wordline down (the wordline falls through the decoder, about 0.17 ns after sae, with the sense amplifiers already isolated), dout, and pre_b down about 0.18 ns after the last dout:
+The tt read waveform (doc/read_tt.png, drawn by doc/plots.py from the read tables of the run on 2961fef) shows pre_b up, wl_en, wordline and rwl up, rbl falling, the trip, then wl_en down, iso, sae, rwl and the wordline down (the wordline falls through the decoder, about 0.17 ns after sae, with the sense amplifiers already isolated), dout, and pre_b down about 0.18 ns after the last dout:
 
 ![tt read](doc/read_tt.png)
 
