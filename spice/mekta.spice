@@ -10,6 +10,8 @@
 .include write_driver.spice
 .include sense_amp.spice
 .include output_latch.spice
+.include column_load.spice
+.include replica_load.spice
 
 .subckt mekta clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss
@@ -62,6 +64,14 @@ xsa4 bl4 blb4 iso sae out4 outb4 vdd vss sense_amp
 xsa5 bl5 blb5 iso sae out5 outb5 vdd vss sense_amp
 xsa6 bl6 blb6 iso sae out6 outb6 vdd vss sense_amp
 xsa7 bl7 blb7 iso sae out7 outb7 vdd vss sense_amp
+xload0 bl0 blb0 vss column_load
+xload1 bl1 blb1 vss column_load
+xload2 bl2 blb2 vss column_load
+xload3 bl3 blb3 vss column_load
+xload4 bl4 blb4 vss column_load
+xload5 bl5 blb5 vss column_load
+xload6 bl6 blb6 vss column_load
+xload7 bl7 blb7 vss column_load
 xol0 out0 outb0 dout0 vdd vss output_latch
 xol1 out1 outb1 dout1 vdd vss output_latch
 xol2 out2 outb2 dout2 vdd vss output_latch
@@ -78,6 +88,7 @@ xol7 out7 outb7 dout7 vdd vss output_latch
 xpre_r rbl vdd pre_b vdd precharge
 xwd_r rbl vdd vss vss vdd vss write_driver
 xsa_r rbl vdd vss vss out_r outb_r vdd vss sense_amp
+xload_r rbl vss replica_load
 
 * wire loads
 * Estimates at 0.2 fF/um until the macro is drawn: bitlines 60 um, wordlines and
