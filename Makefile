@@ -1,8 +1,9 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/mekta.toml
 CORNER ?= tt
 
-.PHONY: check test generated signoff sim budget decks
+.PHONY: check test generated signoff sim budget decks layout
 
 check: test signoff
 
@@ -27,3 +28,7 @@ decks:
 
 budget:
 	$(PYTHON) -m mekta.budget
+
+# needs a python with the klayout module
+layout:
+	$(KLAYOUT_PYTHON) layout/array.py

@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""Draws the bitcell array of spice/array.spice into build/layout/array.gds."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+ROWS = 16
+COLUMNS = 8
+REPLICAS = 5
+WIDTH = 4.96
+HEIGHT = 4.54
+CENTRE = WIDTH / 2
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# bitline contacts, wordline contacts and the wordline track in met2
+BITLINE_X = 0.625
+WORDLINE_X = 1.11
+WORDLINE_Y = 1.08
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
+
+    def pair(self, layer, x0, y0, x1, y1):
+        """A box and its mirror image about the cell's vertical centre line."""
+        self.box(layer, x0, y0, x1, y1)
+        self.box(layer, WIDTH - x1, y0, WIDTH - x0, y1)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def licon(self, x, y, poly=False):
+        self.square("licon", x, y, 0.17)
+        if poly:
+            self.square("npc", x, y, 0.37)
+
+    def mcon(self, x, y):
+        self.square("mcon", x, y, 0.17)
+
+    def via(self, x, y):
+        self.square("via", x, y, 0.15)
+
+    def place(self, child, x, y, mirrored=False):
+        transform = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), transform))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def core(layout):
+    """Devices and inner wiring shared by the bitcell and the replica cell.
+
+    Rows are mirrored about their top and bottom edges, so the bitline, vdd and vss contacts on
+    those edges are shared with the next row; each cell draws them whole.
+    """
+    cell = Drawing(layout, "cell_core")
+    h = HEIGHT
+
+    # wells and implants
+    cell.box("nwell", 1.405, -0.4, WIDTH - 1.405, h + 0.4)
+    cell.pair("psdm", -0.27, -0.4, 0.27, h + 0.4)
+    cell.pair("nsdm", 0.29, -0.4, 1.33, h + 0.4)
+    cell.pair("psdm", 1.405, -0.4, 2.21, h + 0.4)
+    cell.box("psdm", 2.21, 0.33, WIDTH - 2.21, h + 0.4)
+    cell.box("nsdm", 2.21, -0.33, WIDTH - 2.21, 0.33)
+
+    # substrate taps along both sides, contacted on the vss edge
+    cell.pair("tap", -0.145, 0, 0.145, h)
+    for x in (0, WIDTH):
+        cell.licon(x, h)
+        cell.mcon(x, h)
+    cell.pair("li", -0.165, h - 0.085, 0.79, h + 0.085)
+
+    # nmos column: access device (l 2) below, pull-down (w 0.64, l 0.5) above
+    # The diffusion widens 0.075 above the access gate, clear of its poly, and 0.25 below the
+    # pull-down gate, so the q contact sits in a 0.325 gap between the two gates.
+    cell.pair("diff", 0.415, -0.14, 0.835, 2.215)
+    cell.pair("diff", 0.415, 2.215, 1.055, h + 0.14)
+    for x in (BITLINE_X, WIDTH - BITLINE_X):
+        cell.licon(x, 0)
+        cell.licon(x, 2.28)
+        cell.licon(x, h)
+        cell.mcon(x, 0)
+    cell.pair("li", 0.525, -0.165, 0.725, 0.165)
+
+    # pmos column: pull-up (w 0.42, l 4), source on the bitline edge
+    cell.pair("diff", 1.585, -0.14, 2.005, 4.405)
+    for x in (1.795, WIDTH - 1.795):
+        cell.licon(x, 0)
+        cell.licon(x, 4.28)
+
+    # nwell tap between the pull-ups, joined to their sources
+    cell.box("tap", CENTRE - 0.145, -0.205, CENTRE + 0.145, 0.205)
+    cell.licon(CENTRE, 0)
+    cell.mcon(CENTRE, 0)
+    cell.box("li", 1.63, -0.085, WIDTH - 1.63, 0.085)
+
+    # access gates, contacted beside the nmos column
+    cell.pair("poly", 0.285, 0.14, 1.245, 2.14)
+    for x in (WORDLINE_X, WIDTH - WORDLINE_X):
+        cell.licon(x, WORDLINE_Y, poly=True)
+        cell.mcon(x, WORDLINE_Y)
+    cell.pair("li", 1.01, 0.915, 1.21, 1.245)
+    cell.pair("met1", 0.98, 0.9, 1.24, 1.26)
+
+    # inverter gates: pull-down arm and pull-up block
+    cell.pair("poly", 0.285, 2.465, 1.455, 2.965)
+    cell.pair("poly", 1.455, 0.14, 2.135, 4.14)
+
+    # cross-coupling: q reaches the right gate at the top of the centre, qb the left gate below it
+    cell.box("poly", 2.135, 2.835, 2.615, 3.165)
+    cell.licon(CENTRE, 3.0, poly=True)
+    cell.box("poly", 2.345, 3.685, 2.825, 4.015)
+    cell.licon(CENTRE, 3.85, poly=True)
+    cell.box("li", 0.46, 2.195, 1.42, 2.365)
+    cell.box("li", 1.25, 2.195, 1.42, 4.365)
+    cell.box("li", 1.25, 4.195, 2.565, 4.365)
+    cell.box("li", 2.395, 3.685, 2.565, 4.365)
+    cell.box("li", WIDTH - 1.42, 2.195, WIDTH - 0.46, 2.365)
+    cell.box("li", WIDTH - 1.42, 2.195, WIDTH - 1.25, 4.365)
+    cell.box("li", 2.735, 4.195, WIDTH - 1.25, 4.365)
+    cell.box("li", 2.735, 2.915, 2.905, 4.365)
+    cell.box("li", 2.315, 2.915, 2.905, 3.085)
+
+    # bitlines and supply rails
+    cell.pair("met1", 0.51, -0.2, 0.74, h + 0.2)
+    cell.pair("met1", -0.145, -0.2, 0.145, h + 0.2)
+    cell.box("met1", CENTRE - 0.115, -0.2, CENTRE + 0.115, h + 0.2)
+    return cell
+
+
+def bitcell(layout, base):
+    cell = Drawing(layout, "bitcell")
+    cell.place(base, 0, 0)
+    for x in (WORDLINE_X, WIDTH - WORDLINE_X):
+        cell.via(x, WORDLINE_Y)
+    cell.box("met2", 0, WORDLINE_Y - 0.13, WIDTH, WORDLINE_Y + 0.13)
+    return cell
+
+
+def replica(layout, base, name, on_wordline):
+    """The replica cell: qb held at vdd, the blb-side access gate at vss.
+
+    With on_wordline the bl-side gate is brought up to met2 for rwl; otherwise it goes to vss.
+    """
+    cell = Drawing(layout, name)
+    cell.place(base, 0, 0)
+
+    # qb to the vdd rail
+    cell.mcon(2.82, 3.5)
+    cell.box("met1", CENTRE - 0.115, 3.355, 2.935, 3.645)
+
+    # gate ties to the vss rails
+    cell.box("li", WIDTH - 1.21, WORDLINE_Y - 0.085, WIDTH + 0.165, WORDLINE_Y + 0.085)
+    cell.mcon(WIDTH, WORDLINE_Y)
+    if on_wordline:
+        cell.via(WORDLINE_X, WORDLINE_Y)
+        cell.box("met2", 0.2, WORDLINE_Y - 0.13, CENTRE + 0.185, WORDLINE_Y + 0.13)
+        cell.box("met2", CENTRE - 0.185, WORDLINE_Y - 0.14, CENTRE + 0.185, WORDLINE_Y + 0.14)
+        cell.square("via2", CENTRE, WORDLINE_Y, 0.2)
+    else:
+        cell.box("li", -0.165, WORDLINE_Y - 0.085, 1.21, WORDLINE_Y + 0.085)
+        cell.mcon(0, WORDLINE_Y)
+    return cell
+
+
+def wordline_y(row):
+    """The wordline track of a physical row; odd rows are mirrored."""
+    return (row + 1) * HEIGHT - WORDLINE_Y if row % 2 else row * HEIGHT + WORDLINE_Y
+
+
+def array(layout):
+    base = core(layout)
+    data = bitcell(layout, base)
+    replica_on = replica(layout, base, "replica_rwl", True)
+    tied = replica(layout, base, "replica_tied", False)
+    top = Drawing(layout, "array")
+
+    # physical columns: dummy, 8 data, replica, dummy; physical rows: dummy, 16 data, dummy
+    columns = COLUMNS + 3
+    rows = ROWS + 2
+    replica_column = COLUMNS + 1
+    for row in range(rows):
+        for column in range(columns):
+            word = row - 1
+            if 0 <= word < ROWS and 1 <= column <= COLUMNS:
+                cell = data
+            elif 0 <= word < REPLICAS and column == replica_column:
+                cell = replica_on
+            else:
+                cell = tied
+            mirrored = row % 2 == 1
+            top.place(cell, column * WIDTH, (row + mirrored) * HEIGHT, mirrored)
+
+    # wordlines run out over the left dummy column
+    for word in range(ROWS):
+        y = wordline_y(word + 1)
+        top.box("met2", 0, y - 0.13, WIDTH, y + 0.13)
+        top.label("met2", f"wl{word}", 0.3, y)
+
+    # rwl comes in from below over the replica column
+    x = replica_column * WIDTH + CENTRE
+    top.box("met3", x - 0.165, -2.4, x + 0.165, wordline_y(REPLICAS) + 0.165)
+    top.label("met3", "rwl", x, -2.2)
+
+    # supply straps below and above the array; the dummy bitlines and the replica blb go to vdd
+    span = rows * HEIGHT
+    right = columns * WIDTH
+    straps = {"vdd": [(-0.9, -0.5), (span + 0.5, span + 0.9)], "vss": [(-1.6, -1.2), (span + 1.2, span + 1.6)]}
+    for net, places in straps.items():
+        for y0, y1 in places:
+            top.box("met2", -0.3, y0, right + 0.3, y1)
+        top.label("met2", net, 0.3, sum(places[0]) / 2)
+    to_vdd = [column * WIDTH + CENTRE for column in range(columns)]
+    to_vdd += [column * WIDTH + x for column in (0, columns - 1) for x in (BITLINE_X, WIDTH - BITLINE_X)]
+    to_vdd.append(replica_column * WIDTH + WIDTH - BITLINE_X)
+    for x in to_vdd:
+        top.box("met1", x - 0.145, -0.9, x + 0.145, -0.2)
+        top.box("met1", x - 0.145, span + 0.2, x + 0.145, span + 0.9)
+        for y0, y1 in straps["vdd"]:
+            top.via(x, (y0 + y1) / 2)
+    for column in range(columns + 1):
+        x = column * WIDTH
+        top.box("met1", x - 0.145, -1.6, x + 0.145, span + 1.6)
+        for y0, y1 in straps["vss"]:
+            top.via(x, (y0 + y1) / 2)
+
+    # bitline labels at the foot of each column
+    for column in range(COLUMNS):
+        x = (column + 1) * WIDTH
+        top.label("met1", f"bl{column}", x + BITLINE_X, -0.1)
+        top.label("met1", f"blb{column}", x + WIDTH - BITLINE_X, -0.1)
+    top.label("met1", "rbl", replica_column * WIDTH + BITLINE_X, -0.1)
+    return top
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    array(layout)
+    path = Path(__file__).resolve().parent.parent / "build" / "layout" / "array.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+if __name__ == "__main__":
+    main()
