@@ -62,3 +62,12 @@ Bitline undershoot at the wordline's fall
 
 Standby leakage (open, stretch)
    The macro draws 4.30 uA at ff, 1.95 V, 85 C with the clock stopped (sign-off run of 2026-12-25 on commit 2961fef; 8.4 uA before the smaller periphery of the second energy attempt), against the 1 uA stretch row.
+
+Layout
+------
+
+Metal1 enclosure of the replica cell's qb contact
+   The first drawn array failed both rule decks (KLayout m1.5, Magic met1.5) at every replica and dummy cell. The metal1 strap that ties qb to the vdd rail enclosed its contact by only 0.03 um on two adjacent sides, where the rule asks 0.06 um on one of them. Fix: the strap was widened to 0.06 um above and below the contact.
+
+Bitline capacitance read as zero
+   The first bitline bench printed 0 fF for every bitline. Cause: in ``alter @v$line[acmag] = 1`` ngspice took ``$line[acmag]`` as an index into the loop variable, so no source received its ac magnitude. Fix: ``alter v$line acmag = 1``, which the bench now uses.
