@@ -1,6 +1,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/mekta.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: check test generated signoff sim budget decks layout
@@ -14,10 +15,11 @@ test:
 generated: decks
 	git diff --exit-code -- spice/array.spice benches/read.sp benches/pattern.sp benches/standby.sp
 
-signoff: generated
+# every configuration in signoff/, each to its own verdict
+signoff: generated layout
 	@echo "open items (signoff/pending):"
 	@sed -e '/^\s*$$/d' -e 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 sim: decks
 	signoff sim $(CONFIG) pattern read --corner $(CORNER)
