@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mekta.toml
 CORNER ?= tt
 
-.PHONY: check test generated signoff sim budget decks
+.PHONY: check test generated signoff sim budget decks crossings
 
 check: test signoff
 
@@ -27,3 +27,7 @@ decks:
 
 budget:
 	$(PYTHON) -m mekta.budget
+
+# block benches and the whole macro at the crossings of the supply and temperature ranges, outside ci
+crossings: decks
+	$(PYTHON) crossings/run.py
