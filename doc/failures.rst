@@ -62,3 +62,19 @@ Bitline undershoot at the wordline's fall
 
 Standby leakage (open, stretch)
    The macro draws 4.30 uA at ff, 1.95 V, 85 C with the clock stopped (sign-off run of 2026-12-25 on commit 2961fef; 8.4 uA before the smaller periphery of the second energy attempt), against the 1 uA stretch row.
+
+Crossings
+---------
+
+Pattern read lost at ss, 1.95 V, 0 C (open)
+   The pattern bench at the crossing of the slow process with the high supply and 0 C read 8 bit errors (crossing run of 2026-12-25 on commit a2782a6). Every bit of the last read (word 15, just written with 0x55) kept the previous read's 0xaa. The cells were read correctly (blb0 about 300 mV below bl0 at sense), yet every sense latch repeated its last decision, that of column 0 with about 94 mV against it when the isolation devices turned off. Cause: the pattern bench caps the time step at 0.1 ns, while the sense latch resolves in about 80 ps at this crossing, so the transient solution of the latch is wrong. The same deck with the step capped at 0.05 ns (8.6 minutes on one thread) or at 0.02 ns, as in the read bench (17 minutes), reads no bit error. Fix: none yet. The pattern bench needs a step cap of 0.05 ns or less, which also applies to its sign-off rows at the five corners.
+
+Read energy at the crossings
+   Read energy runs from 1.89 to 3.69 pJ over the crossings, with the highest figure at ff, 1.95 V, 85 C with high capacitors. It follows the square of the supply from the open read energy failure at tt (2.87 pJ at 1.8 V) and is no new failure. The read_energy row binds at tt only.
+
+Sense-amplifier offset bench
+----------------------------
+
+First strobe decides from another tail voltage (open)
+   With XM5 of the sense pair drawn at L = 0.36 um (a trial of the planted fault, offset near -35 mV), 8 of 60 samples at tt gave no offset. The first strobe decided 1 at a differential of -59.7 mV, while the later strobes of the same sample switched near -42 mV. Cause: the first strobe starts from the operating point, with the tail node at 1.37 V, where every later strobe starts near 1.1 V after the previous decision, and the offset of an unbalanced pair depends on that voltage. The clean samples switch within 22 mV of zero, far from the first strobe, so no clean figure is affected. Fix: none in the bench yet. The planted fault lengthens XM6 instead, which moves the switching point away from the first strobe. A strobe before the ramp starts would remove the hazard.
+
