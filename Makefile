@@ -4,7 +4,7 @@ CONFIG := signoff/mekta.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check test generated signoff sim budget decks layout
+.PHONY: check test generated signoff sim budget decks layout crossings
 
 check: test signoff
 
@@ -34,3 +34,7 @@ budget:
 # needs a python with the klayout module
 layout:
 	$(KLAYOUT_PYTHON) layout/array.py
+
+# block benches and the whole macro at the crossings of the supply and temperature ranges, outside ci
+crossings: decks
+	$(PYTHON) crossings/run.py
