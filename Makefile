@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/mekta.toml
 CORNER ?= tt
+SAMPLES ?= 50
+JOBS ?= 4
 
-.PHONY: check test generated signoff sim budget decks
+.PHONY: check test generated signoff sim budget decks montecarlo
 
 check: test signoff
 
@@ -11,7 +13,7 @@ test:
 
 # generated netlists and decks must match their generators
 generated: decks
-	git diff --exit-code -- spice/array.spice benches/read.sp benches/pattern.sp benches/standby.sp
+	git diff --exit-code -- spice/array.spice benches/read.sp benches/read_mc.sp benches/pattern.sp benches/standby.sp
 
 signoff: generated
 	@echo "open items (signoff/pending):"
@@ -27,3 +29,7 @@ decks:
 
 budget:
 	$(PYTHON) -m mekta.budget
+
+# the whole-macro mismatch rows with many samples, outside CI
+montecarlo: decks
+	signoff sim $(CONFIG) read_mc --samples $(SAMPLES) -j $(JOBS) --out build/signoff/montecarlo

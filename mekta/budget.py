@@ -6,10 +6,10 @@ import os
 import re
 import statistics
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from . import offset, spice
+from . import energy, offset, readout, spice
 
 ROOT = spice.ROOT
 DECKS = ROOT / "budget"
@@ -26,6 +26,7 @@ OFFSET_LIMIT_MV = spice.limit("sa_offset")[1]
 # the design aim inside the differential limits (low, high, centre for tt), with room for mismatch and layout
 DIFFERENTIAL_AIM_MV = (110, 300, 180)
 WORKERS = int(os.environ.get("BUDGET_JOBS", "4"))
+ENERGY_LINES = 24
 
 
 def replicas():
@@ -110,17 +111,48 @@ def choose_replicas(corners, figures, trips):
     return best[1], best[2]
 
 
-def energy_lines(corner, figures, dv):
-    vdd = corner["vdd"]
-    replica_swing = min(vdd, vdd - figures["v_trip"] + replicas() * figures["i_cell"] * figures["t_off"] / figures["rbl"])
-    return [
-        ("eight bitline pairs, C_BL dV VDD", COLUMNS * figures["bl"] * dv * vdd),
-        ("replica bitline, C_RBL swing VDD", figures["rbl"] * replica_swing * vdd),
-        ("one wordline and rwl, charge over a full swing", (figures["wl"] + figures["rwl"]) * vdd ** 2),
-        ("eight sense latch nodes, iso and sae", (COLUMNS * figures["c_node"] + figures["iso"] + figures["sae"]) * vdd ** 2),
-        ("eight outputs with their loads, every bit toggling", COLUMNS * figures["dout"] * vdd ** 2),
-        ("clk_int, pre_b and wl_en lines", (figures["clk_int"] + figures["pre_b"] + figures["wl_en"]) * vdd ** 2),
-    ]
+def monte_carlo_points():
+    """(points, seeds) of the whole-macro mismatch rows in signoff/mekta.toml: each corner at each of the rows' conditions."""
+    rows = [row for row in tomllib.loads((ROOT / "signoff" / "mekta.toml").read_text())["spec"] if row["figure"].startswith("read_mc.")]
+    if not rows:
+        raise spice.SimulationError("signoff/mekta.toml has no read_mc row")
+    row = rows[0]
+    temps = row["at"]["temp"] if isinstance(row["at"].get("temp"), list) else [row["at"].get("temp")]
+    points = []
+    for name in row["corners"]:
+        for temp in temps:
+            base = spice.corner(name)
+            points.append(base | {"name": f"{name}_{temp}c", "vdd": row["at"].get("vdd", base["vdd"]), "temp": temp})
+    count = int(os.environ.get("BUDGET_SAMPLES", row["samples"]))
+    return points, list(range(1, count + 1))
+
+
+def monte_carlo(point, seeds):
+    """Offset and whole-macro read of each seed at one point; signoff numbers its samples' seeds from 1 too."""
+    def sample(seed):
+        folder = OUT / "montecarlo" / point["name"] / f"seed{seed}"
+        spice.run(ROOT / "benches" / "sa_offset.sp", point, folder / "offset", seed=seed)
+        spice.run(ROOT / "benches" / "read_mc.sp", point, folder / "read", seed=seed, minutes=30)
+        return offset.post_sa_offset(folder / "offset")["offset_mv"], readout.post_read_mc(folder / "read")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = list(pool.map(sample, seeds))
+    offsets = [value for value, _ in found]
+    smallest = [figures["dv_min_mv"] for _, figures in found]
+    return {"offset_mean_mv": statistics.fmean(offsets), "offset_sigma_mv": statistics.stdev(offsets),
+            "dv_min_mean_mv": statistics.fmean(smallest), "dv_min_sigma_mv": statistics.stdev(smallest),
+            "dv_least_mv": min(smallest), "dv_most_mv": max(figures["dv_max_mv"] for _, figures in found),
+            "bit_errors": sum(figures["bit_errors"] for _, figures in found)}
+
+
+def read_margin(found):
+    """(mean differential - |mean offset|) / rss of the two sigmas; the magnitude, since both polarities are read."""
+    spread = math.hypot(found["dv_min_sigma_mv"], found["offset_sigma_mv"])
+    return (found["dv_min_mean_mv"] - abs(found["offset_mean_mv"])) / spread
+
+
+def needed_mv(sigma_mv, mean_mv, noise_mv):
+    return 6 * sigma_mv + abs(mean_mv) + 3 * noise_mv
 
 
 def main():
@@ -165,13 +197,39 @@ def main():
     for name, both in result["corners"].items():
         print(f"  {name:6} C {both['c_node'] * 1e15:5.1f} fF, gm {both['gm'] * 1e6:5.0f} uS, tau {both['tau'] * 1e12:4.0f} ps, sense {both['sense_time'] * 1e12:4.0f} ps")
 
-    print(f"\nRead energy at tt, {corners['tt']['vdd']} V (pJ)")
-    lines = energy_lines(corners["tt"], tt, tt["dv"])
-    for label, value in lines:
-        print(f"  {label:60}{value * 1e12:7.3f}")
-    total = sum(value for _, value in lines)
-    print(f"  {'total of the lines above (internal nodes of control, latches and decoder left out)':60}{total * 1e12:7.3f}  (limit {ENERGY_LIMIT_PJ} pJ)")
-    result |= {"energy_lines_pj": {label: value * 1e12 for label, value in lines}, "energy_pj": total * 1e12}
+    print(f"\nRead energy at tt, {corners['tt']['vdd']} V, net by net (pJ)")
+    read = energy.run(corners["tt"], OUT / "tt" / "energy")
+    print(f"  the read bench's first measured read ({read['window_ns'][0]:g} to {read['window_ns'][1]:g} ns), simulated with a meter "
+          "on the supply of every net; a net's line is the charge drawn from vdd into it, times vdd")
+    shown, rest = read["lines"][:ENERGY_LINES], read["lines"][ENERGY_LINES:]
+    running = 0.0
+    for name, count, value in shown:
+        running += value
+        print(f"  {name:28}{count:>5} {'net' if count == 1 else 'nets'}{value * 1e12:9.3f}{running / read['total']:8.0%}")
+    print(f"  {f'{len(rest)} smaller families':28}{sum(count for _, count, _ in rest):>5} nets{sum(value for _, _, value in rest) * 1e12:9.3f}")
+    print(f"  {'total of the nets':39}{read['total'] * 1e12:9.3f}  (limit {ENERGY_LIMIT_PJ} pJ)")
+    print(f"  {'supply of the same simulation':39}{read['supply'] * 1e12:9.3f}")
+    if (bench := energy.bench_figure()) is None:
+        print("  read bench: no run found under build/signoff (signoff sim signoff/mekta.toml read --corner tt)")
+    else:
+        print(f"  {'read bench, worst read':39}{bench[0]:9.3f}  ({bench[1]}; the nets account for {read['total'] * 1e12 / bench[0]:.1%} of it)")
+    result |= {"energy_lines_pj": {name: value * 1e12 for name, _, value in read["lines"]}, "energy_pj": read["total"] * 1e12,
+               "energy_supply_pj": read["supply"] * 1e12}
+
+    print("\nRead margin under mismatch (whole-macro read and sense-amplifier offset, the same seeds)")
+    points, seeds = monte_carlo_points()
+    print(f"  {len(seeds)} samples a point; the differential is the smallest of the 16 in a sample; margin (mean dV - |mean offset|) / rss of the sigmas")
+    print(f"  {'point':14}{'dV mean':>9}{'sigma':>7}{'least':>7}{'most':>7}{'offset':>8}{'sigma':>7}{'needed':>8}{'margin':>8}{'errors':>8}")
+    result["montecarlo"] = {}
+    for point in points:
+        found = monte_carlo(point, seeds)
+        point_noise = math.sqrt(2 * BOLTZMANN * (273.15 + point["temp"]) / tt["c_node"])
+        need = needed_mv(found["offset_sigma_mv"], found["offset_mean_mv"], point_noise * 1e3)
+        found |= {"needed_mv": need, "margin_sigma": read_margin(found)}
+        result["montecarlo"][point["name"]] = found
+        print(f"  {point['name'] + ' ' + str(point['vdd']) + ' V':14}{found['dv_min_mean_mv']:9.1f}{found['dv_min_sigma_mv']:7.1f}{found['dv_least_mv']:7.1f}"
+              f"{found['dv_most_mv']:7.1f}{found['offset_mean_mv']:+8.2f}{found['offset_sigma_mv']:7.2f}{need:8.1f}{found['margin_sigma']:8.1f}{found['bit_errors']:8d}")
+    print(f"  needed: 6 sigma and the mean of the offset there, and 3 sigma of kT/C noise; the cells' spread is in the samples' own dV")
     (OUT / "budget.json").write_text(json.dumps(result, indent=1) + "\n")
     return 0
 

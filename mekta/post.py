@@ -12,6 +12,7 @@ BENCHES = {
     "write_trip": "mekta.margins:post_write_trip",
     "sa_offset": "mekta.offset:post_sa_offset",
     "read": "mekta.readout:post_read",
+    "read_mc": "mekta.readout:post_read_mc",
     "pattern": "mekta.readout:post_pattern",
     "standby": "mekta.readout:post_standby",
 }

@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import sequence
+from .runlog import check_log
 from .waveform import WaveformError, crossings, first_crossing, read_table, value_at
 
 NS = 1e-9
@@ -144,6 +145,7 @@ WORDLINES = ["xmacro.wl0", "xmacro.wl15"]
 
 
 def post_read(folder):
+    check_log(folder)
     cycles = sequence.read_cycles()
     table = read_table(folder / "read.dat", ["clk", SAE, "vdd", "i(vsupply)", *DOUT, *sum(COLUMNS, ()), *TIMING],
                        until=sequence.end_ns(cycles) * NS)
@@ -163,7 +165,29 @@ def post_read(folder):
     return figures | {"bit_errors": len(errors)}
 
 
+def post_read_mc(folder):
+    """One mismatch sample: bit errors, the differential of every column in both reads, and its extremes once each."""
+    check_log(folder)
+    cycles = sequence.monte_carlo_cycles()
+    table = read_table(folder / "read_mc.dat", ["clk", SAE, "vdd", *DOUT, *sum(COLUMNS, ())], until=sequence.end_ns(cycles) * NS)
+    vdd = supply(table)
+    start_words = sequence.checkerboard_words()
+    words = sequence.expected(cycles, start_words)
+    found = []
+    for index in range(len(cycles)):
+        start = sequence.edge_ns(index) * NS
+        edge = first_crossing(table.scale, table["clk"], vdd / 2, "rise", start - 1 * NS, "clk")
+        sense = first_crossing(table.scale, table[SAE], vdd / 2, "rise", edge, "sae")
+        if sense > sequence.edge_ns(index + 1) * NS:
+            raise WaveformError(f"sae does not rise in the read at {edge / NS:.3f} ns")
+        found += [split * 1e3 for split in differentials(table, sense, COLUMNS, words[index])]
+    errors = bit_errors(table, cycles, DOUT, vdd, start_words)
+    check_storage(folder, cycle_ends(cycles), vdd, STORAGE_NODES)
+    return {"bit_errors": len(errors), "dv_sense_mv": found, "dv_min_mv": min(found), "dv_max_mv": max(found)}
+
+
 def post_pattern(folder):
+    check_log(folder)
     cycles = sequence.pattern_cycles()
     table = read_table(folder / "pattern.dat", ["clk", "vdd", *DOUT], until=sequence.end_ns(cycles) * NS)
     vdd = supply(table)
@@ -176,6 +200,7 @@ STANDBY_WINDOW_NS = (150.0, 250.0)
 
 
 def post_standby(folder):
+    check_log(folder)
     start, stop = (time * NS for time in STANDBY_WINDOW_NS)
     table = read_table(folder / "standby.dat", ["vdd", "i(vsupply)"], until=stop)
     vdd = supply(table)

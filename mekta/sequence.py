@@ -41,6 +41,10 @@ def checkerboard(address):
     return 0x55 if address % 2 == 0 else 0xAA
 
 
+def checkerboard_words():
+    return {address: checkerboard(address) for address in range(WORDS)}
+
+
 def pattern_cycles():
     """Checkerboard into every word and back, then its inverse in the first and last words."""
     cycles = [write(address, checkerboard(address)) for address in range(WORDS)]
@@ -61,6 +65,15 @@ READ_START = {0: 0x55, WORDS - 1: 0xAA}
 def read_cycles():
     return [read(WORDS - 1), write(WORDS - 1, 0xAA), read(0), write(0, 0x55), read(WORDS - 1),
             write(WORDS - 1, 0x55), write(0, 0xAA), read(WORDS - 1)]
+
+
+def monte_carlo_cycles():
+    """Two reads of words that differ in every bit, with no write, for mismatch samples of the whole macro."""
+    return [read(0), read(WORDS - 1)]
+
+
+# dout starts as the complement of the first word read, so that every bit of both reads must change
+MONTE_CARLO_DOUT = checkerboard(0) ^ 0xFF
 
 
 def standby_cycles():
