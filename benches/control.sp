@@ -85,7 +85,7 @@ meas tran trip1 when v(xctl.trip)=$&half rise=1 from=10n to=20n
 meas tran rbl_trip1 find v(rbl) at=trip1
 meas tran iso_rise1 when v(iso)=$&half rise=1 from=10n to=20n
 meas tran sae_rise1 when v(sae)=$&half rise=1 from=10n to=20n
-meas tran pre_b_fall1 when v(pre_b)=$&half fall=1 from=10n to=20n
+meas tran pre_b_fall1 when v(pre_b)=$&half fall=1 from=10n to=29n
 meas tran wl_fall1 when v(wl5)=$&half fall=1 from=10n to=20n
 meas tran rbl_min1 min v(rbl) from=10n to=20n
 meas tran q_read integ i(vsupply) from=9.5n to=29.5n

@@ -205,21 +205,27 @@ def main():
     running = 0.0
     for name, count, value in shown:
         running += value
-        print(f"  {name:28}{count:>5} {'net' if count == 1 else 'nets'}{value * 1e12:9.3f}{running / read['total']:8.0%}")
+        print(f"  {name:28}{count:>5} {'net' if count == 1 else 'nets':4}{value * 1e12:9.3f}{running / read['total']:8.0%}")
     print(f"  {f'{len(rest)} smaller families':28}{sum(count for _, count, _ in rest):>5} nets{sum(value for _, _, value in rest) * 1e12:9.3f}")
-    print(f"  {'total of the nets':39}{read['total'] * 1e12:9.3f}  (limit {ENERGY_LIMIT_PJ} pJ)")
-    print(f"  {'supply of the same simulation':39}{read['supply'] * 1e12:9.3f}")
+    print(f"  {'total of the nets':38}{read['total'] * 1e12:9.3f}  (limit {ENERGY_LIMIT_PJ} pJ)")
+    print(f"  {'supply of the same simulation':38}{read['supply'] * 1e12:9.3f}")
+    print(f"  {'of which the estimated wire loads':38}{read['wires'] * 1e12:9.3f}  (each capacitor of spice/mekta.spice times its net's rises)")
     if (bench := energy.bench_figure()) is None:
         print("  read bench: no run found under build/signoff (signoff sim signoff/mekta.toml read --corner tt)")
     else:
-        print(f"  {'read bench, worst read':39}{bench[0]:9.3f}  ({bench[1]}; the nets account for {read['total'] * 1e12 / bench[0]:.1%} of it)")
+        print(f"  {'read bench, worst read':38}{bench[0]:9.3f}  ({bench[1]}; the nets account for {read['total'] * 1e12 / bench[0]:.1%} of it)")
     result |= {"energy_lines_pj": {name: value * 1e12 for name, _, value in read["lines"]}, "energy_pj": read["total"] * 1e12,
-               "energy_supply_pj": read["supply"] * 1e12}
+               "energy_supply_pj": read["supply"] * 1e12,
+               "energy_wires_pj": read["wires"] * 1e12}
 
     print("\nRead margin under mismatch (whole-macro read and sense-amplifier offset, the same seeds)")
     points, seeds = monte_carlo_points()
-    print(f"  {len(seeds)} samples a point; the differential is the smallest of the 16 in a sample; margin (mean dV - |mean offset|) / rss of the sigmas")
-    print(f"  {'point':14}{'dV mean':>9}{'sigma':>7}{'least':>7}{'most':>7}{'offset':>8}{'sigma':>7}{'needed':>8}{'margin':>8}{'errors':>8}")
+    if not seeds:
+        print("  not run (BUDGET_SAMPLES=0)")
+        points = []
+    else:
+        print(f"  {len(seeds)} samples a point; the differential is the smallest of the 16 in a sample; margin (mean dV - |mean offset|) / rss of the sigmas")
+        print(f"  {'point':14}{'dV mean':>9}{'sigma':>7}{'least':>7}{'most':>7}{'offset':>8}{'sigma':>7}{'needed':>8}{'margin':>8}{'errors':>8}")
     result["montecarlo"] = {}
     for point in points:
         found = monte_carlo(point, seeds)
@@ -229,7 +235,8 @@ def main():
         result["montecarlo"][point["name"]] = found
         print(f"  {point['name'] + ' ' + str(point['vdd']) + ' V':14}{found['dv_min_mean_mv']:9.1f}{found['dv_min_sigma_mv']:7.1f}{found['dv_least_mv']:7.1f}"
               f"{found['dv_most_mv']:7.1f}{found['offset_mean_mv']:+8.2f}{found['offset_sigma_mv']:7.2f}{need:8.1f}{found['margin_sigma']:8.1f}{found['bit_errors']:8d}")
-    print(f"  needed: 6 sigma and the mean of the offset there, and 3 sigma of kT/C noise; the cells' spread is in the samples' own dV")
+    if points:
+        print(f"  needed: 6 sigma and the mean of the offset there, and 3 sigma of kT/C noise; the cells' spread is in the samples' own dV")
     (OUT / "budget.json").write_text(json.dumps(result, indent=1) + "\n")
     return 0
 

@@ -28,12 +28,28 @@ def write_deck(folder):
     (folder / "mekta_metered.spice").write_text(text)
     cycles, index = measured_read()
     currents = [f"i(v.xmacro.{meter})" for meter in meters]
+    wires = [_probe(net) for net in netlist.wire_loads(netlist.spice_path())]
     body = decks.deck("mekta read energy by net, the read bench's first measured read", cycles,
                       sequence.checkerboard_words() | sequence.READ_START,
                       sequence.edge_ns(index + 1) + 0.5, TABLE, ["clk", "vdd", "i(vsupply)"], 0.02,
-                      macro=str((folder / "mekta_metered.spice").resolve()), extra_saves=currents)
+                      macro=str((folder / "mekta_metered.spice").resolve()), extra_saves=currents + wires)
     (folder / "energy.sp").write_text(body)
     return meters
+
+
+def _probe(net):
+    return net if re.fullmatch(r"dout\d+", net) else f"xmacro.{net}"
+
+
+def wire_energy(table, loads, vdd, start, stop):
+    """Energy that the estimated wire loads take: each capacitor times the sum of its net's rises, times vdd."""
+    time = table.scale
+    inside = (time >= start) & (time <= stop)
+    total = 0.0
+    for net, capacitance in loads.items():
+        rises = np.diff(table[_probe(net)][inside])
+        total += capacitance * float(np.sum(rises[rises > 0])) * vdd
+    return total
 
 
 def charges(table, meters, start, stop):
@@ -73,7 +89,9 @@ def run(corner, folder):
     vdd = readout.supply(table)
     by_net, supply = charges(table, meters, start, stop)
     lines = ranking(by_net, vdd)
-    return {"lines": lines, "total": sum(energy for _, _, energy in lines), "supply": supply * vdd, "window_ns": (start / NS, stop / NS)}
+    wires = wire_energy(table, netlist.wire_loads(netlist.spice_path()), vdd, start, stop)
+    return {"lines": lines, "total": sum(energy for _, _, energy in lines), "supply": supply * vdd, "wires": wires,
+            "window_ns": (start / NS, stop / NS)}
 
 
 def bench_figure(root=spice.ROOT):

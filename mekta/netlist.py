@@ -167,6 +167,33 @@ def metered(path, top="mekta"):
     return "\n".join(head + supplies + lines + [".ends", ""]), meters
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    """A SPICE number with its scale suffix ('12f')."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)\w*", text.lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def wire_loads(path, top="mekta", outputs=r"dout\d+"):
+    """{net: capacitance} of the plain capacitors placed in the top subcircuit itself: the estimated wire loads.
+    Nets that are input ports are left out, since the bench's sources charge them, not vdd."""
+    library = subcircuits(path)
+    ports = library[top][0]
+    found = {}
+    for words in library[top][1]:
+        if words[0][0].lower() != "c":
+            continue
+        net, other = words[1].lower(), words[2].lower()
+        if other not in (GROUND, "0") or (net in ports and not re.fullmatch(outputs, net)):
+            continue
+        found[net] = found.get(net, 0.0) + value(words[3])
+    return found
+
+
 def family(net):
     """A net's name with its indices as '*', so that the eight columns or sixteen rows of one net add up together."""
     return re.sub(r"\d+", "*", net)

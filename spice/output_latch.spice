@@ -1,11 +1,11 @@
 .subckt output_latch out outb dout vdd vss
 * nor set-reset latch, q follows out
-XM1 pq outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.0896 as=0.1856 pd=1.56 ps=1.86 $ stacked pull-up, light out load
-XM2 q qb pq vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.0896 pd=1.86 ps=1.56 $ as xm1
+XM1 pq outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ minimum stacked pull-up, light out load
+XM2 q qb pq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ as xm1
 XM3 q outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM4 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XM5 pqb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.0896 as=0.1856 pd=1.56 ps=1.86 $ as xm1
-XM6 qb q pqb vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.0896 pd=1.86 ps=1.56 $ as xm1
+XM5 pqb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ as xm1
+XM6 qb q pqb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ as xm1
 XM7 qb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM8 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 

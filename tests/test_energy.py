@@ -67,3 +67,13 @@ def test_charges_of_known_currents_add_up_by_family():
     lines = energy.ranking(by_net, 1.8)
     assert [(name, count) for name, count, _ in lines] == [("sae", 1), ("bl*", 2)]
     assert lines[1][2] == pytest.approx(1.8 * 2e-12, rel=0.02)
+
+
+def test_wire_loads_and_their_energy():
+    assert netlist.wire_loads(flat_case(), "top") == {"n": pytest.approx(4e-15)}
+    time = np.linspace(0, 10 * NS, 11)
+    # rises by 1.8 V, falls, then rises by 0.9 V
+    level = np.array([0, 1.8, 1.8, 0, 0, 0.9, 0.9, 0.9, 0.9, 0.9, 0.9])
+    table = read_table(write_case("energy_wire.dat", ["time", "xmacro.n"], np.column_stack([time, level])))
+    assert energy.wire_energy(table, {"n": 4e-15}, 1.8, 0, 10 * NS) == pytest.approx(4e-15 * 2.7 * 1.8)
+    assert energy.wire_energy(table, {"n": 4e-15}, 1.8, 4 * NS, 10 * NS) == pytest.approx(4e-15 * 0.9 * 1.8)
