@@ -49,13 +49,19 @@ Precharge before the wordline fell
    On a write, pre_b fell 0.53 ns and later 0.05 ns before the wordline. Fix: the write end is taken from wl_en delayed by three inverters, and the wordline fall was made faster.
 
 Precharge released before the outputs settled
-   In the tt read waveform of the first complete macro, pre_b fell 0.24 ns after sae, only 80 ps after the wordline's half-rail fall, and dout crossed half rail 0.2 ns later still (sf: 0.45 ns later). The sense amplifiers were already isolated, so no read failed, but the precharge fought the cell through a wordline that was still partly on, and drew its current while the output latches switched. Cause: pre_b was released by sae directly. Fix: sae delayed by two inverters at L = 0.7 um releases pre_b; it now falls 0.17 to 0.31 ns after the last dout over the five corners (0.18 ns at tt; read bench of the sign-off run of 2026-12-25 on commit 2961fef), for about 0.03 pJ more a read. The read bench now counts read events out of order (project row read_order), and the control bench checks that pre_b falls after the wordline on a read.
+   In the tt read waveform of the first complete macro, pre_b fell 0.24 ns after sae, only 80 ps after the wordline's half-rail fall, and dout crossed half rail 0.2 ns later still (sf: 0.45 ns later). The sense amplifiers were already isolated, so no read failed, but the precharge fought the cell through a wordline that was still partly on, and drew its current while the output latches switched. Cause: pre_b was released by sae directly. Fix: sae delayed by two inverters at L = 0.7 um released pre_b, 0.17 to 0.31 ns after the last dout. The third read-energy attempt removed that delay chain, and pre_b now falls at the clock fall on a read, about 8 ns after the last dout. The read bench counts read events out of order (project row read_order), and the control bench checks that pre_b falls after sae and the wordline on a read.
+
+Wordline enable open at the clock fall
+   With the precharge released at the clock fall, done cleared about 50 ps before pre_b fell, so stall dropped for 0.15 ns at tt and only the trip, still high because rbl was not yet restored, kept wl_en off. Cause: stall was taken from pre_b and done_b alone. Fix: stall also takes clk_buf, so wl_en is held off from the clock fall on, whatever the order of done and pre_b.
+
+Access start delayed by a smaller precharge driver
+   In the first pass of the third energy attempt, the pre_b pull-up was halved on the belief that it only ended the access. It is the device that opens the access, and pre_b rose 0.37 ns later at ss, which moved the write's end to 80 ps before the clock fall. Fix: the pull-up is back at 2 um and the pull-down, which starts the precharge and has no deadline, is at minimum size. The end of the write is now 0.61 ns before the clock fall at ss (control bench).
 
 Whole macro
 -----------
 
 Read energy over the limit (open)
-   The first complete macro drew 3.84 pJ per read at tt, 1.8 V, 27 C against the 2 pJ limit. A run with each block group on its own supply split it as control 1.28 pJ, precharge 0.71 pJ, decoder 0.69 pJ, sense amplifiers 0.42 pJ, output latches 0.39 pJ and input latches 0.27 pJ. The control lines (pre_b, iso, sae, clk_int, wl_en) alone held about 215 fF, and the replica bitline was discharged to 0 V because rwl stayed on about 0.5 ns after the trip. Two recorded attempts (signoff/attempts) brought it to 2.84 pJ, and the later delay of the precharge release to 2.87 pJ (sign-off run of 2026-12-25 on commit 2961fef): five replica cells on a smaller rbl capacitor, a two-stage rwl path that ends sooner after the trip, and smaller drivers, decoder gates, isolation devices, sense pair, output latch, precharge and write driver. About 1.1 pJ of what remains is set by the wordline's access gates, the dout loads, the estimated wire loads and the bitline restore, so the limit needs a change of the cell or of the bitline capacitance.
+   The first complete macro drew 3.84 pJ per read at tt, 1.8 V, 27 C against the 2 pJ limit. The control lines (pre_b, iso, sae, clk_int, wl_en) alone held about 215 fF, and the replica bitline was discharged to 0 V because rwl stayed on about 0.5 ns after the trip. Two recorded attempts (signoff/attempts) brought it to 2.84 pJ, and the later delay of the precharge release to 2.87 pJ: five replica cells on a smaller rbl capacitor, a two-stage rwl path that ends sooner after the trip, and smaller drivers, decoder gates, isolation devices, sense pair, output latch, precharge and write driver. The budget then accounted for the read net by net from a metered simulation of the bench's read, and the third attempt cut from the top of that ranking: the precharge release moved to the clock fall on reads, which removed the long-L delay stages, and the iso, sae and output stages were made smaller. It reached 2.70 pJ (read bench at tt on commit cb6abc6). Cause of what remains: 0.69 pJ goes into the estimated wire loads, 0.25 pJ into the access gates on the wordline and rwl, 0.14 pJ into the dout loads and 0.41 pJ into the bitline and rbl restore, all set by the cell, the replica count and the wire estimates, and the periphery's devices are near minimum size. The limit needs the drawn wiring well under its estimates together with a leaner control block.
 
 Bitline undershoot at the wordline's fall
    rbl undershoots to -0.27 V at tt when rwl falls, and every data wordline's fall pulls both bitlines of each column down by about 50 mV. Cause: the channel charge of the long (L = 2 um) access devices is dumped onto the bitlines when the wordline turns off. Ending rwl sooner after the trip did not remove it. It is left as it is, since the precharge restores both lines before the next access.
