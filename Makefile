@@ -3,8 +3,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/mekta.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+SAMPLES ?= 50
+JOBS ?= 4
 
-.PHONY: check test generated signoff sim budget decks layout crossings
+.PHONY: check test generated signoff sim budget decks layout crossings montecarlo
 
 check: test signoff
 
@@ -13,7 +15,7 @@ test:
 
 # generated netlists and decks must match their generators
 generated: decks
-	git diff --exit-code -- spice/array.spice benches/read.sp benches/pattern.sp benches/standby.sp
+	git diff --exit-code -- spice/array.spice benches/read.sp benches/read_mc.sp benches/pattern.sp benches/standby.sp
 
 # every configuration in signoff/, each to its own verdict
 signoff: generated layout
@@ -38,3 +40,7 @@ layout:
 # block benches and the whole macro at the crossings of the supply and temperature ranges, outside ci
 crossings: decks
 	$(PYTHON) crossings/run.py
+
+# the whole-macro mismatch rows with many samples, outside CI
+montecarlo: decks
+	signoff sim $(CONFIG) read_mc --samples $(SAMPLES) -j $(JOBS) --out build/signoff/montecarlo
