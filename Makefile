@@ -6,7 +6,7 @@ CORNER ?= tt
 SAMPLES ?= 50
 JOBS ?= 4
 
-.PHONY: check test generated signoff sim budget decks layout crossings montecarlo
+.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo
 
 check: test signoff
 
@@ -30,12 +30,16 @@ decks:
 	$(PYTHON) spice/array.py
 	$(PYTHON) benches/decks.py
 
-budget:
+budget: extract
 	$(PYTHON) -m mekta.budget
 
 # needs a python with the klayout module
 layout:
 	$(KLAYOUT_PYTHON) layout/array.py
+
+# the drawn array's netlist as signoff extracts it, for the budget
+extract: layout
+	signoff extract signoff/array.toml array
 
 # block benches and the whole macro at the crossings of the supply and temperature ranges, outside ci
 crossings: decks

@@ -26,7 +26,7 @@ def main():
     cycles = sequence.pattern_cycles()
     (HERE / "pattern.sp").write_text(deck(
         "mekta checkerboard pattern at 50 mhz", cycles, inverse, sequence.end_ns(cycles) + 2, "pattern.dat",
-        ["clk", "vdd", *readout.DOUT], 0.1))
+        ["clk", "vdd", *readout.DOUT], 0.05))
     cycles = sequence.standby_cycles()
     (HERE / "standby.sp").write_text(deck(
         "mekta standby current with the clock stopped", cycles, everything, readout.STANDBY_WINDOW_NS[1] + 2, "standby.dat",

@@ -1,4 +1,6 @@
 mekta node capacitances in the precharge state
+* the drawn array as extracted (make extract); ngspice keeps the first definition of a subcircuit
+.include ../build/extracted/array.spice
 .include ../spice/mekta.spice
 
 vsupply vdd 0 {vdd}

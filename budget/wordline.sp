@@ -1,4 +1,6 @@
 mekta wordline and replica wordline charge over a full swing
+* the drawn array as extracted (make extract); ngspice keeps the first definition of a subcircuit
+.include ../build/extracted/array.spice
 .include ../spice/bitcell_half.spice
 .include ../spice/bitcell.spice
 .include ../spice/replica_cell.spice

@@ -59,8 +59,15 @@ def clock_wave(cycles):
     return points
 
 
+def cell_node(name, node):
+    """A data cell's storage node in the whole macro. The array is simulated as extracted from its layout,
+    where the schematic's xr0c0/q is the flat net xr0c0_q; signoff renames such probes only for cells that
+    a deck instantiates itself, not for the array inside the macro."""
+    return f"xmacro.xarray.{name}_{node}"
+
+
 def storage_nodes():
-    return [f"xmacro.xarray.{name}.{node}" for name in data_cells().values() for node in ("q", "qb")]
+    return [cell_node(name, node) for name in data_cells().values() for node in ("q", "qb")]
 
 
 def initial_conditions(words):
@@ -68,7 +75,7 @@ def initial_conditions(words):
     for (row, column), name in sorted(data_cells().items()):
         one = words[row] >> column & 1
         q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
-        lines.append(f".ic v(xmacro.xarray.{name}.q)={q} v(xmacro.xarray.{name}.qb)={qb}")
+        lines.append(f".ic v({cell_node(name, 'q')})={q} v({cell_node(name, 'qb')})={qb}")
     return lines
 
 

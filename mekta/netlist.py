@@ -139,12 +139,15 @@ def charged_net(device, stacks):
     return next((node for node in device.nodes if node != SUPPLY), SUPPLY)
 
 
-def metered(path, top="mekta"):
+def metered(path, top="mekta", drawn=()):
     """(text, meters): the top subcircuit flattened under its own name, with one 0 V meter from vdd for each charged net.
 
-    meters maps each meter's name ('vq12') to the net that it feeds.
+    meters maps each meter's name ('vq12') to the net that it feeds. The subcircuits of the files in drawn
+    (extracted layouts) take the place of the schematic's.
     """
     library = subcircuits(path)
+    for extracted in drawn:
+        library |= subcircuits(extracted)
     if top not in library:
         raise NetlistError(f"{path} defines no subcircuit {top}")
     ports = library[top][0]

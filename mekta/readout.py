@@ -1,5 +1,7 @@
 """Whole-macro figures: read access, bitline differential at sense enable, read energy, bit errors, standby current."""
 
+import re
+
 import numpy as np
 
 from . import sequence
@@ -82,9 +84,14 @@ def energy(table, current, vdd, start, stop):
     return vdd * float(np.sum((drawn[1:] + drawn[:-1]) * np.diff(points)) / 2)
 
 
+def is_storage(name):
+    """x.r0.q in the schematic, x.r0_q once the array is extracted."""
+    return re.search(r"[._]qb?$", name) is not None
+
+
 def midrail_nodes(table, times, vdd):
-    """Storage nodes (columns ending in .q or .qb) between 20 and 80 % of vdd at the given times."""
-    nodes = [name for name in table.names if name.endswith((".q", ".qb"))]
+    """Storage nodes (columns ending in q or qb after a dot or an underscore) between 20 and 80 % of vdd at the given times."""
+    nodes = [name for name in table.names if is_storage(name)]
     if not nodes:
         raise WaveformError(f"{table.path}: no storage node was written")
     found = []
@@ -98,7 +105,7 @@ def midrail_nodes(table, times, vdd):
 
 def check_storage(folder, times, vdd, nodes_expected):
     table = read_table(folder / "nodes.dat", until=max(times))
-    count = sum(name.endswith((".q", ".qb")) for name in table.names)
+    count = sum(map(is_storage, table.names))
     if count < nodes_expected:
         raise WaveformError(f"{table.path}: {count} storage nodes, {nodes_expected} expected")
     if found := midrail_nodes(table, times, vdd):

@@ -8,11 +8,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mekta.limits.toml"
+EXTRACTED_ARRAY = ROOT / "build" / "extracted" / "array.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SimulationError(RuntimeError):
     """ngspice failed, or a figure that the budget needs was not printed."""
+
+
+def extracted_array():
+    """The drawn array as signoff extracts it (make extract), which the macro's simulations use."""
+    if not EXTRACTED_ARRAY.is_file():
+        raise SimulationError(f"{EXTRACTED_ARRAY}: no extracted array; run make extract")
+    return EXTRACTED_ARRAY
 
 
 def corners():

@@ -91,61 +91,64 @@ xsa_r rbl vdd vss vss out_r outb_r vdd vss sense_amp
 xload_r rbl vss replica_load
 
 * wire loads
-* Estimates at 0.2 fF/um until the macro is drawn: bitlines 60 um, wordlines and
-* column controls 70 um across ten columns, clk_int 150 um to fourteen latches.
-cbl0 bl0 vss 12f
-cbl1 bl1 vss 12f
-cbl2 bl2 vss 12f
-cbl3 bl3 vss 12f
-cbl4 bl4 vss 12f
-cbl5 bl5 vss 12f
-cbl6 bl6 vss 12f
-cbl7 bl7 vss 12f
-cblb0 blb0 vss 12f
-cblb1 blb1 vss 12f
-cblb2 blb2 vss 12f
-cblb3 blb3 vss 12f
-cblb4 blb4 vss 12f
-cblb5 blb5 vss 12f
-cblb6 blb6 vss 12f
-cblb7 blb7 vss 12f
-crbl rbl vss 12f
-cwl0 wl0 vss 14f
-cwl1 wl1 vss 14f
-cwl2 wl2 vss 14f
-cwl3 wl3 vss 14f
-cwl4 wl4 vss 14f
-cwl5 wl5 vss 14f
-cwl6 wl6 vss 14f
-cwl7 wl7 vss 14f
-cwl8 wl8 vss 14f
-cwl9 wl9 vss 14f
-cwl10 wl10 vss 14f
-cwl11 wl11 vss 14f
-cwl12 wl12 vss 14f
-cwl13 wl13 vss 14f
-cwl14 wl14 vss 14f
-cwl15 wl15 vss 14f
-crwl rwl vss 12f
-cpre_b pre_b vss 14f
-cwl_en wl_en vss 6f
-cwen wen vss 14f
-ciso iso vss 14f
-csae sae vss 14f
-cclk_int clk_int vss 30f
+* Routes outside the drawn array, whose own wiring its extraction holds, at 0.2 fF/um on the drawn
+* pitch (4.96 um a column, 4.54 um a row). The column periphery stands in a 25 um slice below each
+* column, and the decoder and control stand beside the replica column: bitlines and rbl 20 um through
+* the slice, wordlines 5 um and rwl 10 um from their drivers, the column controls 50 um across nine
+* slices, clk_int 65 um to the latches, a latch's output 5 to 15 um to its load.
+cbl0 bl0 vss 4f
+cbl1 bl1 vss 4f
+cbl2 bl2 vss 4f
+cbl3 bl3 vss 4f
+cbl4 bl4 vss 4f
+cbl5 bl5 vss 4f
+cbl6 bl6 vss 4f
+cbl7 bl7 vss 4f
+cblb0 blb0 vss 4f
+cblb1 blb1 vss 4f
+cblb2 blb2 vss 4f
+cblb3 blb3 vss 4f
+cblb4 blb4 vss 4f
+cblb5 blb5 vss 4f
+cblb6 blb6 vss 4f
+cblb7 blb7 vss 4f
+crbl rbl vss 4f
+cwl0 wl0 vss 1f
+cwl1 wl1 vss 1f
+cwl2 wl2 vss 1f
+cwl3 wl3 vss 1f
+cwl4 wl4 vss 1f
+cwl5 wl5 vss 1f
+cwl6 wl6 vss 1f
+cwl7 wl7 vss 1f
+cwl8 wl8 vss 1f
+cwl9 wl9 vss 1f
+cwl10 wl10 vss 1f
+cwl11 wl11 vss 1f
+cwl12 wl12 vss 1f
+cwl13 wl13 vss 1f
+cwl14 wl14 vss 1f
+cwl15 wl15 vss 1f
+crwl rwl vss 2f
+cpre_b pre_b vss 10f
+cwl_en wl_en vss 3f
+cwen wen vss 10f
+ciso iso vss 10f
+csae sae vss 10f
+cclk_int clk_int vss 13f
 cclk clk vss 6f
 cce ce vss 4f
 cwe we vss 4f
-cce_q ce_q vss 4f
-cwe_q we_q vss 4f
+cce_q ce_q vss 2f
+cwe_q we_q vss 2f
 ca0 a0 vss 4f
 ca1 a1 vss 4f
 ca2 a2 vss 4f
 ca3 a3 vss 4f
-ca0_q a0_q vss 6f
-ca1_q a1_q vss 6f
-ca2_q a2_q vss 6f
-ca3_q a3_q vss 6f
+ca0_q a0_q vss 3f
+ca1_q a1_q vss 3f
+ca2_q a2_q vss 3f
+ca3_q a3_q vss 3f
 cdin0 din0 vss 4f
 cdin1 din1 vss 4f
 cdin2 din2 vss 4f
@@ -154,30 +157,30 @@ cdin4 din4 vss 4f
 cdin5 din5 vss 4f
 cdin6 din6 vss 4f
 cdin7 din7 vss 4f
-cdin0_q din0_q vss 6f
-cdin1_q din1_q vss 6f
-cdin2_q din2_q vss 6f
-cdin3_q din3_q vss 6f
-cdin4_q din4_q vss 6f
-cdin5_q din5_q vss 6f
-cdin6_q din6_q vss 6f
-cdin7_q din7_q vss 6f
-cout0 out0 vss 2f
-cout1 out1 vss 2f
-cout2 out2 vss 2f
-cout3 out3 vss 2f
-cout4 out4 vss 2f
-cout5 out5 vss 2f
-cout6 out6 vss 2f
-cout7 out7 vss 2f
-coutb0 outb0 vss 2f
-coutb1 outb1 vss 2f
-coutb2 outb2 vss 2f
-coutb3 outb3 vss 2f
-coutb4 outb4 vss 2f
-coutb5 outb5 vss 2f
-coutb6 outb6 vss 2f
-coutb7 outb7 vss 2f
+cdin0_q din0_q vss 1f
+cdin1_q din1_q vss 1f
+cdin2_q din2_q vss 1f
+cdin3_q din3_q vss 1f
+cdin4_q din4_q vss 1f
+cdin5_q din5_q vss 1f
+cdin6_q din6_q vss 1f
+cdin7_q din7_q vss 1f
+cout0 out0 vss 1f
+cout1 out1 vss 1f
+cout2 out2 vss 1f
+cout3 out3 vss 1f
+cout4 out4 vss 1f
+cout5 out5 vss 1f
+cout6 out6 vss 1f
+cout7 out7 vss 1f
+coutb0 outb0 vss 1f
+coutb1 outb1 vss 1f
+coutb2 outb2 vss 1f
+coutb3 outb3 vss 1f
+coutb4 outb4 vss 1f
+coutb5 outb5 vss 1f
+coutb6 outb6 vss 1f
+coutb7 outb7 vss 1f
 cout_r out_r vss 1f
 coutb_r outb_r vss 1f
 cdout0 dout0 vss 4f
