@@ -47,9 +47,10 @@ def wire_load(net):
 def block_figures(corner):
     """Capacitances, cell current and sense latch figures at one corner."""
     folder = OUT / corner["name"]
-    caps = spice.run(DECKS / "capacitance.sp", corner, folder / "capacitance")
+    drawn = [spice.extracted_array()]
+    caps = spice.run(DECKS / "capacitance.sp", corner, folder / "capacitance", first=drawn)
     wires = {"c_wire_wl": wire_load("wl0"), "c_wire_rwl": wire_load("rwl")}
-    lines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires)
+    lines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires, first=drawn)
     cell = spice.run(DECKS / "cell.sp", corner, folder / "cell")
     sense = spice.run(DECKS / "sense.sp", corner, folder / "sense")
     where = f"the budget decks at {corner['name']}"
@@ -132,7 +133,7 @@ def monte_carlo(point, seeds):
     def sample(seed):
         folder = OUT / "montecarlo" / point["name"] / f"seed{seed}"
         spice.run(ROOT / "benches" / "sa_offset.sp", point, folder / "offset", seed=seed)
-        spice.run(ROOT / "benches" / "read_mc.sp", point, folder / "read", seed=seed, minutes=30)
+        spice.run(ROOT / "benches" / "read_mc.sp", point, folder / "read", seed=seed, minutes=30, first=[spice.extracted_array()])
         return offset.post_sa_offset(folder / "offset")["offset_mv"], readout.post_read_mc(folder / "read")
 
     with ThreadPoolExecutor(WORKERS) as pool:

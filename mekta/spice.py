@@ -77,11 +77,12 @@ def header(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(path, corner, seed=None, params=None):
-    """A deck with its includes made absolute, behind the corner's header."""
+def deck_text(path, corner, seed=None, params=None, first=()):
+    """A deck with its includes made absolute, behind the corner's header and the files in first (extracted
+    layouts, whose subcircuits ngspice then keeps in place of the schematic's)."""
     path = Path(path)
     body = path.read_text().split("\n")
-    out = [body[0], header(corner, seed)]
+    out = [body[0], header(corner, seed), *(f".include {Path(file).resolve()}" for file in first)]
     for line in body[1:]:
         match = re.match(r"""(\.include\s+)['"]?([^'"\s]+)['"]?""", line, re.I)
         if match and not Path(match[2]).is_absolute():
@@ -93,12 +94,12 @@ def deck_text(path, corner, seed=None, params=None):
     return "\n".join(out)
 
 
-def run(path, corner, folder, seed=None, params=None, minutes=10):
+def run(path, corner, folder, seed=None, params=None, minutes=10, first=()):
     """Run a deck at a corner in its own folder; return {name: [values]} of its 'name = number' lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
-    deck.write_text(deck_text(path, corner, seed, params))
+    deck.write_text(deck_text(path, corner, seed, params, first))
     log = folder / "run.log"
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
     init = folder / ".spiceinit"
