@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plan for the drawn array against the sign-off tool (R15 to R17). Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,38 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - The write wordline pulse is several nanoseconds long. The write_trip bench also writes every mismatched cell with a pulse shorter than the macro's shortest, and every cell must flip.
      - Project row write_at_speed (write_trip bench, every corner, 1.5 V, 0 and 85 C).
+   * - R11
+     - Read energy 2.87 pJ at tt against 2 pJ. The wordline fell 0.34 ns after wl_en into sixteen L = 2 um access gates, so the bitlines reached about 265 mV where 191 mV was sensed, rbl swung from 0.25 V above vdd to 0.27 V below ground, and the budget's energy lines covered only 1.71 pJ.
+     - high
+     - The budget simulates the read bench's measured read with a meter on the supply of every net, so its nets add up to the bench's figure, and prints the ranking. The periphery was cut from the top of it (signoff/attempts, doc/failures.rst).
+     - Sign-off row read_energy (read bench at tt, extracted array); ``make budget`` ranking beside it; ``tests/test_energy.py`` and ``tests/test_budget.py``.
+   * - R12
+     - No whole-macro read had drawn mismatch, so the replica's spread, the weakest cell and the sense amplifiers' offsets never met in one read at low supply.
+     - high
+     - A short whole-macro read deck (``benches/read_mc.sp``, cells set by ``.ic``, two reads of unlike words) with project rows with samples at ss and sf, 1.5 V, 0 and 85 C: no bit error and every differential inside 90 to 350 mV in every sample, and the smallest and largest differential of each sample held as mean minus and plus 3 sigma. The budget prints the read margin in sigma at those points from the offset bench run there with the same seeds.
+     - Project rows mc_bit_errors, mc_differential, mc_differential_low, mc_differential_high; ``make budget``; ``make montecarlo`` (50 samples, recorded in the README); ``tests/test_read_mc.py``.
+   * - R13
+     - An ``.ic`` on a node that does not exist is only a warning in ngspice, and the extracted array names a cell's storage node xr0c0_q where the schematic has xr0c0.q, so a bench could start from unset cells without failing.
+     - high
+     - Every whole-macro bench reads its run log and fails on an initial condition or a saved vector that landed on no node, and on a missing log. The decks name the storage nodes as the extracted array does, since the array is simulated as extracted.
+     - ``tests/test_runlog.py``; read, pattern, standby and read_mc benches on the extracted array.
+   * - R14
+     - The blocks had not been run at the crossings of the supply and temperature ranges, nor with the passives against the transistors.
+     - medium
+     - Each block's shortest bench and the whole-macro read and pattern at seven crossings, outside CI. The pattern bench's step cap was lowered from 0.1 to 0.05 ns after its sense latches resolved wrongly in the simulation at ss, 1.95 V, 0 C.
+     - ``make crossings``; doc/crossings.rst.
+   * - R15
+     - The sa_offset row is the sigma of 60 samples about their mean, so a slip that adds a fixed offset leaves it near 6.9 mV and a fault aimed at it is never caught.
+     - high
+     - Project row sa_offset_mean on the mean of the same 60 samples, within plus or minus 30 mV, the share that the read budget's needed differential leaves inside its 110 mV aim with the offset sigma at its limit. The planted fault draws one device of the sense pair at L = 0.36 um.
+     - Project row sa_offset_mean and its fault sense_pair_length in the sign-off run.
+   * - R16
+     - The array's schematic held the 17 bitline and rbl MIM capacitors, so a drawn array of cells alone would fail LVS.
+     - high
+     - The capacitors moved into the column periphery as the blocks column_load and replica_load, so the array holds cells only.
+     - LVS of ``signoff run signoff/array.toml``.
+   * - R17
+     - ``make check`` ran only the models configuration, which has no LVS, so the drawn array and a layout fault would never be judged in CI.
+     - high
+     - ``make check`` builds the layout and runs ``signoff run`` on every configuration in signoff/. The layout fault lives in signoff/array.toml, and its build step remakes the GDS from the patched script.
+     - ``signoff run signoff/array.toml`` in CI, with its fault wordline_via_missing.
