@@ -1,6 +1,7 @@
 one column at the design point: write 0, read 0, write 1, read 1
 .include spice/precharge.spice
 .include spice/write_driver.spice
+.include spice/sense_latch.spice
 .include spice/sense_amp.spice
 .include spice/output_latch.spice
 
@@ -12,9 +13,9 @@ Xwrite bl blb din wen vdd vss write_driver
 Xsense bl blb iso sae out outb vdd vss sense_amp
 Xlatch out outb dout vdd vss output_latch
 
-* array share and kit capacitor, 65 fF a bitline with the periphery
-XCbl bl vss sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
-XCblb blb vss sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+* array share, route and kit capacitor, about 39 fF a bitline before the periphery
+XCbl bl vss sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25
+XCblb blb vss sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25
 XCdout dout vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 * stand-in cell, about 23 uA at tt while wl is high; q and qb hold the written value
@@ -25,12 +26,14 @@ XMd1 cell1 q cell vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.2436 
 Vcell cell vss 0
 
 * controls, 8 ns cycles from 2 ns: write 0, read 0, write 1, read 1
+* iso is up through each write, as the control block holds it
 Vpre pre_drive 0 pwl(0 0 2n 0 2.2n {vdd} 5.6n {vdd} 5.8n 0 10n 0 10.2n {vdd} 12n {vdd} 12.2n 0
 + 18n 0 18.2n {vdd} 21.6n {vdd} 21.8n 0 26n 0 26.2n {vdd} 28n {vdd} 28.2n 0)
 Vwl wl_drive 0 pwl(0 0 2.3n 0 2.5n {vdd} 5.3n {vdd} 5.5n 0 10.3n 0 10.5n {vdd} 10.75n {vdd} 10.95n 0
 + 18.3n 0 18.5n {vdd} 21.3n {vdd} 21.5n 0 26.3n 0 26.5n {vdd} 26.75n {vdd} 26.95n 0)
 Vwen wen_drive 0 pwl(0 0 2.3n 0 2.5n {vdd} 5.3n {vdd} 5.5n 0 18.3n 0 18.5n {vdd} 21.3n {vdd} 21.5n 0)
-Viso iso_drive 0 pwl(0 0 10.75n 0 10.95n {vdd} 14.2n {vdd} 14.4n 0 26.75n 0 26.95n {vdd} 30.2n {vdd} 30.4n 0)
+Viso iso_drive 0 pwl(0 0 2n 0 2.2n {vdd} 5.8n {vdd} 6n 0 10.75n 0 10.95n {vdd} 14.2n {vdd} 14.4n 0
++ 18n 0 18.2n {vdd} 21.8n {vdd} 22n 0 26.75n 0 26.95n {vdd} 30.2n {vdd} 30.4n 0)
 Vsae sae_drive 0 pwl(0 0 10.95n 0 11.15n {vdd} 14n {vdd} 14.2n 0 26.95n 0 27.15n {vdd} 30n {vdd} 30.2n 0)
 Vdin din_drive 0 pwl(0 0 16n 0 16.2n {vdd})
 Vq q_drive 0 pwl(0 0 20n 0 20.2n {vdd})

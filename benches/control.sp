@@ -75,6 +75,7 @@ save v(vdd) v(clk) v(clk_int) v(pre_b) v(wl_en) v(wen) v(iso) v(sae) v(rbl) v(rw
 + i(vsupply)
 tran 10p 110n
 let half = v(vdd)[0] / 2
+let tenth = v(vdd)[0] / 10
 
 * read of word 5
 meas tran clk1 when v(clk)=$&half rise=1 from=9n to=12n
@@ -100,7 +101,11 @@ meas tran wl_fall3 when v(wl3)=$&half fall=1 from=50n to=70n
 meas tran wen_rise3 when v(wen)=$&half rise=1 from=50n to=70n
 meas tran wen_fall3 when v(wen)=$&half fall=1 from=50n to=70n
 meas tran pre_b_fall3 when v(pre_b)=$&half fall=1 from=50n to=70n
-meas tran iso_peak max v(iso) from=30n to=70n
+meas tran wen_start2 when v(wen)=$&tenth rise=1 from=30n to=50n
+meas tran wen_fall2 when v(wen)=$&half fall=1 from=30n to=50n
+meas tran wen_start3 when v(wen)=$&tenth rise=1 from=50n to=70n
+meas tran iso_write2 min v(iso) from=$&wen_start2 to=$&wen_fall2
+meas tran iso_write3 min v(iso) from=$&wen_start3 to=$&wen_fall3
 meas tran sae_peak max v(sae) from=30n to=70n
 
 * read of word 12 right after a write
@@ -135,7 +140,7 @@ let write_pulse2_ns = (wl_fall3 - wl_rise3) * 1e9
 let write_end_before_clk_fall_ns = (clk_fall2 - wl_fall2) * 1e9
 let wen_pulse_ns = (wen_fall3 - wen_rise3) * 1e9
 let pre_b_after_wl_ns = (pre_b_fall3 - wl_fall3) * 1e9
-let iso_write_peak_v = iso_peak
+let iso_write_low_v = iso_write2 lt iso_write3 ? iso_write2 : iso_write3
 let sae_write_peak_v = sae_peak
 let rbl_min_v = rbl_min1
 let read_energy_pj = -q_read * v(vdd)[0] * 1e12
@@ -170,7 +175,7 @@ let control_errors = control_errors + (write_pulse_ns gt 3 ? 0 : 1) + (write_pul
 let control_errors = control_errors + (write_pulse2_ns gt 3 ? 0 : 1) + (write_pulse2_ns lt 8 ? 0 : 1)
 let control_errors = control_errors + (write_end_before_clk_fall_ns gt 0 ? 0 : 1)
 let control_errors = control_errors + (pre_b_after_wl_ns gt 0 ? 0 : 1)
-let control_errors = control_errors + (iso_write_peak_v lt 0.1 ? 0 : 1) + (sae_write_peak_v lt 0.1 ? 0 : 1)
+let control_errors = control_errors + (iso_write_low_v gt 0.9 * v(vdd)[0] ? 0 : 1) + (sae_write_peak_v lt 0.1 ? 0 : 1)
 let control_errors = control_errors + (idle_peak_v lt 0.1 ? 0 : 1) + (unselected_peak_v lt 0.1 ? 0 : 1)
 
 echo "clk_to_wl_ns = $&clk_to_wl_ns"
@@ -184,7 +189,7 @@ echo "write_pulse2_ns = $&write_pulse2_ns"
 echo "write_end_before_clk_fall_ns = $&write_end_before_clk_fall_ns"
 echo "wen_pulse_ns = $&wen_pulse_ns"
 echo "pre_b_after_wl_ns = $&pre_b_after_wl_ns"
-echo "iso_write_peak_v = $&iso_write_peak_v"
+echo "iso_write_low_v = $&iso_write_low_v"
 echo "sae_write_peak_v = $&sae_write_peak_v"
 echo "idle_peak_v = $&idle_peak_v"
 echo "unselected_peak_v = $&unselected_peak_v"

@@ -1,5 +1,6 @@
 sense amplifier input offset, one strobed differential ramp
 .include spice/precharge.spice
+.include spice/sense_latch.spice
 .include spice/sense_amp.spice
 .include spice/output_latch.spice
 

@@ -1,4 +1,5 @@
 mekta sense latch node capacitance and transconductance
+.include ../spice/sense_latch.spice
 .include ../spice/sense_amp.spice
 
 vsupply vdd 0 {vdd}

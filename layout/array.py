@@ -7,7 +7,7 @@ import klayout.db as db
 
 ROWS = 16
 COLUMNS = 8
-REPLICAS = 5
+REPLICAS = 3
 WIDTH = 4.96
 HEIGHT = 4.54
 CENTRE = WIDTH / 2

@@ -5,8 +5,8 @@ XM1 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XM2 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the clock drivers
 XM3 clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ local clock, opens the access
 XM4 clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ local clock, opens the access
-XM5 clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 60 fF of clk_int in 0.2 ns
-XM6 clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 60 fF of clk_int in 0.2 ns
+XM5 clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 30 fF of clk_int in 0.2 ns
+XM6 clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 30 fF of clk_int in 0.2 ns
 
 * access latch
 * hold the access type until done, sae, iso and the trip have cleared, because the input latches
@@ -51,8 +51,8 @@ XM43 read_b ce_held read_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 XM44 read_b_n we_held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ static during the cycle
 XM45 read_b ce_held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during the cycle
 XM46 read_b we_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during the cycle
-XM47 read read_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static during the cycle
-XM48 read read_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ static during the cycle
+XM47 read read_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during the cycle
+XM48 read read_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static during the cycle
 XM49 write_b ce_held write_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ static during the cycle
 XM50 write_b_n we_held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ static during the cycle
 XM51 write_b ce_held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during the cycle
@@ -81,7 +81,7 @@ XM72 write_done_p2 write_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.05
 
 * replica detector
 XM73 trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on rbl
-XM74 trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 $ wide against the nfet, raises the threshold on the slow rbl ramp
+XM74 trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wide against the nfet, raises the threshold on the slow rbl ramp
 
 * wordline enable, ended by the trip on a read and by done on a write
 * stall also takes clk_buf, so that wl_en stays off when done clears at the clock fall before pre_b has fallen
@@ -91,12 +91,12 @@ XM147 stall_n2 clk_buf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 a
 XM77 stall pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ stall rise ends a write
 XM78 stall done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ stall rise ends a write
 XM148 stall clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XM79 wl_en trip wl_en_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=2.8 $ ends wl_en one gate after the trip
-XM80 wl_en_n read vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ ends wl_en one gate after the trip
+XM79 wl_en trip wl_en_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2352 pd=3.94 ps=3.64 $ ends wl_en one gate after the trip
+XM80 wl_en_n read vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2352 as=0.4872 pd=3.64 ps=3.94 $ ends wl_en one gate after the trip
 XM81 wl_en stall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds wl_en off
-XM82 wl_en_p stall vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.435 pd=3.28 ps=3.58 $ stack of two into 20 fF
-XM83 wl_en trip wl_en_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.21 pd=3.58 ps=3.28 $ stack of two into 20 fF
-XM84 wl_en read wl_en_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.21 pd=3.58 ps=3.28 $ stack of two into 20 fF
+XM82 wl_en_p stall vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=2.28 ps=2.58 $ stack of two into 20 fF
+XM83 wl_en trip wl_en_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=2.28 $ stack of two into 20 fF
+XM84 wl_en read wl_en_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=2.28 $ stack of two into 20 fF
 XM85 wl_en_b wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, wen has no deadline
 XM86 wl_en_b wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, wen has no deadline
 XM87 wen wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ wen into 30 fF
@@ -116,29 +116,38 @@ XM95 wl_en_late wl_en_late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 XM96 wl_en_late wl_en_late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
 
 * isolation and sense enable
-XM97 iso_b trip iso_b_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.21 pd=3.58 ps=3.28 $ fast fall at the trip
+* on a read iso waits for wl_en to fall, so that the bitlines stop near the sensed differential;
+* on a write it stays up until the clock falls, so that the written bitline never reaches a latch node
+XM97 iso_b trip iso_b_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ fast fall at the trip
 XM98 iso_b done iso_b_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ holds iso after the trip
-XM99 iso_b_n read vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.435 pd=3.28 ps=3.58 $ stacked with the trip device
-XM100 iso_b read vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise has no deadline
+XM153 iso_b_n2 wl_en_b iso_b_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.96 ps=1.96 $ stack of three
+XM154 iso_b wl_en_b iso_b_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum stack
+XM155 iso_b write iso_b_w vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ iso up before wen rises
+XM156 iso_b_w clk_buf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of two
+XM99 iso_b_n read vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stacked with the trip device
+XM100 iso_b read iso_b_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise has no deadline
 XM101 iso_b trip iso_b_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum, rise has no deadline
-XM102 iso_b_p done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ minimum, rise has no deadline
-XM103 iso iso_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ iso into 30 fF
-XM104 iso iso_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iso into 30 fF
+XM102 iso_b_p done iso_b_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ minimum, rise has no deadline
+XM157 iso_b_up write vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ iso_b rise at the clock fall
+XM158 iso_b_up clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ iso_b rise at the clock fall
+XM103 iso iso_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ iso into 30 fF
+XM104 iso iso_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ iso into 30 fF
 XM105 sae_b iso sae_b_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ fall after iso
-XM106 sae_b_n clk_buf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ fall after iso
+XM106 sae_b_n clk_buf sae_b_r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ fall after iso
+XM159 sae_b_r read vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of three, no sae on a write
+XM160 sae_b read vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM107 sae_b iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise clears sae at the clock fall
 XM108 sae_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise clears sae at the clock fall
-XM109 sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ sae into 40 fF
-XM110 sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sae into 40 fF
+XM109 sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sae into 40 fF
+XM110 sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sae into 40 fF
 
 * done latch, cleared while clk is low
+* only a write sets it; on a read the trip holds wl_en and iso, because rbl stays low until the precharge
 XM111 done_b clk_buf done_b_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ done_b fall ends a write
-XM112 done_b_n iso vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ done_b fall ends a write
 XM113 done_b_n ext vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ done_b fall ends a write
 XM114 done_b_n done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ done_b fall ends a write
 XM115 done_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears done
-XM116 done_b iso done_b_p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum stack
-XM117 done_b_p1 ext done_b_p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.0588 pd=1.12 ps=1.12 $ minimum stack
+XM117 done_b ext done_b_p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum stack
 XM118 done_b_p2 done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ minimum stack
 XM119 done done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, five gates
 XM120 done done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ done rise ends a write

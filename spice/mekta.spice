@@ -8,10 +8,11 @@
 .include array.spice
 .include precharge.spice
 .include write_driver.spice
+.include sense_latch.spice
 .include sense_amp.spice
 .include output_latch.spice
+.include write_clock.spice
 .include column_load.spice
-.include replica_load.spice
 
 .subckt mekta clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss
@@ -23,16 +24,17 @@ xla0 a0 clk_int a0_q vdd vss input_latch
 xla1 a1 clk_int a1_q vdd vss input_latch
 xla2 a2 clk_int a2_q vdd vss input_latch
 xla3 a3 clk_int a3_q vdd vss input_latch
-xld0 din0 clk_int din0_q vdd vss input_latch
-xld1 din1 clk_int din1_q vdd vss input_latch
-xld2 din2 clk_int din2_q vdd vss input_latch
-xld3 din3 clk_int din3_q vdd vss input_latch
-xld4 din4 clk_int din4_q vdd vss input_latch
-xld5 din5 clk_int din5_q vdd vss input_latch
-xld6 din6 clk_int din6_q vdd vss input_latch
-xld7 din7 clk_int din7_q vdd vss input_latch
+xld0 din0 dclk din0_q vdd vss input_latch
+xld1 din1 dclk din1_q vdd vss input_latch
+xld2 din2 dclk din2_q vdd vss input_latch
+xld3 din3 dclk din3_q vdd vss input_latch
+xld4 din4 dclk din4_q vdd vss input_latch
+xld5 din5 dclk din5_q vdd vss input_latch
+xld6 din6 dclk din6_q vdd vss input_latch
+xld7 din7 dclk din7_q vdd vss input_latch
 
 * timing and rows
+xwclk clk_int ce_q we_q dclk vdd vss write_clock
 xcontrol clk ce_q we_q rbl clk_int pre_b wl_en wen iso sae vdd vss control
 xdecoder a0_q a1_q a2_q a3_q wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl vdd vss decoder
@@ -83,19 +85,20 @@ xol7 out7 outb7 dout7 vdd vss output_latch
 
 * replica column periphery
 * Held inactive, these load rbl as the periphery loads a data bitline. The replica
-* sense amplifier keeps iso low so that its sense node stays on rbl, as a data
-* column's does until the trip.
+* column carries the sense amplifier's latch without its output stage, whose inverters
+* would conduct through the slow rbl ramp; iso stays low there so that the latch node
+* stays on rbl, as a data column's does until the trip.
 xpre_r rbl vdd pre_b vdd precharge
 xwd_r rbl vdd vss vss vdd vss write_driver
-xsa_r rbl vdd vss vss out_r outb_r vdd vss sense_amp
-xload_r rbl vss replica_load
+xsa_r rbl vdd vss vss sn_r snb_r vdd vss sense_latch
 
 * wire loads
 * Routes outside the drawn array, whose own wiring its extraction holds, at 0.2 fF/um on the drawn
 * pitch (4.96 um a column, 4.54 um a row). The column periphery stands in a 25 um slice below each
 * column, and the decoder and control stand beside the replica column: bitlines and rbl 20 um through
 * the slice, wordlines 5 um and rwl 10 um from their drivers, the column controls 50 um across nine
-* slices, clk_int 65 um to the latches, a latch's output 5 to 15 um to its load.
+* slices, clk_int 30 um to the address and access latches, dclk 50 um along the data latches, a
+* latch's output 5 to 15 um to its load.
 cbl0 bl0 vss 4f
 cbl1 bl1 vss 4f
 cbl2 bl2 vss 4f
@@ -135,7 +138,8 @@ cwl_en wl_en vss 3f
 cwen wen vss 10f
 ciso iso vss 10f
 csae sae vss 10f
-cclk_int clk_int vss 13f
+cclk_int clk_int vss 6f
+cdclk dclk vss 10f
 cclk clk vss 6f
 cce ce vss 4f
 cwe we vss 4f
@@ -181,8 +185,6 @@ coutb4 outb4 vss 1f
 coutb5 outb5 vss 1f
 coutb6 outb6 vss 1f
 coutb7 outb7 vss 1f
-cout_r out_r vss 1f
-coutb_r outb_r vss 1f
 cdout0 dout0 vss 4f
 cdout1 dout1 vss 4f
 cdout2 dout2 vss 4f
