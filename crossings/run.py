@@ -136,13 +136,13 @@ def report(results, revision, wall):
         "shortest bench runs once at every crossing, outside CI, through the crossings configuration, which holds "
         "every row of the sign-off configuration and one of its own on the column bench. The whole-macro read runs "
         f"at every crossing and the pattern at {' and '.join(PATTERN_AT)}. The capacitor corners reach the MIM "
-        "capacitors of the bitline and rbl loads (column_load and replica_load) in the read and pattern benches, "
-        "and the bench capacitors of the column and offset benches.",
+        "capacitors of the bitline loads (column_load) in the read and pattern benches, and the bench capacitors "
+        "of the column and offset benches.",
         "",
         "Every row is held to its limit at each crossing. Some rows bind only at one point of the ranges "
         "(read_snm, write_trip and write_at_speed at 1.5 V, read_energy and pattern_tt at tt), and a figure outside "
-        "such a limit at a crossing is listed apart, as a finding. Figures are from the schematic with estimated "
-        "wire loads.",
+        "such a limit at a crossing is listed apart, as a finding. The whole-macro benches simulate the extracted "
+        "array, and the blocks are schematics with estimated wire loads.",
         "",
         f"This file is written by crossings/run.py (``make crossings``). The run started on {first:%Y-%m-%d %H:%M} "
         f"on commit {revision}, with {WORKERS} ngspice runs at a time, and took {wall / 60:.0f} minutes of wall time.",

@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R4
      - During a write the isolation devices conduct, a latch node follows its bitline to 0 V, and ungated output buffers set the output latch to the written data.
      - high
-     - out and outb gated by sae; the pattern bench compares dout at the end of every cycle, writes included.
-     - Sign-off rows pattern_tt and pattern.
+     - First out and outb gated by sae. Since the fourth energy attempt iso is held up through every write instead, so no latch node follows a written bitline, and the output gates are plain inverters. The pattern bench compares dout at the end of every cycle, writes included.
+     - Sign-off rows pattern_tt and pattern; the control bench holds iso above 0.9 of vdd through both of its writes (project row control_sequence).
    * - R5
      - A symmetric dummy cell with static wordline and bitlines can settle at mid-rail and draw about 14 uA.
      - high
@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R11
      - Read energy 2.87 pJ at tt against 2 pJ. The wordline fell 0.34 ns after wl_en into sixteen L = 2 um access gates, so the bitlines reached about 265 mV where 191 mV was sensed, rbl swung from 0.25 V above vdd to 0.27 V below ground, and the budget's energy lines covered only 1.71 pJ.
      - high
-     - The budget simulates the read bench's measured read with a meter on the supply of every net, so its nets add up to the bench's figure, and prints the ranking. The periphery was cut from the top of it (signoff/attempts, doc/failures.rst).
+     - The budget simulates the read bench's measured read with a meter on the supply of every net, so its nets add up to the bench's figure, and prints the ranking. The periphery was cut from the top of it, and the fourth attempt changed the read's sequence: iso waits for the wordline to fall, iso holds through writes so the output gating went, the data latches open only on a write, and rbl lost its capacitor and two replica cells (signoff/attempts, doc/failures.rst).
      - Sign-off row read_energy (read bench at tt, extracted array); ``make budget`` ranking beside it; ``tests/test_energy.py`` and ``tests/test_budget.py``.
    * - R12
      - No whole-macro read had drawn mismatch, so the replica's spread, the weakest cell and the sense amplifiers' offsets never met in one read at low supply.
@@ -85,12 +85,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R15
      - The sa_offset row is the sigma of 60 samples about their mean, so a slip that adds a fixed offset leaves it near 6.9 mV and a fault aimed at it is never caught.
      - high
-     - Project row sa_offset_mean on the mean of the same 60 samples, within plus or minus 30 mV, the share that the read budget's needed differential leaves inside its 110 mV aim with the offset sigma at its limit. The planted fault draws one device of the sense pair at L = 0.36 um.
-     - Project row sa_offset_mean and its fault sense_pair_length in the sign-off run.
+     - Project row sa_offset_mean on the mean of the same 60 samples, within plus or minus 30 mV, the share that the read budget's needed differential leaves inside its 110 mV aim with the offset sigma at its limit. The planted faults draw one device of the sense pair at L = 0.36 um and at L = 0.38 um. Since the output stage lost its gating, the first moves the mean by only +28.7 mV and is listed as a miss in signoff/pending.
+     - Project row sa_offset_mean and its faults sense_pair_length and sense_pair_length_038 in the sign-off run.
    * - R16
      - The array's schematic held the 17 bitline and rbl MIM capacitors, so a drawn array of cells alone would fail LVS.
      - high
-     - The capacitors moved into the column periphery as the blocks column_load and replica_load, so the array holds cells only.
+     - The capacitors moved into the column periphery as the blocks column_load and replica_load, so the array holds cells only. The fourth energy attempt dropped the rbl capacitor and with it replica_load.
      - LVS of ``signoff run signoff/array.toml``.
    * - R17
      - ``make check`` ran only the models configuration, which has no LVS, so the drawn array and a layout fault would never be judged in CI.

@@ -22,13 +22,22 @@ Column periphery
 ----------------
 
 Offset depended on the last decision
-   The offset bench showed 5.6 mV of hysteresis between rising and falling ramps. Cause: the floating middle node of each output gate's PMOS stack kept the last decision and loaded the two latch nodes unequally. Fix: one PMOS header on the inverted sae, shared by both output gates. Rising and falling ramps now agree within one 1.5 mV step.
+   The offset bench showed 5.6 mV of hysteresis between rising and falling ramps. Cause: the floating middle node of each output gate's PMOS stack kept the last decision and loaded the two latch nodes unequally. Fix: one PMOS header on the inverted sae, shared by both output gates. Rising and falling ramps now agree within one 1.5 mV step. The fourth energy attempt removed the output gating, so the output gates are plain inverters and have no middle node at all.
 
 Undecided dout near balance
    Two of eight offset samples left dout at mid-rail when sae fell, because the latch resolves slowly near its switching point. Fix: the bench holds sae for 1 ns and reads the decision just before the next strobe.
 
 Slow sense at ss
    The first sense amplifier (2/0.5 um pair and stacked output gates) took 0.45 ns at ss, 1.5 V, 0 C. Fix: a 2.8/0.36 um pair (the same 1 um2) and the shared-header output stage, 0.35 to 0.39 ns.
+
+Half-size sense pair
+   In the fourth energy attempt a 1.2/0.3 um pair cut the latch nodes' charge by about 0.12 pJ per read, but its offset sigma was 14.0 mV over 60 samples at tt, beyond the 12 mV limit (the minimum PMOS pair and the output inverters weigh more against a smaller pair). The pair stays at 2.4/0.3 um.
+
+Replica amplifier conducting through the rbl ramp
+   With the output gating removed, the replica column's idle sense amplifier, whose latch node follows rbl, drew 92.8 fJ per read at tt through its output inverter while rbl ramped down and back. Fix: the amplifier is split into sense_latch and its output stage, and the replica column carries sense_latch alone, which loads rbl as a data column's amplifier loads its bitline.
+
+Isolation late on a write at ff
+   With iso raised through every write, the control bench at ff found iso at 1.72 V (0.88 of vdd) when wen had reached a tenth of vdd. Cause: the write pull-down of iso_b was a stack of two minimum devices. Fix: the stack is 0.84 um wide, and iso stands at 1.78 V at that point at ff. The control bench holds iso above 0.9 of vdd from the start of wen to its end on both writes.
 
 Output latch fall at ss (open)
    The output latch's 1 to 0 edge passes three stages and takes 0.39 ns at ss against the 0.3 ns line of the access budget. Access at ss is still far inside its limit.
@@ -60,11 +69,11 @@ Access start delayed by a smaller precharge driver
 Whole macro
 -----------
 
-Read energy over the limit (open)
-   The first complete macro drew 3.84 pJ per read at tt, 1.8 V, 27 C against the 2 pJ limit. The control lines (pre_b, iso, sae, clk_int, wl_en) alone held about 215 fF, and the replica bitline was discharged to 0 V because rwl stayed on about 0.5 ns after the trip. Two recorded attempts (signoff/attempts) brought it to 2.84 pJ, and the later delay of the precharge release to 2.87 pJ: five replica cells on a smaller rbl capacitor, a two-stage rwl path that ends sooner after the trip, and smaller drivers, decoder gates, isolation devices, sense pair, output latch, precharge and write driver. The budget then accounted for the read net by net from a metered simulation of the bench's read, and the third attempt cut from the top of that ranking: the precharge release moved to the clock fall on reads, which removed the long-L delay stages, and the iso, sae and output stages were made smaller. It reached 2.70 pJ (read bench at tt on commit cb6abc6). Cause of what remains: 0.69 pJ goes into the estimated wire loads, 0.25 pJ into the access gates on the wordline and rwl, 0.14 pJ into the dout loads and 0.41 pJ into the bitline and rbl restore, all set by the cell, the replica count and the wire estimates, and the periphery's devices are near minimum size. The limit needs the drawn wiring well under its estimates together with a leaner control block.
+Read energy over the limit
+   The first complete macro drew 3.84 pJ per read at tt, 1.8 V, 27 C against the 2 pJ limit. The control lines (pre_b, iso, sae, clk_int, wl_en) alone held about 215 fF, and the replica bitline was discharged to 0 V because rwl stayed on about 0.5 ns after the trip. Two recorded attempts (signoff/attempts) brought it to 2.84 pJ, and the later delay of the precharge release to 2.87 pJ: five replica cells on a smaller rbl capacitor, a two-stage rwl path that ends sooner after the trip, and smaller drivers, decoder gates, isolation devices, sense pair, output latch, precharge and write driver. The budget then accounted for the read net by net from a metered simulation of the bench's read, and the third attempt cut from the top of that ranking: the precharge release moved to the clock fall on reads, which removed the long-L delay stages, and the iso, sae and output stages were made smaller. It reached 2.70 pJ (read bench at tt on commit cb6abc6). Cause of what remains: 0.69 pJ goes into the estimated wire loads, 0.25 pJ into the access gates on the wordline and rwl, 0.14 pJ into the dout loads and 0.41 pJ into the bitline and rbl restore, all set by the cell, the replica count and the wire estimates, and the periphery's devices are near minimum size. The limit needed the drawn wiring well under its estimates together with a leaner control block. With the drawn array extracted, the read cost 2.38 to 2.52 pJ at tt. The fourth attempt (signoff/attempts) changed the read's sequence instead of its sizes: iso waits for the wordline to fall, so the cells stop near the sensed differential, iso holds through writes so the output gating could go, the data latches open only on a write, and rbl lost its capacitor and two of its replica cells. The figure met at tt is in the sign-off run of the README.
 
 Bitline undershoot at the wordline's fall
-   rbl undershoots to -0.27 V at tt when rwl falls, and every data wordline's fall pulls both bitlines of each column down by about 50 mV. Cause: the channel charge of the long (L = 2 um) access devices is dumped onto the bitlines when the wordline turns off. Ending rwl sooner after the trip did not remove it. It is left as it is, since the precharge restores both lines before the next access.
+   rbl undershoots to -0.27 V at tt when rwl falls, and every data wordline's fall pulls both bitlines of each column down by about 50 mV. Cause: the channel charge of the long (L = 2 um) access devices is dumped onto the bitlines when the wordline turns off. Ending rwl sooner after the trip did not remove it. It is left as it is, since the precharge restores both lines before the next access. After the fourth energy attempt rbl stops at 0.14 V at tt and at -0.11 V at sf (metered read deck).
 
 Standby leakage (open, stretch)
    The macro draws 4.30 uA at ff, 1.95 V, 85 C with the clock stopped (sign-off run of 2026-12-25 on commit 2961fef; 8.4 uA before the smaller periphery of the second energy attempt), against the 1 uA stretch row.
@@ -85,11 +94,14 @@ Pattern read lost at ss, 1.95 V, 0 C
    The pattern bench at the crossing of the slow process with the high supply and 0 C read 8 bit errors (crossing run of 2026-12-25 on commit a2782a6). Every bit of the last read (word 15, just written with 0x55) kept the previous read's 0xaa. The cells were read correctly (blb0 about 300 mV below bl0 at sense), yet every sense latch repeated its last decision, that of column 0 with about 94 mV against it when the isolation devices turned off. Cause: the pattern bench caps the time step at 0.1 ns, while the sense latch resolves in about 80 ps at this crossing, so the transient solution of the latch is wrong. The same deck with the step capped at 0.05 ns (8.6 minutes on one thread) or at 0.02 ns, as in the read bench (17 minutes), reads no bit error. Fix: the pattern bench caps the step at 0.05 ns at every corner. With it, the pattern at this crossing reads no bit error on the extracted array (``signoff sim crossings/crossings.toml pattern --corner ss_1v95_0c``, 2026-12-25, on the circuits of commit 9cf82b7, 12.7 minutes on one thread).
 
 Read energy at the crossings
-   Read energy runs from 1.89 to 3.69 pJ over the crossings, with the highest figure at ff, 1.95 V, 85 C with high capacitors. It follows the square of the supply from the open read energy failure at tt (2.87 pJ at 1.8 V) and is no new failure. The read_energy row binds at tt only.
+   Read energy runs from 1.89 to 3.69 pJ over the crossings, with the highest figure at ff, 1.95 V, 85 C with high capacitors. It followed the square of the supply from the read energy at tt of that time (2.87 pJ at 1.8 V) and is no new failure. The read_energy row binds at tt only.
 
 Sense-amplifier offset bench
 ----------------------------
 
 First strobe decides from another tail voltage (open)
-   With XM5 of the sense pair drawn at L = 0.36 um (a trial of the planted fault, offset near -35 mV), 8 of 60 samples at tt gave no offset. The first strobe decided 1 at a differential of -59.7 mV, while the later strobes of the same sample switched near -42 mV. Cause: the first strobe starts from the operating point, with the tail node at 1.37 V, where every later strobe starts near 1.1 V after the previous decision, and the offset of an unbalanced pair depends on that voltage. The clean samples switch within 22 mV of zero, far from the first strobe, so no clean figure is affected. Fix: none in the bench yet. The planted fault lengthens XM6 instead, which moves the switching point away from the first strobe. A strobe before the ramp starts would remove the hazard.
+   With XM5 of the sense pair drawn at L = 0.36 um (a trial of the planted fault, offset near -35 mV), 8 of 60 samples at tt gave no offset. The first strobe decided 1 at a differential of -59.7 mV, while the later strobes of the same sample switched near -42 mV. Cause: the first strobe starts from the operating point, with the tail node at 1.37 V, where every later strobe starts near 1.1 V after the previous decision, and the offset of an unbalanced pair depends on that voltage. The clean samples switch within 22 mV of zero, far from the first strobe, so no clean figure is affected. Fix: none in the bench yet. The planted faults lengthen XM6 instead, which moves the switching point away from the first strobe. A strobe before the ramp starts would remove the hazard.
+
+Planted slip inside the mean-offset row (open)
+   After the fourth energy attempt the planted fault with XM6 at L = 0.36 um moves the mean offset of 60 samples at tt to +28.7 mV, inside the row's 30 mV (`signoff sim signoff/mekta.toml sa_offset --corner tt` on the patched tree of commit e501c94, 2026-12-25). It was +33.2 mV with the gated output stage. The fault stays in and is listed in signoff/pending. A second fault with XM6 at L = 0.38 um moves the mean to +39.1 mV, with every sample inside the ramp (22.8 to 56.9 mV).
 

@@ -1,11 +1,11 @@
 # Mekta
 
-Mekta is a 16-word by 8-bit single-port SRAM macro in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Reads are self-timed by a replica bitline: five replica cells, built like the data cells, discharge a replica bitline, and its trip ends the wordline and fires the sense amplifiers, so the bitline differential at sensing follows the cell current over process, supply and temperature. The supply range is 1.5 to 1.95 V and the temperature range 0 to 85 C, with a 50 MHz clock.
+Mekta is a 16-word by 8-bit single-port SRAM macro in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Reads are self-timed by a replica bitline: three replica cells, built like the data cells, discharge a replica bitline, and its trip ends the wordline and fires the sense amplifiers, so the bitline differential at sensing follows the cell current over process, supply and temperature. The supply range is 1.5 to 1.95 V and the temperature range 0 to 85 C, with a 50 MHz clock.
 
 ```
  clk ce we a0-a3 din0-din7
    |  |  |   |      |
- input_latch x14 (transparent while clk is low)
+ input_latch x14 (a, ce, we transparent while clk is low; din open in a pulse after a write's edge)
    |  |  |   |      |
  control --wl_en--> decoder --wl0-wl15--> array 16 x 8 --bl/blb x8--> sense_amp x8 --> output_latch x8 --> dout0-dout7
    ^  \                \------rwl------>  replica column --rbl--+        precharge x9, write_driver x9
