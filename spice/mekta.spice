@@ -34,7 +34,7 @@ xld6 din6 dclk din6_q vdd vss input_latch
 xld7 din7 dclk din7_q vdd vss input_latch
 
 * timing and rows
-xwclk clk_int ce_q we_q dclk vdd vss write_clock
+xwclk clk ce_q we_q dclk vdd vss write_clock
 xcontrol clk ce_q we_q rbl clk_int pre_b wl_en wen iso sae vdd vss control
 xdecoder a0_q a1_q a2_q a3_q wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl vdd vss decoder
