@@ -25,7 +25,7 @@ PATTERN_AT = ("ss_1v95_0c", "ff_1v5_85c")
 # without such rows go in calls of their own.
 GROUPS = [
     ("read", ["read"], None),
-    ("periphery", ["column", "control"], None),
+    ("periphery", ["column", "control", "write_clock"], None),
     ("sense", ["sa_offset"], 8),
     ("bitcell", ["snm", "write_trip"], 2),
 ]

@@ -66,6 +66,9 @@ Wordline enable open at the clock fall
 Access start delayed by a smaller precharge driver
    In the first pass of the third energy attempt, the pre_b pull-up was halved on the belief that it only ended the access. It is the device that opens the access, and pre_b rose 0.37 ns later at ss, which moved the write's end to 80 ps before the clock fall. Fix: the pull-up is back at 2 um and the pull-down, which starts the precharge and has no deadline, is at minimum size. The end of the write is now 0.61 ns before the clock fall at ss (control bench).
 
+Write data lost at ss
+   The first write clock took its pulse from clk_int through three gates. At ss it opened the data latches 0.6 ns after the clock edge and shut them 1.1 ns after it, after din had moved, and the minimum latch could not be written in that window, so every word held 0xff and the pattern bench at ss read 80 bit errors (2026-12-25, tree of commit e501c94). Cause: a pulse taken late from a heavily loaded clock, and a latch input stage sized for a transparent half cycle. Fix: the pulse comes from the clock pin through one NAND3 and ends three gates later, two of them at L = 0.4 um, and the input latches' clocked stack is 0.84 um wide. The write_clock bench shows both values taken and the latches shut 0.35 to 0.81 ns after the edge over the five corners (project rows write_capture and write_clock_close).
+
 Whole macro
 -----------
 

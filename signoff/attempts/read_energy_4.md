@@ -25,7 +25,7 @@ The four-replica step saved 31 fJ on the bitlines and paid 29 fJ on rwl and rbl,
 - On a read, iso rises only once wl_en has fallen (a third device in the iso_b stack, on wl_en_b), so the bitlines stop near the sensed differential. done is set only by a write; on a read the trip holds wl_en and iso until the precharge at the clock fall.
 - iso also rises through every write, from clk_buf and write, and sae is gated by read. The sense amplifiers' outputs are plain inverters of the latch nodes, without the sae inverter and header, because no written bitline can reach a latch node.
 - The sense amplifier is split into sense_latch (isolation devices, latch, tail) and its output stage. The replica column carries sense_latch only.
-- The data latches are clocked by a new block, write_clock, which opens them in a short pulse after the clock edge of a write and keeps them shut through reads.
+- The data latches are clocked by a new block, write_clock, which opens them in a short pulse after the clock edge of a write and keeps them shut through reads. Its first version took the pulse from clk_int and lost every write at ss (doc/failures.rst); the pulse now comes from the clock pin and the latches' input stack is wider. din must be held until the latches shut, at most 0.81 ns after the edge over the five corners.
 - Three replica cells on rwl instead of five, no rbl capacitor, a 2.8 um column capacitor (about 17 fF) instead of 4.05 um, and the detector's pfet at 2.5 um.
 - The row drivers' pfets at 2 um and nfets at 3 um, so the wordline rises after rwl and falls quickly; the predecoder outputs likewise. Smaller clk_int, read, wl_en, iso and sae drivers, a minimum tail, and no bitline equalizer.
 - clk_int now reaches only the address and access latches (route 30 um, 6 fF); dclk runs 50 um along the data latches (10 fF).
