@@ -23,8 +23,8 @@ let c_node = imag(1 / v(xidle.sn)) / (2 * pi * 1e8)
 print c_node
 op
 let v_balance = v(xfire.sn)
-let gm_n = @m.xfire.xm5.msky130_fd_pr__nfet_01v8[gm]
-let gm_p = @m.xfire.xm3.msky130_fd_pr__pfet_01v8[gm]
+let gm_n = @m.xfire.xlatch.xm5.msky130_fd_pr__nfet_01v8[gm]
+let gm_p = @m.xfire.xlatch.xm3.msky130_fd_pr__pfet_01v8[gm]
 print v_balance gm_n gm_p
 .endc
 .end

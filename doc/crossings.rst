@@ -1,11 +1,11 @@
 Crossings
 =========
 
-The five corners of the specification pair slow devices with low supply and cold, and fast devices with high supply and heat. The supply range (1.5 to 1.95 V) and the temperature range (0 to 85 C) also allow the crossings below, and the kit's capacitors can sit at the other end from the transistors. Each block's shortest bench runs once at every crossing, outside CI, through the crossings configuration, which holds every row of the sign-off configuration and one of its own on the column bench. The whole-macro read runs at every crossing and the pattern at ss_1v95_0c and ff_1v5_85c. The capacitor corners reach the MIM capacitors of the bitline and rbl loads (column_load and replica_load) in the read and pattern benches, and the bench capacitors of the column and offset benches.
+The five corners of the specification pair slow devices with low supply and cold, and fast devices with high supply and heat. The supply range (1.5 to 1.95 V) and the temperature range (0 to 85 C) also allow the crossings below, and the kit's capacitors can sit at the other end from the transistors. Each block's shortest bench runs once at every crossing, outside CI, through the crossings configuration, which holds every row of the sign-off configuration and one of its own on the column bench. The whole-macro read runs at every crossing and the pattern at ss_1v95_0c and ff_1v5_85c. The capacitor corners reach the MIM capacitors of the bitline loads (column_load) in the read and pattern benches, and the bench capacitors of the column and offset benches.
 
-Every row is held to its limit at each crossing. Some rows bind only at one point of the ranges (read_snm, write_trip and write_at_speed at 1.5 V, read_energy and pattern_tt at tt), and a figure outside such a limit at a crossing is listed apart, as a finding. Figures are from the schematic with estimated wire loads.
+Every row is held to its limit at each crossing. Some rows bind only at one point of the ranges (read_snm, write_trip and write_at_speed at 1.5 V, read_energy and pattern_tt at tt), and a figure outside such a limit at a crossing is listed apart, as a finding. The whole-macro benches simulate the extracted array, and the blocks are schematics with estimated wire loads.
 
-This file is written by crossings/run.py (``make crossings``). The run started on 2026-12-25 16:16 on commit a2782a6, with 2 ngspice runs at a time, and took 32 minutes of wall time.
+This file is written by crossings/run.py (``make crossings``). The run started on 2026-12-25 22:03 on commit 26e2baf, with 6 ngspice runs at a time, and took 14 minutes of wall time.
 
 Crossing points
 ---------------
@@ -71,153 +71,153 @@ The bitcell rows draw 2 samples of 100 cells each and the offset rows 8 samples,
      - Exit
    * - ss_1v95_0c
      - snm write_trip
-     - 2026-12-25 16:46
-     - 34
-     - 0
-   * - ss_1v95_0c
-     - pattern
-     - 2026-12-25 16:16
-     - 381
-     - 1
-   * - ss_1v95_0c
-     - column control
-     - 2026-12-25 16:39
-     - 45
-     - 0
-   * - ss_1v95_0c
-     - read
-     - 2026-12-25 16:21
-     - 333
-     - 1
-   * - ss_1v95_0c
-     - sa_offset
-     - 2026-12-25 16:44
-     - 37
-     - 0
-   * - ff_1v5_85c
-     - snm write_trip
-     - 2026-12-25 16:47
-     - 36
-     - 0
-   * - ff_1v5_85c
-     - pattern
-     - 2026-12-25 16:16
-     - 315
-     - 0
-   * - ff_1v5_85c
-     - column control
-     - 2026-12-25 16:40
-     - 37
-     - 0
-   * - ff_1v5_85c
-     - read
-     - 2026-12-25 16:23
-     - 326
-     - 1
-   * - ff_1v5_85c
-     - sa_offset
-     - 2026-12-25 16:44
-     - 37
-     - 0
-   * - ss_1v5_85c
-     - snm write_trip
-     - 2026-12-25 16:47
-     - 33
-     - 0
-   * - ss_1v5_85c
-     - column control
-     - 2026-12-25 16:40
-     - 39
-     - 0
-   * - ss_1v5_85c
-     - read
-     - 2026-12-25 16:27
-     - 351
-     - 0
-   * - ss_1v5_85c
-     - sa_offset
-     - 2026-12-25 16:45
-     - 37
-     - 0
-   * - sf_1v95_85c
-     - snm write_trip
-     - 2026-12-25 16:47
-     - 34
-     - 0
-   * - sf_1v95_85c
-     - column control
-     - 2026-12-25 16:41
-     - 50
-     - 0
-   * - sf_1v95_85c
-     - read
-     - 2026-12-25 16:28
-     - 314
-     - 1
-   * - sf_1v95_85c
-     - sa_offset
-     - 2026-12-25 16:45
-     - 36
-     - 0
-   * - fs_1v5_0c
-     - snm write_trip
-     - 2026-12-25 16:47
+     - 2026-12-25 22:16
      - 30
      - 0
+   * - ss_1v95_0c
+     - pattern
+     - 2026-12-25 22:03
+     - 771
+     - 0
+   * - ss_1v95_0c
+     - column control write_clock
+     - 2026-12-25 22:10
+     - 33
+     - 0
+   * - ss_1v95_0c
+     - read
+     - 2026-12-25 22:03
+     - 406
+     - 1
+   * - ss_1v95_0c
+     - sa_offset
+     - 2026-12-25 22:13
+     - 27
+     - 0
+   * - ff_1v5_85c
+     - snm write_trip
+     - 2026-12-25 22:16
+     - 28
+     - 0
+   * - ff_1v5_85c
+     - pattern
+     - 2026-12-25 22:03
+     - 758
+     - 0
+   * - ff_1v5_85c
+     - column control write_clock
+     - 2026-12-25 22:10
+     - 31
+     - 0
+   * - ff_1v5_85c
+     - read
+     - 2026-12-25 22:03
+     - 392
+     - 0
+   * - ff_1v5_85c
+     - sa_offset
+     - 2026-12-25 22:14
+     - 27
+     - 0
+   * - ss_1v5_85c
+     - snm write_trip
+     - 2026-12-25 22:16
+     - 27
+     - 0
+   * - ss_1v5_85c
+     - column control write_clock
+     - 2026-12-25 22:11
+     - 31
+     - 0
+   * - ss_1v5_85c
+     - read
+     - 2026-12-25 22:03
+     - 413
+     - 0
+   * - ss_1v5_85c
+     - sa_offset
+     - 2026-12-25 22:14
+     - 28
+     - 0
+   * - sf_1v95_85c
+     - snm write_trip
+     - 2026-12-25 22:16
+     - 30
+     - 0
+   * - sf_1v95_85c
+     - column control write_clock
+     - 2026-12-25 22:11
+     - 31
+     - 0
+   * - sf_1v95_85c
+     - read
+     - 2026-12-25 22:03
+     - 386
+     - 1
+   * - sf_1v95_85c
+     - sa_offset
+     - 2026-12-25 22:15
+     - 27
+     - 0
    * - fs_1v5_0c
-     - column control
-     - 2026-12-25 16:42
-     - 39
+     - snm write_trip
+     - 2026-12-25 22:16
+     - 27
+     - 0
+   * - fs_1v5_0c
+     - column control write_clock
+     - 2026-12-25 22:12
+     - 31
      - 0
    * - fs_1v5_0c
      - read
-     - 2026-12-25 16:33
-     - 354
+     - 2026-12-25 22:09
+     - 388
      - 0
    * - fs_1v5_0c
      - sa_offset
-     - 2026-12-25 16:45
-     - 40
+     - 2026-12-25 22:15
+     - 27
      - 0
    * - ff_cap_high
      - snm write_trip
-     - 2026-12-25 16:48
-     - 40
+     - 2026-12-25 22:16
+     - 30
      - 0
    * - ff_cap_high
-     - column control
-     - 2026-12-25 16:42
-     - 39
+     - column control write_clock
+     - 2026-12-25 22:12
+     - 31
      - 0
    * - ff_cap_high
      - read
-     - 2026-12-25 16:33
-     - 319
+     - 2026-12-25 22:09
+     - 392
      - 1
    * - ff_cap_high
      - sa_offset
-     - 2026-12-25 16:46
-     - 38
+     - 2026-12-25 22:15
+     - 27
      - 0
    * - ss_cap_low
      - snm write_trip
-     - 2026-12-25 16:48
-     - 33
+     - 2026-12-25 22:16
+     - 28
      - 0
    * - ss_cap_low
-     - column control
-     - 2026-12-25 16:43
-     - 36
+     - column control write_clock
+     - 2026-12-25 22:13
+     - 32
      - 0
    * - ss_cap_low
      - read
-     - 2026-12-25 16:39
-     - 382
+     - 2026-12-25 22:09
+     - 378
      - 0
    * - ss_cap_low
      - sa_offset
-     - 2026-12-25 16:46
-     - 40
+     - 2026-12-25 22:15
+     - 28
      - 0
 
 Results
@@ -255,14 +255,26 @@ Results
      - pattern_tt
      - pattern
      - at most 0
-     - 8 bits
-     - missed on the schematic
+     - 0 bits
+     - met on the schematic
    * - ss_1v95_0c
      - pattern
      - pattern
      - at most 0
-     - 8 bits
-     - missed on the schematic
+     - 0 bits
+     - met on the schematic
+   * - ss_1v95_0c
+     - write_capture
+     - write_clock
+     - at most 0
+     - 0 errors
+     - met on the schematic
+   * - ss_1v95_0c
+     - write_clock_close
+     - write_clock
+     - at most 0.9
+     - 0.45883 ns
+     - met on the schematic
    * - ss_1v95_0c
      - control_sequence
      - control
@@ -279,19 +291,19 @@ Results
      - access
      - read
      - at most 6
-     - 2.0038 (1.9482 to 2.0038) ns
+     - 2.4693 (2.3613 to 2.4693) ns
      - met on the schematic
    * - ss_1v95_0c
      - differential
      - read
      - at least 90, at most 350
-     - 200.01 (200.01 to 200.25) mV
+     - 239.66 (234.03 to 239.66) mV
      - met on the schematic
    * - ss_1v95_0c
      - read_energy
      - read
      - at most 2
-     - 3.3867 (3.1383 to 3.3867) pJ
+     - 2.3046 (2.2281 to 2.3046) pJ
      - missed on the schematic
    * - ss_1v95_0c
      - read_order
@@ -303,13 +315,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 4.021 mV
+     - 7.094 mV
      - met on the schematic
    * - ss_1v95_0c
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - 0.53141 mV
+     - -0.5677 mV
      - met on the schematic
    * - ff_1v5_85c
      - read_snm
@@ -342,6 +354,18 @@ Results
      - 0 bits
      - met on the schematic
    * - ff_1v5_85c
+     - write_capture
+     - write_clock
+     - at most 0
+     - 0 errors
+     - met on the schematic
+   * - ff_1v5_85c
+     - write_clock_close
+     - write_clock
+     - at most 0.9
+     - 0.53239 ns
+     - met on the schematic
+   * - ff_1v5_85c
      - control_sequence
      - control
      - at most 0
@@ -357,20 +381,20 @@ Results
      - access
      - read
      - at most 6
-     - 2.3171 (2.2569 to 2.3171) ns
+     - 2.809 (2.7013 to 2.809) ns
      - met on the schematic
    * - ff_1v5_85c
      - differential
      - read
      - at least 90, at most 350
-     - 157.88 (157.88 to 158.1) mV
+     - 195.96 (195.96 to 200.44) mV
      - met on the schematic
    * - ff_1v5_85c
      - read_energy
      - read
      - at most 2
-     - 2.0394 (1.8896 to 2.0394) pJ
-     - missed on the schematic
+     - 1.3988 (1.3543 to 1.3988) pJ
+     - met on the schematic
    * - ff_1v5_85c
      - read_order
      - read
@@ -381,13 +405,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 4.0409 mV
+     - 6.5196 mV
      - met on the schematic
    * - ff_1v5_85c
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - 0.36385 mV
+     - -0.73737 mV
      - met on the schematic
    * - ss_1v5_85c
      - read_snm
@@ -408,6 +432,18 @@ Results
      - 0 cells
      - met on the schematic
    * - ss_1v5_85c
+     - write_capture
+     - write_clock
+     - at most 0
+     - 0 errors
+     - met on the schematic
+   * - ss_1v5_85c
+     - write_clock_close
+     - write_clock
+     - at most 0.9
+     - 0.76659 ns
+     - met on the schematic
+   * - ss_1v5_85c
      - control_sequence
      - control
      - at most 0
@@ -423,19 +459,19 @@ Results
      - access
      - read
      - at most 6
-     - 3.4958 (3.3724 to 3.4958) ns
+     - 4.3323 (4.1122 to 4.3323) ns
      - met on the schematic
    * - ss_1v5_85c
      - differential
      - read
      - at least 90, at most 350
-     - 141.51 (141.51 to 141.76) mV
+     - 196.33 (196.33 to 200.32) mV
      - met on the schematic
    * - ss_1v5_85c
      - read_energy
      - read
      - at most 2
-     - 1.9877 (1.8434 to 1.9877) pJ
+     - 1.3723 (1.3323 to 1.3723) pJ
      - met on the schematic
    * - ss_1v5_85c
      - read_order
@@ -447,13 +483,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 4.1689 mV
+     - 7.1355 mV
      - met on the schematic
    * - ss_1v5_85c
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - 2.4671 mV
+     - 0.81596 mV
      - met on the schematic
    * - sf_1v95_85c
      - read_snm
@@ -474,6 +510,18 @@ Results
      - 0 cells
      - met on the schematic
    * - sf_1v95_85c
+     - write_capture
+     - write_clock
+     - at most 0
+     - 0 errors
+     - met on the schematic
+   * - sf_1v95_85c
+     - write_clock_close
+     - write_clock
+     - at most 0.9
+     - 0.41284 ns
+     - met on the schematic
+   * - sf_1v95_85c
      - control_sequence
      - control
      - at most 0
@@ -489,19 +537,19 @@ Results
      - access
      - read
      - at most 6
-     - 1.7762 (1.7476 to 1.7762) ns
+     - 2.182 (2.1035 to 2.182) ns
      - met on the schematic
    * - sf_1v95_85c
      - differential
      - read
      - at least 90, at most 350
-     - 197.87 (197.87 to 198.13) mV
+     - 253.58 (247.88 to 253.58) mV
      - met on the schematic
    * - sf_1v95_85c
      - read_energy
      - read
      - at most 2
-     - 3.4277 (3.1697 to 3.4277) pJ
+     - 2.3523 (2.2706 to 2.3523) pJ
      - missed on the schematic
    * - sf_1v95_85c
      - read_order
@@ -513,13 +561,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 4.1758 mV
+     - 6.7642 mV
      - met on the schematic
    * - sf_1v95_85c
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - 0.53946 mV
+     - -1.1158 mV
      - met on the schematic
    * - fs_1v5_0c
      - read_snm
@@ -540,6 +588,18 @@ Results
      - 0 cells
      - met on the schematic
    * - fs_1v5_0c
+     - write_capture
+     - write_clock
+     - at most 0
+     - 0 errors
+     - met on the schematic
+   * - fs_1v5_0c
+     - write_clock_close
+     - write_clock
+     - at most 0.9
+     - 0.62584 ns
+     - met on the schematic
+   * - fs_1v5_0c
      - control_sequence
      - control
      - at most 0
@@ -555,19 +615,19 @@ Results
      - access
      - read
      - at most 6
-     - 2.8563 (2.7366 to 2.8563) ns
+     - 3.5078 (3.3297 to 3.5078) ns
      - met on the schematic
    * - fs_1v5_0c
      - differential
      - read
      - at least 90, at most 350
-     - 165.75 (165.75 to 166.07) mV
+     - 209.29 (209.29 to 213.55) mV
      - met on the schematic
    * - fs_1v5_0c
      - read_energy
      - read
      - at most 2
-     - 1.9692 (1.8246 to 1.9692) pJ
+     - 1.3576 (1.3148 to 1.3576) pJ
      - met on the schematic
    * - fs_1v5_0c
      - read_order
@@ -579,13 +639,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 3.9277 mV
+     - 7.121 mV
      - met on the schematic
    * - fs_1v5_0c
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - 0.54119 mV
+     - -0.74586 mV
      - met on the schematic
    * - ff_cap_high
      - read_snm
@@ -606,6 +666,18 @@ Results
      - 0 cells
      - met on the schematic
    * - ff_cap_high
+     - write_capture
+     - write_clock
+     - at most 0
+     - 0 errors
+     - met on the schematic
+   * - ff_cap_high
+     - write_clock_close
+     - write_clock
+     - at most 0.9
+     - 0.35037 ns
+     - met on the schematic
+   * - ff_cap_high
      - control_sequence
      - control
      - at most 0
@@ -621,19 +693,19 @@ Results
      - access
      - read
      - at most 6
-     - 1.5393 (1.5013 to 1.5393) ns
+     - 1.8539 (1.7849 to 1.8539) ns
      - met on the schematic
    * - ff_cap_high
      - differential
      - read
      - at least 90, at most 350
-     - 171.05 (171.05 to 171.34) mV
+     - 225 (220.21 to 225) mV
      - met on the schematic
    * - ff_cap_high
      - read_energy
      - read
      - at most 2
-     - 3.69 (3.425 to 3.69) pJ
+     - 2.5473 (2.4665 to 2.5473) pJ
      - missed on the schematic
    * - ff_cap_high
      - read_order
@@ -645,13 +717,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 4.1049 mV
+     - 7.0409 mV
      - met on the schematic
    * - ff_cap_high
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - 0.36185 mV
+     - -1.2992 mV
      - met on the schematic
    * - ss_cap_low
      - read_snm
@@ -672,6 +744,18 @@ Results
      - 0 cells
      - met on the schematic
    * - ss_cap_low
+     - write_capture
+     - write_clock
+     - at most 0
+     - 0 errors
+     - met on the schematic
+   * - ss_cap_low
+     - write_clock_close
+     - write_clock
+     - at most 0.9
+     - 0.81288 ns
+     - met on the schematic
+   * - ss_cap_low
      - control_sequence
      - control
      - at most 0
@@ -687,19 +771,19 @@ Results
      - access
      - read
      - at most 6
-     - 3.5749 (3.4724 to 3.5749) ns
+     - 4.454 (4.2437 to 4.454) ns
      - met on the schematic
    * - ss_cap_low
      - differential
      - read
      - at least 90, at most 350
-     - 202.88 (202.88 to 203.07) mV
+     - 229.08 (223.63 to 229.08) mV
      - met on the schematic
    * - ss_cap_low
      - read_energy
      - read
      - at most 2
-     - 1.9508 (1.8086 to 1.9508) pJ
+     - 1.3387 (1.2993 to 1.3387) pJ
      - met on the schematic
    * - ss_cap_low
      - read_order
@@ -711,26 +795,22 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 3.8111 mV
+     - 7.018 mV
      - met on the schematic
    * - ss_cap_low
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - 4.3634 mV
+     - 3.0666 mV
      - met on the schematic
 
 Failures
 --------
 
-Rows missed, or giving no value, where they bind (signoff's own account):
-
-- ss_1v95_0c: ``row pattern, missed on the schematic: 8 bits (at most 0) at ss_1v95_0c temp=0.0 vdd=1.95``
+Every row was met at every crossing where it binds.
 
 Figures outside the limit of a row that binds elsewhere:
 
-- ss_1v95_0c (binds at tt only): ``row pattern_tt, missed on the schematic: 8 bits (at most 0) at ss_1v95_0c temp=0.0 vdd=1.95``
-- ss_1v95_0c (binds at tt only): ``row read_energy, missed on the schematic: 3.38667 pJ (at most 2) at ss_1v95_0c temp=0.0 vdd=1.95; 3 values from 3.1383 to 3.3867, 3 outside``
-- ff_1v5_85c (binds at tt only): ``row read_energy, missed on the schematic: 2.03935 pJ (at most 2) at ff_1v5_85c temp=85.0 vdd=1.5; 3 values from 1.8896 to 2.0394, 2 outside``
-- sf_1v95_85c (binds at tt only): ``row read_energy, missed on the schematic: 3.42772 pJ (at most 2) at sf_1v95_85c temp=85.0 vdd=1.95; 3 values from 3.1697 to 3.4277, 3 outside``
-- ff_cap_high (binds at tt only): ``row read_energy, missed on the schematic: 3.68997 pJ (at most 2) at ff_cap_high temp=85.0 vdd=1.95; 3 values from 3.425 to 3.69, 3 outside``
+- ss_1v95_0c (binds at tt only): ``row read_energy, missed on the schematic: 2.30458 pJ (at most 2) at ss_1v95_0c temp=0.0 vdd=1.95; 3 values from 2.2281 to 2.3046, 3 outside``
+- sf_1v95_85c (binds at tt only): ``row read_energy, missed on the schematic: 2.35234 pJ (at most 2) at sf_1v95_85c temp=85.0 vdd=1.95; 3 values from 2.2706 to 2.3523, 3 outside``
+- ff_cap_high (binds at tt only): ``row read_energy, missed on the schematic: 2.54731 pJ (at most 2) at ff_cap_high temp=85.0 vdd=1.95; 3 values from 2.4665 to 2.5473, 3 outside``

@@ -97,7 +97,7 @@ Pattern read lost at ss, 1.95 V, 0 C
    The pattern bench at the crossing of the slow process with the high supply and 0 C read 8 bit errors (crossing run of 2026-12-25 on commit a2782a6). Every bit of the last read (word 15, just written with 0x55) kept the previous read's 0xaa. The cells were read correctly (blb0 about 300 mV below bl0 at sense), yet every sense latch repeated its last decision, that of column 0 with about 94 mV against it when the isolation devices turned off. Cause: the pattern bench caps the time step at 0.1 ns, while the sense latch resolves in about 80 ps at this crossing, so the transient solution of the latch is wrong. The same deck with the step capped at 0.05 ns (8.6 minutes on one thread) or at 0.02 ns, as in the read bench (17 minutes), reads no bit error. Fix: the pattern bench caps the step at 0.05 ns at every corner. With it, the pattern at this crossing reads no bit error on the extracted array (``signoff sim crossings/crossings.toml pattern --corner ss_1v95_0c``, 2026-12-25, on the circuits of commit 9cf82b7, 12.7 minutes on one thread).
 
 Read energy at the crossings
-   Read energy runs from 1.89 to 3.69 pJ over the crossings, with the highest figure at ff, 1.95 V, 85 C with high capacitors. It followed the square of the supply from the read energy at tt of that time (2.87 pJ at 1.8 V) and is no new failure. The read_energy row binds at tt only.
+   Read energy ran from 1.89 to 3.69 pJ over the crossings with the circuits of the third energy attempt, with the highest figure at ff, 1.95 V, 85 C with high capacitors. With the circuits of the fourth it runs from 1.30 to 2.55 pJ, over 2 pJ only at 1.95 V (ss_1v95_0c, sf_1v95_85c, ff_cap_high; crossing run of 2026-12-25 on commit 26e2baf). It follows the square of the supply from the figure at tt and is no new failure. The read_energy row binds at tt only.
 
 Sense-amplifier offset bench
 ----------------------------
