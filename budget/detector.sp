@@ -1,7 +1,12 @@
-mekta replica detector trip and the delay from trip to sense enable
+mekta replica detector trip, and the wordline's opening and closing against rwl and the trip
+* budget.py puts one replica cell on rwl for each of the array's, below their heading
 .include ../spice/control.spice
+.include ../spice/decoder.spice
+.include ../spice/precharge.spice
+.include ../spice/bitcell_half.spice
+.include ../spice/replica_cell.spice
 
-.param c_pre_b=70f c_iso=50f c_sae=35f c_wen=50f c_clk_int=90f c_wl_en=25f t_fall=0.5n
+.param c_pre_b=70f c_iso=50f c_sae=35f c_wen=50f c_clk_int=90f c_wl_en=25f c_wl=60f c_rwl=25f c_rbl=30f
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -10,8 +15,10 @@ rclk clk_drive clk 1k
 vce ce_q 0 {vdd}
 vwe we_q 0 0
 
-* replica bitline falling at the rate that the replica cells give at this corner
-vrbl rbl 0 pwl(0 {vdd} 7n {vdd} {7n + t_fall} 0)
+* replica bitline, precharged while pre_b is low, with its load and the replica cells on rwl
+xpre rbl vdd pre_b vdd precharge
+crbl rbl 0 {c_rbl}
+* replica cells on rwl
 
 xcontrol clk ce_q we_q rbl clk_int pre_b wl_en wen iso sae vdd vss control
 cpre_b pre_b 0 {c_pre_b}
@@ -19,13 +26,24 @@ ciso iso 0 {c_iso}
 csae sae 0 {c_sae}
 cwen wen 0 {c_wen}
 cclk_int clk_int 0 {c_clk_int}
-cwl_en wl_en 0 {c_wl_en}
+* wl_en's route alone, since the decoder's gates are in the deck
+cwl_en wl_en 0 3f
 
-.tran 2p 12n
+* address 0, so wl0 opens
+xdecoder vss vss vss vss wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss decoder
+cwl0 wl0 0 {c_wl}
+crwl rwl 0 {c_rwl}
+
+.tran 2p 14n
 .meas tran t_trip when v(xcontrol.trip)='vdd / 2' rise=1
 .meas tran v_trip find v(rbl) when v(xcontrol.trip)='vdd / 2' rise=1
 .meas tran t_sae when v(sae)='vdd / 2' rise=1
 .meas tran t_wl_off when v(wl_en)='vdd / 2' fall=1
+* the access device's current is about half its full value with its wordline near 0.65 vdd
+.meas tran t_rwl_on when v(rwl)='0.65 * vdd' rise=1
+.meas tran t_wl_on when v(wl0)='0.65 * vdd' rise=1
+.meas tran t_wl_close when v(wl0)='0.65 * vdd' fall=1
 .meas tran t_d param='t_sae - t_trip'
 .meas tran t_off param='t_wl_off - t_trip'
+.meas tran t_w param='(t_wl_close - t_trip) - (t_wl_on - t_rwl_on)'
 .end

@@ -69,6 +69,9 @@ Access start delayed by a smaller precharge driver
 Write data lost at ss
    The first write clock took its pulse from clk_int through three gates. At ss it opened the data latches 0.6 ns after the clock edge and shut them 1.1 ns after it, after din had moved, and the minimum latch could not be written in that window, so every word held 0xff and the pattern bench at ss read 80 bit errors (2026-12-25, tree of commit e501c94). Cause: a pulse taken late from a heavily loaded clock, and a latch input stage sized for a transparent half cycle. Fix: the pulse comes from the clock pin through one NAND3 and ends three gates later, two of them at L = 0.4 um, and the input latches' clocked stack is 0.84 um wide. The write_clock bench shows both values taken and the latches shut 0.35 to 0.81 ns after the edge over the five corners (project rows write_capture and write_clock_close).
 
+Budget differential three times the bench's
+   After the fourth energy attempt the budget predicted 674 mV at tt where the read bench measured 228 to 233 mV. Cause: its untracked term was the cell current over the trip-to-sae delay (814 ps), while the bitlines now stop when the wordline closes, before iso rises. Fix: the budget's detector deck drives the decoder and discharges rbl through the replica cells themselves, and the untracked time is the wordline's close after the trip less its opening after rwl, taken where the wordline passes 0.65 vdd, near the middle of the access device's current ramp. Taken at half rail the budget read 24 % high at sf, and at 0.8 vdd 21 % low at ff; at 0.65 vdd it lies within 13 % of the bench at every corner (``make budget`` of 2026-12-25).
+
 Whole macro
 -----------
 
@@ -79,7 +82,7 @@ Bitline undershoot at the wordline's fall
    rbl undershoots to -0.27 V at tt when rwl falls, and every data wordline's fall pulls both bitlines of each column down by about 50 mV. Cause: the channel charge of the long (L = 2 um) access devices is dumped onto the bitlines when the wordline turns off. Ending rwl sooner after the trip did not remove it. It is left as it is, since the precharge restores both lines before the next access. After the fourth energy attempt rbl stops at 0.14 V at tt and at -0.11 V at sf (metered read deck).
 
 Standby leakage (open, stretch)
-   The macro draws 4.30 uA at ff, 1.95 V, 85 C with the clock stopped (sign-off run of 2026-12-25 on commit 2961fef; 8.4 uA before the smaller periphery of the second energy attempt), against the 1 uA stretch row.
+   The macro draws 3.08 uA at ff, 1.95 V, 85 C with the clock stopped, on the extracted array (sign-off run of 2026-12-25 on commit ec26b22; 4.30 uA on the schematic of commit 2961fef, 8.4 uA before the smaller periphery of the second energy attempt), against the 1 uA stretch row.
 
 Layout
 ------

@@ -63,19 +63,30 @@ def block_figures(corner):
 
 
 def detector(corner, figures, count):
-    """Trip level and trip-to-sae delay with rbl falling as count replica cells discharge it."""
-    fall = corner["vdd"] * figures["rbl"] / (count * figures["i_cell"])
-    params = {"t_fall": f"{fall:.4g}"} | {f"c_{name}": f"{figures[name]:.4g}" for name in ("pre_b", "iso", "sae", "wen", "clk_int", "wl_en")}
-    found = spice.run(DECKS / "detector.sp", corner, OUT / corner["name"] / "detector", params=params)
+    """Trip level, trip-to-sae delay and the wordline's untracked on-time, with count replica cells discharging rbl."""
+    params = {f"c_{name}": f"{figures[name]:.4g}" for name in ("pre_b", "iso", "sae", "wen", "clk_int", "wl_en", "wl", "rwl", "rbl")}
+    heading = "* replica cells on rwl\n"
+    text = (DECKS / "detector.sp").read_text()
+    if heading not in text:
+        raise spice.SimulationError("budget/detector.sp has no replica cell heading")
+    cells = "".join(f"xreplica{index} rbl vdd rwl vdd vss replica_cell\n" for index in range(count))
+    text = text.replace(heading, heading + cells).replace("../spice/", str(ROOT / "spice") + "/")
+    folder = OUT / corner["name"] / "detector"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "detector.sp").write_text(text)
+    found = spice.run(folder / "detector.sp", corner, folder, params=params)
     where = f"budget/detector.sp at {corner['name']}"
-    return {name: spice.one(found, name, where) for name in ("v_trip", "t_d", "t_off")}
+    return {name: spice.one(found, name, where) for name in ("v_trip", "t_d", "t_off", "t_w")}
 
 
 def differential(corner, figures, count):
-    """dV = V_SW C_RBL / (N C_BL) + I_CELL t_D / C_BL."""
+    """dV = V_SW C_RBL / (N C_BL) + I_CELL t_W / C_BL.
+
+    The bitlines discharge while the wordline is open and stop when it closes, before iso rises, so the
+    untracked time t_W is the wordline's close after the trip less its opening after rwl."""
     swing = corner["vdd"] - figures["v_trip"]
     tracked = swing * figures["rbl"] / (count * figures["bl"])
-    untracked = figures["i_cell"] * figures["t_d"] / figures["bl"]
+    untracked = figures["i_cell"] * figures["t_w"] / figures["bl"]
     return tracked + untracked, tracked, untracked
 
 
@@ -152,6 +163,13 @@ def read_margin(found):
     return (found["dv_min_mean_mv"] - abs(found["offset_mean_mv"])) / spread
 
 
+def bench_range(measured, corner):
+    if not measured or corner not in measured[0]:
+        return "none"
+    low, high = measured[0][corner]
+    return f"{low:.0f} to {high:.0f}"
+
+
 def needed_mv(sigma_mv, mean_mv, noise_mv):
     return 6 * sigma_mv + abs(mean_mv) + 3 * noise_mv
 
@@ -167,8 +185,9 @@ def main():
     chosen, by_count = choose_replicas(corners, figures, trips)
 
     print("Bitline differential at sense enable (mV), with the array's replica count")
-    print(f"{'corner':8}{'I_CELL uA':>10}{'C_BL fF':>9}{'C_RBL fF':>9}{'V_TRIP V':>9}{'t_D ps':>8}{'tracked':>9}{'untracked':>10}{'dV':>7}{'limit':>10}")
+    print(f"{'corner':8}{'I_CELL uA':>10}{'C_BL fF':>9}{'C_RBL fF':>9}{'V_TRIP V':>9}{'t_W ps':>8}{'tracked':>9}{'untracked':>10}{'dV':>7}{'bench':>15}{'limit':>12}")
     result = {"replicas": count, "chosen": chosen, "corners": {}}
+    measured = energy.bench_differentials()
     for name, corner in corners.items():
         both = figures[name] | trips[name]
         total, tracked, untracked = differential(corner, both, count)
@@ -176,7 +195,9 @@ def main():
         both |= {"dv": total, "tau": tau, "sense_time": tau * math.log(corner["vdd"] / total)}
         result["corners"][name] = both
         print(f"{name:8}{both['i_cell'] * 1e6:10.1f}{both['bl'] * 1e15:9.1f}{both['rbl'] * 1e15:9.1f}{both['v_trip']:9.3f}"
-              f"{both['t_d'] * 1e12:8.0f}{tracked * 1e3:9.0f}{untracked * 1e3:10.0f}{total * 1e3:7.0f}{'{} to {}'.format(*DIFFERENTIAL_LIMITS_MV):>10}")
+              f"{both['t_w'] * 1e12:8.0f}{tracked * 1e3:9.0f}{untracked * 1e3:10.0f}{total * 1e3:7.0f}"
+              f"{bench_range(measured, name):>15}{'{} to {}'.format(*DIFFERENTIAL_LIMITS_MV):>12}")
+    print(f"  bench: the read bench's differential, {measured[1] if measured else 'no run found under build/signoff'}")
     print(f"replica cells: {count} in the array; {chosen} puts every corner nearest the aim of "
           f"{DIFFERENTIAL_AIM_MV[0]} to {DIFFERENTIAL_AIM_MV[1]} mV ({', '.join(f'{n} {v:.0f}' for n, v in by_count.items())})")
 

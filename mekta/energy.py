@@ -94,6 +94,24 @@ def run(corner, folder):
             "window_ns": (start / NS, stop / NS)}
 
 
+def bench_differentials(root=spice.ROOT):
+    """The read bench's differential by corner from the last signoff run or sim that left it, as ({corner: (least, most)}, where), or None."""
+    found = []
+    for values in Path(root, "build", "signoff").glob("*/spec/values.csv"):
+        rows = [line.split(",") for line in values.read_text().split("\n")[1:] if line.startswith("differential,")]
+        if rows:
+            found.append((values.stat().st_mtime, rows, values))
+    if not found:
+        return None
+    _, rows, values = max(found, key=lambda entry: entry[0])
+    by_corner = {}
+    for row in rows:
+        corner, value = row[1].split()[0], float(row[2])
+        low, high = by_corner.get(corner, (value, value))
+        by_corner[corner] = (min(low, value), max(high, value))
+    return by_corner, values.relative_to(root)
+
+
 def bench_figure(root=spice.ROOT):
     """The read bench's energy at tt from the last signoff run or sim that left one, as (worst pJ, where), or None."""
     found = []

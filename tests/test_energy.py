@@ -1,3 +1,4 @@
+import os
 import numpy as np
 import pytest
 
@@ -77,3 +78,31 @@ def test_wire_loads_and_their_energy():
     table = read_table(write_case("energy_wire.dat", ["time", "xmacro.n"], np.column_stack([time, level])))
     assert energy.wire_energy(table, {"n": 4e-15}, 1.8, 0, 10 * NS) == pytest.approx(4e-15 * 2.7 * 1.8)
     assert energy.wire_energy(table, {"n": 4e-15}, 1.8, 4 * NS, 10 * NS) == pytest.approx(4e-15 * 0.9 * 1.8)
+
+
+def _values(folder, name, lines, when):
+    path = folder / "build" / "signoff" / name / "spec" / "values.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    os.utime(path, (when, when))
+    return path
+
+
+def test_bench_differentials_ranges_by_corner_from_the_newest_run(tmp_path):
+    _values(tmp_path, "old", ["differential,tt,300.0,mV,schematic"], 1000)
+    _values(tmp_path, "new", ["differential,tt,230.5,mV,schematic", "differential,tt,227.0,mV,schematic",
+                              "differential,sf,181.0,mV,schematic", "differential,sf,175.2,mV,schematic",
+                              "access,tt,2.3,ns,schematic"], 2000)
+    by_corner, where = energy.bench_differentials(tmp_path)
+    assert by_corner == {"tt": (227.0, 230.5), "sf": (175.2, 181.0)}
+    assert where.parts[2] == "new"
+
+
+def test_bench_differentials_none_without_a_run(tmp_path):
+    assert energy.bench_differentials(tmp_path) is None
+
+
+def test_bench_differentials_garbled_value_fails(tmp_path):
+    _values(tmp_path, "bad", ["differential,tt,lots,mV,schematic"], 1000)
+    with pytest.raises(ValueError):
+        energy.bench_differentials(tmp_path)

@@ -32,18 +32,18 @@ The four-replica step saved 31 fJ on the bitlines and paid 29 fJ on rwl and rbl,
 
 ## Result
 
-See the sign-off run recorded in the README (read_energy at tt on the extracted array). Before the final widening of the iso_b write pull-down (which switches on writes only), `signoff sim signoff/mekta.toml read --corner tt,ss,ff,sf,fs -j 5` on the tree of commit e501c94 without that change gave:
+Sign-off run of 2026-12-25 on commit ec26b22 (`.ci/run` in a clean clone with an empty HOME), read bench on the extracted array:
 
 | Corner | Energy (pJ) | dV (mV) | Access (ns) |
 |---|---|---|---|
-| tt | 1.875 to 1.932 | 227.7 to 233.0 | 2.28 to 2.38 |
-| ss | 1.289 to 1.322 | 196.1 to 201.0 | 4.24 to 4.45 |
-| ff | 2.436 to 2.507 | 252.6 to 258.0 | 1.78 to 1.85 |
-| sf | 1.240 to 1.274 | 175.0 to 180.9 | 3.56 to 3.71 |
-| fs | 2.382 to 2.454 | 240.8 to 245.2 | 2.10 to 2.21 |
+| tt | 1.895 to 1.961 | 227.7 to 233.1 | 2.29 to 2.39 |
+| ss | | 195.8 to 200.6 | 4.25 to 4.46 |
+| ff | | 252.4 to 257.8 | 1.78 to 1.85 |
+| sf | | 175.2 to 181.0 | 3.57 to 3.72 |
+| fs | | 240.4 to 244.8 | 2.11 to 2.22 |
 
-No bit error and no read event out of order at any corner. The offset sigma rose from 6.92 to 8.17 mV (60 samples at tt), because the ungated output inverters now load the latch nodes while they resolve, and the mean is -0.06 mV.
+read_energy is met at tt. No bit error and no read event out of order at any corner; pattern 0 bits at all five corners; control_sequence 0 errors; the Monte Carlo rows met at ss and sf, 1.5 V, 0 and 85 C (smallest differential 146.8 mV, mean minus 3 sigma of the smallest 102.7 mV at sf, 0 C). The wider clocked stack of the input latches, needed by the write clock, cost about 0.03 pJ against the last step of the table. The offset sigma rose from 6.92 to 8.17 mV (60 samples at tt), because the ungated output inverters now load the latch nodes while they resolve, and the mean is -0.06 mV.
 
 ## Split after the change
 
-From the metered read deck at tt (the last step of the table), in fJ: wl 215, dout 196, bl and blb 360, rbl 88, rwl 79, pre_b 72, iso 66, clk_int 66, wl_en 57, sae 56, output latches 85, latch nodes 83, sense outputs 76, decoder 116, and the control's internal nodes most of the rest.
+From the metered read deck at tt (the last step of the table, before the wider input latches), in fJ: wl 215, dout 196, bl and blb 360, rbl 88, rwl 79, pre_b 72, iso 66, clk_int 66, wl_en 57, sae 56, output latches 85, latch nodes 83, sense outputs 76, decoder 116, and the control's internal nodes most of the rest.
