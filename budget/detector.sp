@@ -6,7 +6,7 @@ mekta replica detector trip, and the wordline's opening and closing against rwl 
 .include ../spice/bitcell_half.spice
 .include ../spice/replica_cell.spice
 
-.param c_pre_b=70f c_iso=50f c_sae=35f c_wen=50f c_clk_int=90f c_wl_en=25f c_wl=60f c_rwl=25f c_rbl=30f
+.param c_pre_b=70f c_iso=50f c_sae=35f c_wen=50f c_clk_int=90f c_wl=60f c_rwl=25f c_rbl=30f
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -37,13 +37,9 @@ crwl rwl 0 {c_rwl}
 .tran 2p 14n
 .meas tran t_trip when v(xcontrol.trip)='vdd / 2' rise=1
 .meas tran v_trip find v(rbl) when v(xcontrol.trip)='vdd / 2' rise=1
-.meas tran t_sae when v(sae)='vdd / 2' rise=1
-.meas tran t_wl_off when v(wl_en)='vdd / 2' fall=1
 * the access device's current is about half its full value with its wordline near 0.65 vdd
 .meas tran t_rwl_on when v(rwl)='0.65 * vdd' rise=1
 .meas tran t_wl_on when v(wl0)='0.65 * vdd' rise=1
 .meas tran t_wl_close when v(wl0)='0.65 * vdd' fall=1
-.meas tran t_d param='t_sae - t_trip'
-.meas tran t_off param='t_wl_off - t_trip'
 .meas tran t_w param='(t_wl_close - t_trip) - (t_wl_on - t_rwl_on)'
 .end

@@ -63,8 +63,8 @@ def block_figures(corner):
 
 
 def detector(corner, figures, count):
-    """Trip level, trip-to-sae delay and the wordline's untracked on-time, with count replica cells discharging rbl."""
-    params = {f"c_{name}": f"{figures[name]:.4g}" for name in ("pre_b", "iso", "sae", "wen", "clk_int", "wl_en", "wl", "rwl", "rbl")}
+    """Trip level and the wordline's untracked on-time, with count replica cells discharging rbl."""
+    params = {f"c_{name}": f"{figures[name]:.4g}" for name in ("pre_b", "iso", "sae", "wen", "clk_int", "wl", "rwl", "rbl")}
     heading = "* replica cells on rwl\n"
     text = (DECKS / "detector.sp").read_text()
     if heading not in text:
@@ -76,7 +76,7 @@ def detector(corner, figures, count):
     (folder / "detector.sp").write_text(text)
     found = spice.run(folder / "detector.sp", corner, folder, params=params)
     where = f"budget/detector.sp at {corner['name']}"
-    return {name: spice.one(found, name, where) for name in ("v_trip", "t_d", "t_off", "t_w")}
+    return {name: spice.one(found, name, where) for name in ("v_trip", "t_w")}
 
 
 def differential(corner, figures, count):

@@ -94,33 +94,33 @@ def run(corner, folder):
             "window_ns": (start / NS, stop / NS)}
 
 
-def bench_differentials(root=spice.ROOT):
-    """The read bench's differential by corner from the last signoff run or sim that left it, as ({corner: (least, most)}, where), or None."""
+def _bench_rows(prefix, root):
+    """The rows starting with prefix in the newest signoff values.csv under build/signoff that holds any, as (rows, path), or None."""
     found = []
     for values in Path(root, "build", "signoff").glob("*/spec/values.csv"):
-        rows = [line.split(",") for line in values.read_text().split("\n")[1:] if line.startswith("differential,")]
+        rows = [line.split(",") for line in values.read_text().split("\n")[1:] if line.startswith(prefix)]
         if rows:
             found.append((values.stat().st_mtime, rows, values))
     if not found:
         return None
     _, rows, values = max(found, key=lambda entry: entry[0])
+    return rows, values.relative_to(root)
+
+
+def bench_differentials(root=spice.ROOT):
+    """The read bench's differential by corner from the last signoff run or sim that left it, as ({corner: (least, most)}, where), or None."""
+    if (found := _bench_rows("differential,", root)) is None:
+        return None
     by_corner = {}
-    for row in rows:
+    for row in found[0]:
         corner, value = row[1].split()[0], float(row[2])
         low, high = by_corner.get(corner, (value, value))
         by_corner[corner] = (min(low, value), max(high, value))
-    return by_corner, values.relative_to(root)
+    return by_corner, found[1]
 
 
 def bench_figure(root=spice.ROOT):
     """The read bench's energy at tt from the last signoff run or sim that left one, as (worst pJ, where), or None."""
-    found = []
-    for values in Path(root, "build", "signoff").glob("*/spec/values.csv"):
-        rows = [line.split(",") for line in values.read_text().split("\n")[1:] if line.startswith("read_energy,tt,")]
-        if rows:
-            found.append((values.stat().st_mtime, max(float(row[2]) for row in rows), values))
-    if not found:
+    if (found := _bench_rows("read_energy,tt,", root)) is None:
         return None
-    _, worst, values = max(found)
-    return worst, values.relative_to(root)
-
+    return max(float(row[2]) for row in found[0]), found[1]

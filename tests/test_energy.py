@@ -106,3 +106,12 @@ def test_bench_differentials_garbled_value_fails(tmp_path):
     _values(tmp_path, "bad", ["differential,tt,lots,mV,schematic"], 1000)
     with pytest.raises(ValueError):
         energy.bench_differentials(tmp_path)
+
+
+def test_bench_figure_worst_read_of_the_newest_run(tmp_path):
+    _values(tmp_path, "old", ["read_energy,tt,1.5,pJ,schematic"], 1000)
+    _values(tmp_path, "new", ["read_energy,tt,1.90,pJ,schematic", "read_energy,tt,1.96,pJ,schematic",
+                              "read_energy,ss,2.5,pJ,schematic"], 2000)
+    worst, where = energy.bench_figure(tmp_path)
+    assert worst == pytest.approx(1.96)
+    assert where.parts[2] == "new"
