@@ -1,0 +1,2 @@
+[clock]
+high_ns = {tt = 5.0, ss = 

@@ -1,0 +1,60 @@
+run = "typed by tests/test_flow.py"
+[clock]
+high_ns = {tt = 5.0, ss = 5.0, ff = 5.0}
+low_ns = {tt = 3.0, ss = 3.0, ff = 3.0}
+[pin.a0]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.a1]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.a2]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.a3]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.ce]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.we]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.din0]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.din1]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.din2]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.din3]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.din4]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.din5]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.din6]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
+[pin.din7]
+setup_ns = {tt = 0.6, ss = 0.6, ff = 0.6}
+hold_ns = {tt = 0.4, ss = 0.4, ff = 0.4}
+capacitance_ff = {tt = 6, ss = 6}
