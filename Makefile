@@ -6,7 +6,7 @@ CORNER ?= tt
 SAMPLES ?= 50
 JOBS ?= 4
 
-.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo
+.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo bist flow
 
 check: test signoff
 
@@ -48,3 +48,11 @@ crossings: decks
 # the whole-macro mismatch rows with many samples, outside CI
 montecarlo: decks
 	signoff sim $(CONFIG) read_mc --samples $(SAMPLES) -j $(JOBS) --out build/signoff/montecarlo
+
+# self-test controller against the model, and its reset test, in Icarus
+bist:
+	tb/run.sh
+
+# the controller through the stock OpenROAD flow, constrained by timing/macro.toml
+flow:
+	$(PYTHON) flow/run.py

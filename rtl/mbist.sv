@@ -40,7 +40,7 @@ module mbist (
     assign {a3, a2, a1, a0} = address_out;
     assign {din7, din6, din5, din4, din3, din2, din1, din0} = data_out;
 
-    // march c- elements
+    // March C- elements
     //   0 up (w0)   1 up (r0, w1)   2 up (r1, w0)
     //   3 down (r0, w1)   4 down (r1, w0)   5 up (r0)
     logic descending, two_ops, read_one, last_op;
@@ -71,9 +71,7 @@ module mbist (
     logic op_read, op_one;
     always_comb begin
         op_read = (element == LAST_ELEMENT) || (two_ops && !second);
-        if (element == 3'd0)
-            op_one = 1'b0;
-        else if (element == LAST_ELEMENT)
+        if (element == 3'd0 || element == LAST_ELEMENT)
             op_one = 1'b0;
         else
             op_one = op_read ? read_one : !read_one;

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# compiles and runs the self-test bench and the reset test against the model
 set -euo pipefail
 cd "$(dirname "$0")/.."
 work="${SIGNOFF_DIR:-build/bist}"
