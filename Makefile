@@ -6,7 +6,7 @@ CORNER ?= tt
 SAMPLES ?= 50
 JOBS ?= 4
 
-.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo bist flow
+.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo bist flow gates
 
 check: test signoff
 
@@ -56,3 +56,11 @@ bist:
 # the controller through the stock OpenROAD flow, constrained by timing/macro.toml
 flow:
 	$(PYTHON) flow/run.py
+
+# both benches again on the routed netlist, with the kit's cell models, outside CI
+NETLIST := build/flow/results/sky130hd/mbist/base/6_final.v
+$(NETLIST):
+	$(PYTHON) flow/run.py
+
+gates: $(NETLIST)
+	SIGNOFF_DIR=build/gates tb/run.sh $(NETLIST)

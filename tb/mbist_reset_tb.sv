@@ -69,14 +69,13 @@ module mbist_reset_tb;
         #1 checking = 1'b1;
         clock_on = 1'b1;
 
-        // reset held over a few edges with start and dout unknown
+        // reset held over a few edges with start and dout unknown; the host drives start before release
         repeat (3) @(posedge clk);
-        #5 rst_n = 1'b1;
-        repeat (2) @(posedge clk);
-        #5 start = 1'b0;
+        #2 start = 1'b0;
+        #3 rst_n = 1'b1;
 
         // idle with dout still unknown
-        repeat (4) @(posedge clk);
+        repeat (6) @(posedge clk);
 
         // full run with the model's dout, which is unknown until its first read
         unknown_dout = 1'b0;
@@ -100,10 +99,9 @@ module mbist_reset_tb;
         start = 1'bx;
         rst_n = 1'b0;
         repeat (3) @(posedge clk);
-        #5 rst_n = 1'b1;
-        repeat (2) @(posedge clk);
-        #5 start = 1'b0;
-        repeat (4) @(posedge clk);
+        #2 start = 1'b0;
+        #3 rst_n = 1'b1;
+        repeat (6) @(posedge clk);
 
         checking = 1'b0;
         for (int index = 0; index < OUTPUTS; index++)
