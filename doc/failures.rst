@@ -111,3 +111,11 @@ First strobe decides from another tail voltage (open)
 Planted slip inside the mean-offset row (open)
    After the fourth energy attempt the planted fault with XM6 at L = 0.36 um moves the mean offset of 60 samples at tt to +28.7 mV, inside the row's 30 mV (`signoff sim signoff/mekta.toml sa_offset --corner tt` on the patched tree of commit e501c94, 2026-12-25). It was +33.2 mV with the gated output stage. The fault stays in and is listed in signoff/pending. A second fault with XM6 at L = 0.38 um moves the mean to +39.1 mV, with every sample inside the ramp (22.8 to 56.9 mV).
 
+Self-test controller
+--------------------
+
+Reversed March element not caught
+   With one descending element running up (element 3 or element 4), the controller passed every case of the bench, both with the first coupling faults (the same bit of the next word and the next bit of the victim's own word) and with the diagonal ones added later. So did controllers with elements 2 and 3, or 1 and 4, running down. Cause: every bit is 0 in some backgrounds and 1 in others, so under the complement the other descending element sensitises what a reversed one misses, and the checkerboard background, which alternates by word, inverts the same-bit neighbour in the next word. Fix: the bench adds coupling faults between diagonal neighbours (next word, next bit), whose values are equal in every background, and the planted fault march_direction runs both descending elements up, which leaves two diagonal faults with the aggressor in the word below undetected. A single reversed element costs none of the bench's fault coverage and is not planted.
+
+Register left out of reset passed the reset test
+   The first reset test ran the clock while rst_n was still unknown. Icarus takes the else branch of ``if (!rst_n)`` for an unknown reset, so that branch cleared ce before reset was asserted, and a copy with ce left out of the reset branch showed no unknown output. Fix: the clock starts only once reset is asserted. The copy (planted fault reset_ce) then shows ce unknown.

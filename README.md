@@ -46,7 +46,8 @@ The figures below come from spec/table.md and spec/values.csv of the sign-off ru
 | control_sequence: control order errors (errors) | 0 | schematic | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | read_order: read events out of order (events) | 0 | extracted array | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | sa_offset_mean, 60 samples (mV) | -30 to 30 | schematic | -0.06 | | | | | met (project row) |
-| model_access, bist, bist_reset, flow_setup, flow_hold, flow_route | | | | | | | | not built yet, open |
+| model_access | | | | | | | | not built yet, open |
+| bist, bist_reset, flow_setup, flow_hold, flow_route | | | | | | | | built after this run (Self-test controller below) |
 
 The whole-macro read under mismatch (project rows, read_mc bench on the extracted array, 4 samples a point at 1.5 V, fixed seeds) in the same run:
 
@@ -92,9 +93,45 @@ The array is drawn by layout/array.py (`make layout`): 16 x 8 data cells, the re
 
 ![array](doc/array.png)
 
+## Self-test controller
+
+rtl/mbist.sv is a March C- self-test controller that drives the macro's ports directly. A run writes and reads every word under four data backgrounds, and every March element of a background runs over all 16 words: up (w0), up (r0, w1), up (r1, w0), down (r0, w1), down (r1, w0), up (r0). Here 0 is the background and 1 its complement. The backgrounds are 0x00, a checkerboard (0x55 in even words and 0xaa in odd ones), 0x33 and 0x0f, so every pair of bits in a word holds equal values in one background and unlike values in another, which lets coupling between bits of one word show. A run takes 640 access cycles, 642 clock cycles from start to done. The first miscompare ends the run with fail asserted and the failing word and lowest failing bit held.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the macro's 50 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| start | input | starts a run when high while the controller is idle (held high, the test repeats) |
+| done | output | set at the end of a run, held until the next start |
+| fail | output | set with done when a read differed from what was written |
+| fail_address | output | word of the first miscompare |
+| fail_bit | output | lowest failing bit of that word |
+| ce, we, a0 to a3, din0 to din7 | output | to the macro |
+| dout0 to dout7 | input | from the macro |
+
+Every output that goes to the macro changes on the falling edge of clk, half a period from the macro's rising edge on both sides, since din must be held 1 ns past that edge. dout is taken at the rising edge after the read's edge and compared on the falling edge that follows.
+
+tb/mbist_tb.sv runs the controller against the model (model/mekta.sv) in Icarus. It forces the model's storage to plant each fault in turn: stuck-at 0 and 1, transition faults in both directions, and inversion and idempotent coupling of all kinds between neighbouring cells in the same bit of the next word, the next bit of the same word and the diagonal, each with its aggressor below and above the victim. Each fault must give fail with its victim's word and bit, the good model must pass with 320 reads and 320 writes, and done must come within 700 cycles. The bench prints the number of wrong verdicts as `failures`. tb/mbist_reset_tb.sv starts the clock only after reset is asserted, holds start and dout unknown through reset, runs a whole test and resets again in the middle of a run, and prints the number of output bits that were ever unknown as `unknown_outputs`.
+
+flow/run.py takes the controller through the stock OpenROAD flow for sky130hd at 50 MHz, with CORNERS set to slow (ss, 1.40 V, -40 C) and fast (ff, 1.95 V, 100 C), which bound the supply and temperature ranges, a 5 % derate on early and late delays and a hold margin of 0.1 ns. The output delays and loads of the ports to the macro are the worst setup time, hold time and input capacitance of each pin over the corners of timing/macro.toml, which `make timing` writes. dout arrives by the 6 ns access limit of the specification, and is taken to change as early as the read's edge. The script also checks that the clock's half period covers the macro's shortest high and low times.
+
+The figures below come from `signoff sim signoff/mekta.toml bist` and `signoff sim signoff/mekta.toml flow` on 2026-12-26, on commit 7fdee7d, with a provisional timing/macro.toml (every pin's capacitance 6 fF, a0 to a3, ce and we 0.6 ns setup and 0.4 ns hold, din 0 ns setup and 1.0 ns hold, clock at least 5 ns high and 3 ns low). The bist bench takes under a second and the flow about 100 s on two cores.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| bist: wrong verdicts of 50 cases (failures) | 0 | 0 | met |
+| bist_reset: outputs unknown after reset | 0 | 0 | met |
+| flow_setup: worst setup slack, slow and fast (ns) | at least 0 | 2.09 | met |
+| flow_hold: worst hold slack, slow and fast (ns) | at least 0 | 0.19 | met |
+| flow_route: routing and antenna violations | 0 | 0 | met |
+
+The routed controller holds 431 cells with 3621 um2 of cell area, of which 105 are tap cells, 68 flip-flops and 45 timing repair buffers, on a die of 8742 um2 (44 % utilization). Its shortest clock period is 12.9 ns at the slow corner. Both benches also pass on the routed netlist with the kit's cell models (`make gates`, same run).
+
+Two logic faults are planted. march_direction joins the two terms that select the descending elements with && instead of ||, so every element runs up, and two of the diagonal coupling faults with the aggressor in the word below go undetected (failures = 2). reset_ce leaves ce out of the reset branch (unknown_outputs = 1). Both figures come from tb/run.sh on patched copies of the same commit.
+
 ## Use
 
-The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout's module (`$PYTHON_EXE`, or `python3` with the PyPI package klayout), GNU make, and `signoff`, the sign-off command installed on the design machines. doc/plots.py also needs matplotlib. Only a last line of SIGNOFF PASS from `signoff` means that the macro is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout's module (`$PYTHON_EXE`, or `python3` with the PyPI package klayout), GNU make, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default) and KLayout, and `signoff`, the sign-off command installed on the design machines. doc/plots.py also needs matplotlib. Only a last line of SIGNOFF PASS from `signoff` means that the macro is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -105,6 +142,9 @@ The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout
 | `make budget` | the read budget from short simulations at every corner, with the energy of every net at tt and the read margin under mismatch |
 | `make decks` | types out spice/array.spice and the whole-macro benches from their generators |
 | `make montecarlo` | the whole-macro mismatch rows with 50 samples (`SAMPLES`, `JOBS`), outside CI |
+| `make bist` | the self-test bench and the reset test of the controller against the model, in Icarus |
+| `make flow` | the controller through the OpenROAD flow under build/flow, with its slack and routing figures |
+| `make gates` | both controller benches on the routed netlist, outside CI |
 | `make crossings` | block benches, and the whole-macro read and pattern, at the crossings of the supply and temperature ranges, outside CI; writes doc/crossings.rst |
 
 `CORNER=ss make sim` runs another corner.
@@ -120,5 +160,8 @@ The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout
 | mekta/ | measurement code used by the benches, the cycle sequences and the budget |
 | tests/ | unit tests of the measurement code; the inputs they write are in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the macro in mekta.toml, the drawn array in array.toml), the specification's limits and the list of open items |
+| rtl/ | the March C- self-test controller |
+| tb/ | the controller's testbenches in Icarus and tb/run.sh, which runs them |
+| flow/ | the OpenROAD flow's design configuration and flow/run.py |
 | crossings/ | the configuration and script of `make crossings` |
 | doc/ | design review, design failures and plots |
