@@ -6,7 +6,7 @@ CORNER ?= tt
 SAMPLES ?= 50
 JOBS ?= 4
 
-.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo
+.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo bist flow gates
 
 check: test signoff
 
@@ -48,3 +48,19 @@ crossings: decks
 # the whole-macro mismatch rows with many samples, outside CI
 montecarlo: decks
 	signoff sim $(CONFIG) read_mc --samples $(SAMPLES) -j $(JOBS) --out build/signoff/montecarlo
+
+# self-test controller against the model, and its reset test, in Icarus
+bist:
+	tb/run.sh
+
+# the controller through the stock OpenROAD flow, constrained by timing/macro.toml
+flow:
+	$(PYTHON) flow/run.py
+
+# both benches again on the routed netlist, with the kit's cell models, outside CI
+NETLIST := build/flow/results/sky130hd/mbist/base/6_final.v
+$(NETLIST):
+	$(PYTHON) flow/run.py
+
+gates: $(NETLIST)
+	SIGNOFF_DIR=build/gates tb/run.sh $(NETLIST)
