@@ -35,11 +35,20 @@ cwl0 wl0 0 {c_wl}
 crwl rwl 0 {c_rwl}
 
 .tran 2p 14n
+.meas tran t_clk when v(clk)='vdd / 2' rise=1
+.meas tran t_pre_b when v(pre_b)='vdd / 2' rise=1
+.meas tran t_rwl when v(rwl)='vdd / 2' rise=1
 .meas tran t_trip when v(xcontrol.trip)='vdd / 2' rise=1
+.meas tran t_sae_on when v(sae)='vdd / 2' rise=1
 .meas tran v_trip find v(rbl) when v(xcontrol.trip)='vdd / 2' rise=1
 * the access device's current is about half its full value with its wordline near 0.65 vdd
 .meas tran t_rwl_on when v(rwl)='0.65 * vdd' rise=1
 .meas tran t_wl_on when v(wl0)='0.65 * vdd' rise=1
 .meas tran t_wl_close when v(wl0)='0.65 * vdd' fall=1
 .meas tran t_w param='(t_wl_close - t_trip) - (t_wl_on - t_rwl_on)'
+* read chain terms of the model
+.meas tran t_pre param='t_pre_b - t_clk'
+.meas tran t_wl param='t_rwl - t_pre_b'
+.meas tran t_replica param='t_trip - t_rwl'
+.meas tran t_sae param='t_sae_on - t_trip'
 .end

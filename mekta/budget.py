@@ -44,15 +44,16 @@ def wire_load(net):
     return float(match[1]) * 1e-15
 
 
-def block_figures(corner):
-    """Capacitances, cell current and sense latch figures at one corner."""
-    folder = OUT / corner["name"]
-    drawn = [spice.extracted_array()]
-    caps = spice.run(DECKS / "capacitance.sp", corner, folder / "capacitance", first=drawn)
+def block_figures(corner, kit=None, out=OUT):
+    """Capacitances, cell current and sense latch figures at one corner; under a kit (a command bench),
+    signoff's header and netlist stand for the library, the schematics and the extracted array."""
+    folder = out / corner["name"]
+    drawn = [] if kit else [spice.extracted_array()]
+    caps = spice.run(DECKS / "capacitance.sp", corner, folder / "capacitance", first=drawn, kit=kit)
     wires = {"c_wire_wl": wire_load("wl0"), "c_wire_rwl": wire_load("rwl")}
-    lines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires, first=drawn)
-    cell = spice.run(DECKS / "cell.sp", corner, folder / "cell")
-    sense = spice.run(DECKS / "sense.sp", corner, folder / "sense")
+    lines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires, first=drawn, kit=kit)
+    cell = spice.run(DECKS / "cell.sp", corner, folder / "cell", kit=kit)
+    sense = spice.run(DECKS / "sense.sp", corner, folder / "sense", kit=kit)
     where = f"the budget decks at {corner['name']}"
     found = {name: spice.one(caps, f"c_{name}", where) for name in
              ("bl", "rbl", "pre_b", "iso", "sae", "wen", "clk_int", "wl_en", "dout", "sense")}
@@ -62,8 +63,9 @@ def block_figures(corner):
     return found
 
 
-def detector(corner, figures, count):
-    """Trip level and the wordline's untracked on-time, with count replica cells discharging rbl."""
+def detector(corner, figures, count, kit=None, out=OUT):
+    """Trip level, the wordline's untracked on-time and the read chain's delays, with count replica cells
+    discharging rbl."""
     params = {f"c_{name}": f"{figures[name]:.4g}" for name in ("pre_b", "iso", "sae", "wen", "clk_int", "wl", "rwl", "rbl")}
     heading = "* replica cells on rwl\n"
     text = (DECKS / "detector.sp").read_text()
@@ -71,12 +73,12 @@ def detector(corner, figures, count):
         raise spice.SimulationError("budget/detector.sp has no replica cell heading")
     cells = "".join(f"xreplica{index} rbl vdd rwl vdd vss replica_cell\n" for index in range(count))
     text = text.replace(heading, heading + cells).replace("../spice/", str(ROOT / "spice") + "/")
-    folder = OUT / corner["name"] / "detector"
+    folder = out / corner["name"] / "detector"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "detector.sp").write_text(text)
-    found = spice.run(folder / "detector.sp", corner, folder, params=params)
+    found = spice.run(folder / "detector.sp", corner, folder, params=params, kit=kit)
     where = f"budget/detector.sp at {corner['name']}"
-    return {name: spice.one(found, name, where) for name in ("v_trip", "t_w")}
+    return {name: spice.one(found, name, where) for name in ("v_trip", "t_w", "t_pre", "t_wl", "t_replica", "t_sae")}
 
 
 def differential(corner, figures, count):
@@ -88,6 +90,13 @@ def differential(corner, figures, count):
     tracked = swing * figures["rbl"] / (count * figures["bl"])
     untracked = figures["i_cell"] * figures["t_w"] / figures["bl"]
     return tracked + untracked, tracked, untracked
+
+
+def sense_time(c_node, gm, vdd, dv):
+    """The latch's regeneration from dv to the rail, C/gm ln(VDD/dV)."""
+    if not (c_node > 0 and gm > 0 and 0 < dv < vdd):
+        raise ValueError(f"sense time of C {c_node:.3g} F, gm {gm:.3g} S, dV {dv:.3g} V at {vdd:.3g} V")
+    return c_node / gm * math.log(vdd / dv)
 
 
 def offset_spread(corner):
@@ -191,8 +200,8 @@ def main():
     for name, corner in corners.items():
         both = figures[name] | trips[name]
         total, tracked, untracked = differential(corner, both, count)
-        tau = both["c_node"] / both["gm"]
-        both |= {"dv": total, "tau": tau, "sense_time": tau * math.log(corner["vdd"] / total)}
+        both |= {"dv": total, "tau": both["c_node"] / both["gm"],
+                 "sense_time": sense_time(both["c_node"], both["gm"], corner["vdd"], total)}
         result["corners"][name] = both
         print(f"{name:8}{both['i_cell'] * 1e6:10.1f}{both['bl'] * 1e15:9.1f}{both['rbl'] * 1e15:9.1f}{both['v_trip']:9.3f}"
               f"{both['t_w'] * 1e12:8.0f}{tracked * 1e3:9.0f}{untracked * 1e3:10.0f}{total * 1e3:7.0f}"

@@ -1,5 +1,6 @@
 """Short ngspice runs for the budget: model headers for a corner, and the figures that a deck prints."""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -9,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mekta.limits.toml"
 EXTRACTED_ARRAY = ROOT / "build" / "extracted" / "array.spice"
+SCHEMATICS = ROOT / "spice"
+TOP = SCHEMATICS / "mekta.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -21,6 +24,50 @@ def extracted_array():
     if not EXTRACTED_ARRAY.is_file():
         raise SimulationError(f"{EXTRACTED_ARRAY}: no extracted array; run make extract")
     return EXTRACTED_ARRAY
+
+
+@dataclasses.dataclass(frozen=True)
+class Kit:
+    """The model header and cell netlist that signoff writes for one corner. Under a kit a deck includes
+    these in place of the kit's library, the block schematics and the extracted array."""
+    header: Path
+    netlist: Path
+    top: Path
+
+    @classmethod
+    def from_environment(cls, folder):
+        """signoff's files for a command bench; the top level is copied into folder without its includes."""
+        found = {}
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            value = os.environ.get(name)
+            if not value or not Path(value).is_file():
+                raise SimulationError(f"{name} names no file ({value!r})")
+            found[name] = Path(value)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        top = folder / "mekta_top.spice"
+        lines = TOP.read_text().split("\n")
+        top.write_text("\n".join(line for line in lines if not line.lower().startswith(".include")))
+        return cls(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], top)
+
+    def include(self, path):
+        """The include line that stands for path under this kit, or None where the netlist holds it."""
+        path = Path(path).resolve()
+        if path == TOP:
+            return f".include {self.top}"
+        if path == EXTRACTED_ARRAY or path.parent == SCHEMATICS:
+            return None
+        return f".include {path}"
+
+
+def environment_corner():
+    """The corner of a command bench, from signoff's variables."""
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"],
+                "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
+                "res": os.environ.get("SIGNOFF_RES", "typ"), "cap": os.environ.get("SIGNOFF_CAP", "typ")}
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"signoff's corner variables are missing or garbled: {error}") from None
 
 
 def corners():
@@ -77,29 +124,39 @@ def header(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(path, corner, seed=None, params=None, first=()):
+def deck_text(path, corner, seed=None, params=None, first=(), kit=None):
     """A deck with its includes made absolute, behind the corner's header and the files in first (extracted
-    layouts, whose subcircuits ngspice then keeps in place of the schematic's)."""
+    layouts, whose subcircuits ngspice then keeps in place of the schematic's). Under a kit, signoff's header
+    and netlist stand for the kit's library, the schematics and first."""
     path = Path(path)
     body = path.read_text().split("\n")
-    out = [body[0], header(corner, seed), *(f".include {Path(file).resolve()}" for file in first)]
+    if kit:
+        out = [body[0], f".include {kit.header}", f".include {kit.netlist}"]
+    else:
+        out = [body[0], header(corner, seed), *(f".include {Path(file).resolve()}" for file in first)]
     for line in body[1:]:
         match = re.match(r"""(\.include\s+)['"]?([^'"\s]+)['"]?""", line, re.I)
-        if match and not Path(match[2]).is_absolute():
-            beside = path.parent / match[2]
-            line = f"{match[1]}{(beside if beside.exists() else ROOT / match[2]).resolve()}"
+        if match:
+            target = Path(match[2])
+            if not target.is_absolute():
+                beside = path.parent / target
+                target = (beside if beside.exists() else ROOT / target).resolve()
+            line = f"{match[1]}{target}"
+            if kit:
+                line = kit.include(target) or f"* {target.name} is in the netlist"
         out.append(line)
-    for name, value in (params or {}).items():
-        out.insert(2, f".param {name}={value}")
+    # ngspice takes the last .param of a name, so the given values go after the deck's own defaults
+    end = max((index for index, line in enumerate(out) if line.strip().lower() == ".end"), default=len(out))
+    out[end:end] = [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join(out)
 
 
-def run(path, corner, folder, seed=None, params=None, minutes=10, first=()):
+def run(path, corner, folder, seed=None, params=None, minutes=10, first=(), kit=None):
     """Run a deck at a corner in its own folder; return {name: [values]} of its 'name = number' lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
-    deck.write_text(deck_text(path, corner, seed, params, first))
+    deck.write_text(deck_text(path, corner, seed, params, first, kit))
     log = folder / "run.log"
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
     init = folder / ".spiceinit"
