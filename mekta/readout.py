@@ -214,3 +214,28 @@ def post_standby(folder):
     current = energy(table, "i(vsupply)", vdd, start, stop) / vdd / (stop - start)
     check_storage(folder, [start, stop], vdd, STORAGE_NODES)
     return {"leakage_ua": current * 1e6}
+
+
+def post_model_read(folder):
+    """The transistor read beside the model: the slowest output of each read, every column's differential at
+    sae, and each read's energy; both reads change every bit of dout."""
+    check_log(folder)
+    cycles = sequence.monte_carlo_cycles()
+    table = read_table(folder / "model_read.dat", ["clk", SAE, "vdd", "i(vsupply)", *DOUT, *sum(COLUMNS, ())],
+                       until=sequence.end_ns(cycles) * NS)
+    vdd = supply(table)
+    start_words = sequence.checkerboard_words()
+    words = sequence.expected(cycles, start_words)
+    figures = {"access_ns": [], "dv_sense_mv": [], "energy_pj": []}
+    for index in range(len(cycles)):
+        start, stop = sequence.edge_ns(index) * NS, sequence.edge_ns(index + 1) * NS
+        edge = first_crossing(table.scale, table["clk"], vdd / 2, "rise", start - 1 * NS, "clk")
+        figures["access_ns"].append(max(access_times(table, edge, DOUT, vdd, stop - edge)) / NS)
+        sense = first_crossing(table.scale, table[SAE], vdd / 2, "rise", edge, "sae")
+        if sense > stop:
+            raise WaveformError(f"sae does not rise in the read at {edge / NS:.3f} ns")
+        figures["dv_sense_mv"] += [split * 1e3 for split in differentials(table, sense, COLUMNS, words[index])]
+        figures["energy_pj"].append(energy(table, "i(vsupply)", vdd, start, stop) * 1e12)
+    errors = bit_errors(table, cycles, DOUT, vdd, start_words)
+    check_storage(folder, cycle_ends(cycles), vdd, STORAGE_NODES)
+    return figures | {"bit_errors": len(errors)}
