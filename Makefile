@@ -6,7 +6,7 @@ CORNER ?= tt
 SAMPLES ?= 50
 JOBS ?= 4
 
-.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo
+.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo model
 
 check: test signoff
 
@@ -15,7 +15,7 @@ test:
 
 # generated netlists and decks must match their generators
 generated: decks
-	git diff --exit-code -- spice/array.spice benches/read.sp benches/read_mc.sp benches/pattern.sp benches/standby.sp
+	git diff --exit-code -- spice/array.spice benches/read.sp benches/read_mc.sp benches/model_read.sp benches/pattern.sp benches/standby.sp
 
 # every configuration in signoff/, each to its own verdict
 signoff: generated layout
@@ -29,6 +29,10 @@ sim: decks
 decks:
 	$(PYTHON) spice/array.py
 	$(PYTHON) benches/decks.py
+
+# the model beside its transistor read at one corner
+model: decks extract
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model
 
 budget: extract
 	$(PYTHON) -m mekta.budget

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches read.sp, read_mc.sp, pattern.sp and standby.sp from the sequences in mekta.sequence."""
+"""Types out the whole-macro benches read.sp, read_mc.sp, model_read.sp, pattern.sp and standby.sp from the sequences in mekta.sequence."""
 
 import sys
 from pathlib import Path
@@ -23,6 +23,11 @@ def main():
     (HERE / "read_mc.sp").write_text(deck(
         "mekta read under mismatch, two reads of unlike words", cycles, everything, sequence.end_ns(cycles) + 2,
         "read_mc.dat", ["clk", "vdd", readout.SAE, *readout.DOUT, *bitlines], 0.02, dout=sequence.MONTE_CARLO_DOUT))
+    cycles = sequence.monte_carlo_cycles()
+    (HERE / "model_read.sp").write_text(deck(
+        "mekta read beside the model, two reads of unlike words", cycles, everything, sequence.end_ns(cycles) + 2,
+        "model_read.dat", ["clk", "vdd", "i(vsupply)", readout.SAE, *readout.DOUT, *bitlines, *readout.TIMING], 0.02,
+        dout=sequence.MONTE_CARLO_DOUT))
     cycles = sequence.pattern_cycles()
     (HERE / "pattern.sp").write_text(deck(
         "mekta checkerboard pattern at 50 mhz", cycles, inverse, sequence.end_ns(cycles) + 2, "pattern.dat",
