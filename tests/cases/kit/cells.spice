@@ -1,0 +1,2 @@
+.subckt control clk vdd vss
+.ends
