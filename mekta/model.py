@@ -15,10 +15,11 @@ ROOT = spice.ROOT
 SOURCES = [ROOT / "model" / "mekta.sv", ROOT / "tb" / "model_tb.sv"]
 READ_DECK = ROOT / "benches" / "model_read.sp"
 OUTPUT_DECK = ROOT / "budget" / "output.sp"
+WRITE_CLOCK_DECK = ROOT / "benches" / "write_clock.sp"
 
 # the model's parameter file, in the order the model lists them; SI units
 PARAMETERS = ["vdd", "replicas", "t_pre", "t_wl", "t_sae", "sense_time", "t_out", "i_cell", "bl", "rbl", "v_trip",
-              "dv", "wl", "rwl", "pre_b", "iso", "sae", "wl_en", "clk_int", "sense", "dout"]
+              "dv", "wl", "rwl", "pre_b", "iso", "sae", "wl_en", "clk_int", "sense", "dout", "t_capture"]
 NUMBER = spice.NUMBER
 
 
@@ -53,12 +54,22 @@ def output_delay(corner, dv, folder, kit=None):
     return max(spice.one(found, "t_out_fall", where), spice.one(found, "t_out_rise", where))
 
 
+def capture_time(corner, folder, kit=None):
+    """The data latches' close after a write's edge, the later of the write_clock bench's two writes."""
+    found = spice.run(WRITE_CLOCK_DECK, corner, folder, kit=kit)
+    where = f"benches/write_clock.sp at {corner['name']}"
+    if spice.one(found, "capture_errors", where):
+        raise spice.SimulationError(f"{where}: the data latches miss a write's data or open on a read")
+    return spice.one(found, "close_ns", where) * 1e-9
+
+
 def block_parameters(corner, folder, kit=None):
     count = budget.replicas()
     figures = budget.block_figures(corner, kit=kit, out=folder)
     figures |= budget.detector(corner, figures, count, kit=kit, out=folder)
     dv = budget.differential(corner, figures, count)[0]
     figures["t_out"] = output_delay(corner, dv, folder / corner["name"] / "output", kit)
+    figures["t_capture"] = capture_time(corner, folder / corner["name"] / "write_clock", kit)
     return parameters(corner, figures, count)
 
 

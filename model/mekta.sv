@@ -10,7 +10,7 @@ module mekta (
 );
     localparam int WORDS = 16;
     localparam int BITS = 8;
-    localparam int COUNT = 21;
+    localparam int COUNT = 22;
 
     // word w, bit b is store[w][b]
     logic [WORDS-1:0][BITS-1:0] store;
@@ -46,8 +46,8 @@ module mekta (
     real sense = 15.8e-15;
     real c_dout = 14.9e-15;
 
-    // data latches shut this long after a write's edge (ns); the write_clock bench's typical figure
-    real t_capture = 0.45;
+    // data latches shut after a write's edge
+    real t_capture = 0.45e-9;
 
     real t_develop;
     real access;
@@ -62,7 +62,7 @@ module mekta (
 
     // parameter file
     string names [COUNT] = '{"vdd", "replicas", "t_pre", "t_wl", "t_sae", "sense_time", "t_out", "i_cell", "bl",
-        "rbl", "v_trip", "dv", "wl", "rwl", "pre_b", "iso", "sae", "wl_en", "clk_int", "sense", "dout"};
+        "rbl", "v_trip", "dv", "wl", "rwl", "pre_b", "iso", "sae", "wl_en", "clk_int", "sense", "dout", "t_capture"};
 
     function automatic int index_of(input string name);
         for (int i = 0; i < COUNT; i++)
@@ -117,6 +117,7 @@ module mekta (
         clk_int = values[18];
         sense = values[19];
         c_dout = values[20];
+        t_capture = values[21];
     endtask
 
     // read chain
@@ -155,9 +156,9 @@ module mekta (
     always @(posedge clk) begin
         word = address;
         if (ce === 1'b1 && we === 1'b1) begin
-            #(t_capture) store[word] = din;
+            #(t_capture * 1e9) store[word] = din;
         end else if (ce !== 1'b0 && we !== 1'b0) begin
-            #(t_capture) store = 'x;
+            #(t_capture * 1e9) store = 'x;
         end
     end
 endmodule

@@ -13,7 +13,7 @@ from test_readout import CASES, NS
 KNOWN = {"vdd": 1.8, "replicas": 3, "t_pre": 0.3e-9, "t_wl": 0.4e-9, "t_sae": 0.5e-9, "sense_time": 0.1e-9,
          "t_out": 0.2e-9, "i_cell": 20e-6, "bl": 50e-15, "rbl": 30e-15, "v_trip": 0.8, "dv": 0.2, "wl": 50e-15,
          "rwl": 20e-15, "pre_b": 20e-15, "iso": 20e-15, "sae": 10e-15, "wl_en": 10e-15, "clk_int": 20e-15,
-         "sense": 10e-15, "dout": 10e-15}
+         "sense": 10e-15, "dout": 10e-15, "t_capture": 0.5e-9}
 
 
 def known_energy(rises):
