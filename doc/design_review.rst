@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plan for the drawn array against the sign-off tool (R15 to R17). Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plans for the drawn array and for the model against the sign-off tool (R15 to R19). Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - ``make check`` builds the layout and runs ``signoff run`` on every configuration in signoff/. The layout fault lives in signoff/array.toml, and its build step remakes the GDS from the patched script.
      - ``signoff run signoff/array.toml`` in CI, with its fault wordline_via_missing.
+   * - R18
+     - With the array drawn, every bench simulates its extraction, so a replica count changed in spice/array.py reaches no simulation and leaves the model's swing as it was. Even where such a change acts, going from 5 replica cells to 3 or to 8 keeps the swing inside 90 to 350 mV, so a model fault planted there is never caught.
+     - high
+     - The model's fault is planted in a block that stays a schematic, with a slip that leaves the window: the two devices of the stack that ends wl_en at the replica trip (XM79 and XM80 of the control block) drawn at L = 1.5 um instead of 0.15 um. The wordline then stays open after the trip, and the model's swing leaves the window (figures in the README).
+     - Project row model_swing (model_blocks bench, every corner) and its fault wordline_end_length.
+   * - R19
+     - A fault reruns its row at every corner after the spec phase, on a share of the cores. Aimed at a bench that holds a whole-macro read, the model's fault would add about 10 minutes to CI.
+     - medium
+     - The model has two command benches. model runs the block decks, the model and a two-read transistor deck, and carries model_access. model_blocks runs the block decks and the model alone, in about 100 s a corner, and carries the swing row and the fault.
+     - CI wall time of the whole run, recorded in the README beside the results table.

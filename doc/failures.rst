@@ -111,3 +111,12 @@ First strobe decides from another tail voltage (open)
 Planted slip inside the mean-offset row (open)
    After the fourth energy attempt the planted fault with XM6 at L = 0.36 um moves the mean offset of 60 samples at tt to +28.7 mV, inside the row's 30 mV (`signoff sim signoff/mekta.toml sa_offset --corner tt` on the patched tree of commit e501c94, 2026-12-25). It was +33.2 mV with the gated output stage. The fault stays in and is listed in signoff/pending. A second fault with XM6 at L = 0.38 um moves the mean to +39.1 mV, with every sample inside the ramp (22.8 to 56.9 mV).
 
+
+Model
+-----
+
+Budget detector deck on its default loads
+   The first model read 0.39 ns from the clock edge to the pre_b rise at tt, where the whole-macro read shows 0.25 ns. Cause: the budget passed its measured loads to the detector and wordline decks as ``.param`` lines placed ahead of the decks' own defaults, and ngspice keeps the last definition of a parameter, so the detector deck ran with its defaults (70 fF on pre_b, 50 fF on iso, 90 fF on clk_int) and the wordline deck with a 14 fF wire in place of 1 fF. Fix: the given values now follow the deck's defaults. At tt the trip level barely moved (0.7318 to 0.7323 V), t_W went from -23 to -29 ps, and the wordline capacitance from 68.9 to 55.9 fF. The budget's differentials in the README come from the runs before the fix.
+
+Rising outputs miscounted in Icarus
+   The model's read energy counts the bits of dout that rise. Icarus 13 evaluated ``$countones(~from & to)`` at a wider width than the 8-bit operands and returned 11 for four rising bits. Fix: the rising bits are assigned to an 8-bit variable first. The model's known-answer test in ``tests/test_model.py`` holds the count.

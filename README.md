@@ -46,7 +46,8 @@ The figures below come from spec/table.md and spec/values.csv of the sign-off ru
 | control_sequence: control order errors (errors) | 0 | schematic | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | read_order: read events out of order (events) | 0 | extracted array | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | sa_offset_mean, 60 samples (mV) | -30 to 30 | schematic | -0.06 | | | | | met (project row) |
-| model_access, bist, bist_reset, flow_setup, flow_hold, flow_route | | | | | | | | not built yet, open |
+| model_access: model read access against transistors (%) | at most 15 | model, extracted array | | | | | | not in that run (section Model) |
+| bist, bist_reset, flow_setup, flow_hold, flow_route | | | | | | | | not built yet, open |
 
 The whole-macro read under mismatch (project rows, read_mc bench on the extracted array, 4 samples a point at 1.5 V, fixed seeds) in the same run:
 
@@ -86,6 +87,44 @@ The tt read waveform (doc/read_tt.png, drawn by doc/plots.py from the read table
 
 ![tt read](doc/read_tt.png)
 
+## Model
+
+model/mekta.sv is a real-number SystemVerilog model of the macro with the ports above (timescale 1 ns / 1 ps). Word w, bit b is held in `store[w][b]`, written a whole word at a time, so a testbench can force a single bit. ce, we and the address are taken at the rising edge. On a read, dout takes the addressed word at the access time after the edge and holds it until the next read. On a write, din is stored when the data latches shut, t_capture after the edge, which the model takes from the write_clock bench at its corner.
+
+The access time is the sum of the read chain's terms, each taken from a block simulation at the model's corner:
+
+| Term | Model | Block deck |
+|---|---|---|
+| clock edge to the pre_b rise | t_pre | budget/detector.sp |
+| pre_b to rwl at half rail | t_wl | budget/detector.sp |
+| replica discharge to the trip | rbl (vdd - v_trip) / (replicas i_cell) | budget/capacitance.sp (rbl), budget/detector.sp (v_trip), budget/cell.sp (i_cell) |
+| trip to sae | t_sae | budget/detector.sp |
+| sense time | sense_time, c_node / gm ln(vdd / dv) | budget/sense.sp (c_node, gm) |
+| falling latch node to dout at half rail, the slower polarity | t_out | budget/output.sp |
+
+The swing is the budget's differential, dv = V_SW C_RBL / (N C_BL) + I_CELL t_W / C_BL. The read energy is vdd (8 bl dv + rbl (vdd - v_trip)) + vdd^2 (wl + rwl + pre_b + iso + sae + wl_en + clk_int + 8 sense + dout for each rising output), with the capacitances of budget/capacitance.sp and budget/wordline.sp. It leaves out the clock buffers, the input latches, the decoder's inner nodes and crowbar current, so it reads 31 to 43 % below the transistors. No term is fitted to the whole-macro read.
+
+`python3 -m mekta.model` runs the block decks through signoff's header and netlist, computes dv and the sense time with the budget's own functions, and writes every parameter as a `name = value` line in SI units. The model reads that file from `+parameters=FILE` and stops with an error on a missing parameter, an unknown name or a line it cannot parse. Without the plusarg it runs with typical values, for example `iverilog -g2012 model/mekta.sv tb/model_tb.sv && vvp a.out`. tb/model_tb.sv writes words 0 and 15 and reads them back in turn, so every bit of dout changes, and prints the access, swing and energy of each read.
+
+| Bench | Runs | Row |
+|---|---|---|
+| model | the block decks, the model, and benches/model_read.sp (two reads of unlike words on the extracted array, about 2 minutes at tt) | model_access: the model's access within 15 % of the transistors' slowest dout |
+| model_blocks | the block decks and the model | model_swing (project row): the model's swing inside the specification's 90 to 350 mV |
+
+The model_blocks bench carries the swing row and its planted fault, so that the fault's reruns at every corner hold no transistor read. The fault (tests/faults/wordline_end_length.patch) draws the stack that ends wl_en at the trip at L = 1.5 um.
+
+Figures of `signoff sim signoff/mekta.toml model --corner X` on 2026-12-26, on commit 3a3ec66. Model figures come from the model with block-deck parameters, transistor figures from benches/model_read.sp with the extracted array:
+
+| Corner | Model access (ns) | Transistor access (ns) | Error | Model swing (mV) | Transistor differential (mV) | Model energy (pJ) | Transistor energy (pJ) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 2.189 | 2.391 | 8.4 % | 216.1 | 228.8 to 232.1 | 1.369 | 2.097 |
+| ss, 1.5 V, 0 C | 4.540 | 4.478 | 1.4 % | 209.4 | 196.9 to 199.4 | 0.993 | 1.432 |
+| ff, 1.95 V, 85 C | 1.666 | 1.854 | 10.1 % | 218.2 | 253.8 to 257.3 | 1.567 | 2.727 |
+| sf, 1.5 V, 0 C | 3.938 | 3.729 | 5.6 % | 197.7 | 176.1 to 180.1 | 0.953 | 1.378 |
+| fs, 1.95 V, 85 C | 1.971 | 2.222 | 11.3 % | 208.4 | 241.6 to 244.2 | 1.601 | 2.670 |
+
+The transistor access is the slowest dout of the two reads, the differential that of every column at sae, and the energy that of the costlier read's cycle. The model bench took 225 to 238 s a corner on one core, and model_blocks 93 to 108 s, which printed the same swing at every corner and met model_swing. With the fault applied to a copy of the tree of commit c76312d, which computes the swing as 3a3ec66 does, `signoff sim signoff/mekta.toml model_blocks` gave a model swing of 409.2 mV at tt, 363.7 at ss, 444.8 at ff, 403.0 at sf and 385.6 at fs (2026-12-26), so the row fails at every corner. The differential grows because the wordline now closes 0.3 to 0.5 ns later after the trip, and because the tenfold gate of XM79 on the trip node lets rbl fall further before the trip (0.64 V in place of 0.73 V at tt).
+
 ## Layout
 
 The array is drawn by layout/array.py (`make layout`): 16 x 8 data cells, the replica column of 16 replica cells with three on rwl, and a ring of dummy cells, 11 x 18 cells of 4.96 x 4.54 um, 54.56 x 81.72 um in all. The replica column sits beside the data columns with the same cells, orientation, neighbours and bitline wiring. signoff/array.toml passes both rule decks, LVS and its two rows in the same run: each extracted data bitline holds 17.11 to 17.87 fF (limit 8.1 to 21.7 fF) and rbl sits 1.68 to 1.79 % below their mean (limit 3 %).
@@ -94,7 +133,7 @@ The array is drawn by layout/array.py (`make layout`): 16 x 8 data cells, the re
 
 ## Use
 
-The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout's module (`$PYTHON_EXE`, or `python3` with the PyPI package klayout), GNU make, and `signoff`, the sign-off command installed on the design machines. doc/plots.py also needs matplotlib. Only a last line of SIGNOFF PASS from `signoff` means that the macro is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Icarus Verilog (iverilog and vvp), Python 3 with NumPy and pytest, a Python with KLayout's module (`$PYTHON_EXE`, or `python3` with the PyPI package klayout), GNU make, and `signoff`, the sign-off command installed on the design machines. doc/plots.py also needs matplotlib. Only a last line of SIGNOFF PASS from `signoff` means that the macro is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -105,6 +144,7 @@ The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout
 | `make budget` | the read budget from short simulations at every corner, with the energy of every net at tt and the read margin under mismatch |
 | `make decks` | types out spice/array.spice and the whole-macro benches from their generators |
 | `make montecarlo` | the whole-macro mismatch rows with 50 samples (`SAMPLES`, `JOBS`), outside CI |
+| `make model` | the model bench at one corner (`CORNER`), the model beside its transistor read |
 | `make crossings` | block benches, and the whole-macro read and pattern, at the crossings of the supply and temperature ranges, outside CI; writes doc/crossings.rst |
 
 `CORNER=ss make sim` runs another corner.
@@ -115,9 +155,11 @@ The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout
 |---|---|
 | spice/ | one subcircuit a block, and the top level spice/mekta.spice with the estimated loads of the routes outside the array; spice/array.spice is generated by spice/array.py |
 | layout/ | layout/array.py, the klayout.db script that draws the array |
-| benches/ | ngspice testbenches; read.sp, read_mc.sp, pattern.sp and standby.sp are generated by benches/decks.py from mekta/sequence.py |
-| budget/ | the short block simulations that the budget runs |
-| mekta/ | measurement code used by the benches, the cycle sequences and the budget |
+| benches/ | ngspice testbenches; read.sp, read_mc.sp, model_read.sp, pattern.sp and standby.sp are generated by benches/decks.py from mekta/sequence.py |
+| budget/ | the short block simulations that the budget and the model's benches run |
+| model/ | the real-number SystemVerilog model of the macro |
+| tb/ | the model's testbench |
+| mekta/ | measurement code used by the benches, the cycle sequences, the budget and the model's parameter writer |
 | tests/ | unit tests of the measurement code; the inputs they write are in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the macro in mekta.toml, the drawn array in array.toml), the specification's limits and the list of open items |
 | crossings/ | the configuration and script of `make crossings` |
