@@ -119,3 +119,12 @@ Reversed March element not caught
 
 Register left out of reset passed the reset test
    The first reset test ran the clock while rst_n was still unknown. Icarus takes the else branch of ``if (!rst_n)`` for an unknown reset, so that branch cleared ce before reset was asserted, and a copy with ce left out of the reset branch showed no unknown output. Fix: the clock starts only once reset is asserted. The copy (planted fault reset_ce) then shows ce unknown.
+
+Model
+-----
+
+Budget detector deck on its default loads
+   The first model read 0.39 ns from the clock edge to the pre_b rise at tt, where the whole-macro read shows 0.25 ns. Cause: the budget passed its measured loads to the detector and wordline decks as ``.param`` lines placed ahead of the decks' own defaults, and ngspice keeps the last definition of a parameter, so the detector deck ran with its defaults (70 fF on pre_b, 50 fF on iso, 90 fF on clk_int) and the wordline deck with a 14 fF wire in place of 1 fF. Fix: the given values now follow the deck's defaults. At tt the trip level barely moved (0.7318 to 0.7323 V), t_W went from -23 to -29 ps, and the wordline capacitance from 68.9 to 55.9 fF. The budget's differentials in the README come from the runs before the fix.
+
+Rising outputs miscounted in Icarus
+   The model's read energy counts the bits of dout that rise. Icarus 13 evaluated ``$countones(~from & to)`` at a wider width than the 8-bit operands and returned 11 for four rising bits. Fix: the rising bits are assigned to an 8-bit variable first. The model's known-answer test in ``tests/test_model.py`` holds the count.
