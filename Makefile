@@ -1,14 +1,21 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# written by setup.sh: the python with the klayout module
+-include build/setup.mk
 CONFIG := signoff/mekta.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 50
 JOBS ?= 4
 
-.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo bist flow gates model
+.PHONY: setup check test generated signoff sim sim-corner budget decks layout extract crossings montecarlo bist flow gates model
 
-check: test signoff
+# setup first, then a fresh make that reads what it found
+check: setup
+	$(MAKE) test signoff
+
+setup:
+	./setup.sh
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,7 +30,10 @@ signoff: generated layout
 	@sed -e '/^\s*$$/d' -e 's/^/  /' signoff/pending
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-sim: decks
+sim: setup
+	$(MAKE) sim-corner
+
+sim-corner: decks
 	signoff sim $(CONFIG) pattern read --corner $(CORNER)
 
 decks:
