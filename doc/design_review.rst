@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plans for the drawn array and for the model against the sign-off tool (R15 to R19). Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plans for the drawn array and for the model against the sign-off tool (R15 to R19), and the self-test controller's bench against its fault (R20). Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - The model has two command benches. model runs the block decks, the model and a two-read transistor deck, and carries model_access. model_blocks runs the block decks and the model alone, in about 100 s a corner, and carries the swing row and the fault.
      - CI wall time of the whole run, recorded in the README beside the results table.
+   * - R20
+     - A March element run in the wrong direction was held to be caught by an idempotent coupling fault whose aggressor lies below its victim. With the controller's four data backgrounds and their complements, one reversed descending element, or two other elements reversed together, passed every case of the self-checking bench, since each bit is 0 in some backgrounds and 1 in others and the other descending element sensitises what the reversed one misses.
+     - medium
+     - The bench adds coupling faults between diagonal neighbours (the next word and the next bit), whose values are equal in every background. The planted logic fault runs both descending elements up, which two of those faults with the aggressor in the word below then expose. A single reversed element costs none of the bench's fault coverage and is not planted (doc/failures.rst).
+     - Row bist (bist bench) and its fault march_direction.
