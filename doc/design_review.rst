@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R11
      - Read energy 2.87 pJ at tt against 2 pJ. The wordline fell 0.34 ns after wl_en into sixteen L = 2 um access gates, so the bitlines reached about 265 mV where 191 mV was sensed, rbl swung from 0.25 V above vdd to 0.27 V below ground, and the budget's energy lines covered only 1.71 pJ.
      - high
-     - The budget simulates the read bench's measured read with a meter on the supply of every net, so its nets add up to the bench's figure, and prints the ranking. The periphery was cut from the top of it, and the fourth attempt changed the read's sequence: iso waits for the wordline to fall, iso holds through writes so the output gating went, the data latches open only on a write, and rbl lost its capacitor and two replica cells (signoff/attempts, doc/failures.rst).
+     - The budget simulates the read bench's measured read with a meter on the supply of every net, so its nets add up to the bench's figure, and prints the ranking. The periphery was cut from the top of it, and the fourth attempt changed the read's sequence: iso waits for the wordline to fall, iso holds through writes so the output gating went, the data latches open only on a write, and rbl lost its capacitor and two replica cells (the recorded energy attempts, and Design failures).
      - Sign-off row read_energy (read bench at tt, extracted array); ``make budget`` ranking beside it; ``tests/test_energy.py`` and ``tests/test_budget.py``.
    * - R12
      - No whole-macro read had drawn mismatch, so the replica's spread, the weakest cell and the sense amplifiers' offsets never met in one read at low supply.
@@ -110,5 +110,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R20
      - A March element run in the wrong direction was held to be caught by an idempotent coupling fault whose aggressor lies below its victim. With the controller's four data backgrounds and their complements, one reversed descending element, or two other elements reversed together, passed every case of the self-checking bench, since each bit is 0 in some backgrounds and 1 in others and the other descending element sensitises what the reversed one misses.
      - medium
-     - The bench adds coupling faults between diagonal neighbours (the next word and the next bit), whose values are equal in every background. The planted logic fault runs both descending elements up, which two of those faults with the aggressor in the word below then expose. A single reversed element costs none of the bench's fault coverage and is not planted (doc/failures.rst).
+     - The bench adds coupling faults between diagonal neighbours (the next word and the next bit), whose values are equal in every background. The planted logic fault runs both descending elements up, which two of those faults with the aggressor in the word below then expose. A single reversed element costs none of the bench's fault coverage and is not planted (Design failures, section Self-test controller).
      - Row bist (bist bench) and its fault march_direction.
