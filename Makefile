@@ -5,8 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 50
 JOBS ?= 4
+TIMING_JOBS ?= 3
 
-.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo
+.PHONY: check test generated signoff sim budget decks layout extract crossings montecarlo timing
 
 check: test signoff
 
@@ -48,3 +49,7 @@ crossings: decks
 # the whole-macro mismatch rows with many samples, outside CI
 montecarlo: decks
 	signoff sim $(CONFIG) read_mc --samples $(SAMPLES) -j $(JOBS) --out build/signoff/montecarlo
+
+# setup, hold, clock high and low and pin capacitance at tt, ss and ff, outside CI; writes timing/macro.toml
+timing: decks extract
+	$(PYTHON) timing/search.py -j $(TIMING_JOBS)
