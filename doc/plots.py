@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet, from the tables of a read bench run (default: the last sign-off run at tt).
+"""Datasheet plots from a sign-off output folder (build/signoff/mekta after signoff run, or
+build/signoff/mekta.sim.BENCH after signoff sim). Each plot is drawn when the folder holds its bench.
 
-Use: python3 doc/plots.py [READ_FOLDER] [RUN_LABEL]; the label names the run in the title."""
+Use: python3 doc/plots.py FOLDER --run "LABEL" [--out doc]; the label names the run in every title."""
 
+import argparse
+import csv
+import re
 import sys
 from pathlib import Path
 
@@ -14,12 +18,25 @@ import matplotlib.pyplot as plt  # noqa: E402
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from mekta import sequence  # noqa: E402
-from mekta.waveform import read_table  # noqa: E402
+from mekta import sequence, spice  # noqa: E402
+from mekta.margins import cell_names  # noqa: E402
+from mekta.waveform import WaveformError, read_table  # noqa: E402
 
 SIGNALS = [("clk", "clk"), ("xmacro.pre_b", "pre_b"), ("xmacro.wl_en", "wl_en"), ("xmacro.wl15", "wl15"), ("xmacro.rwl", "rwl"),
            ("xmacro.rbl", "rbl"), ("xmacro.bl0", "bl0"), ("xmacro.blb0", "blb0"), ("xmacro.iso", "iso"), ("xmacro.sae", "sae"),
            ("dout0", "dout0")]
+CORNER_ORDER = [corner["name"] for corner in spice.corners()]
+DPI = 80
+
+
+def title(figure, text, run):
+    figure.suptitle(f"{text}\n{run}", fontsize=7)
+
+
+def save(figure, path):
+    figure.savefig(path, dpi=DPI, bbox_inches="tight")
+    plt.close(figure)
+    print(f"wrote {path}")
 
 
 def read_waveform(folder, path, run):
@@ -34,11 +51,144 @@ def read_waveform(folder, path, run):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (ns)", fontsize=8)
-    figure.suptitle(f"read of word 15 after a write to word 0, tt, 1.8 V, 27 C; {run}", fontsize=7)
-    figure.savefig(path, dpi=80, bbox_inches="tight")
+    title(figure, "read of word 15 after a write to word 0, tt, 1.8 V, 27 C", run)
+    save(figure, path)
+
+
+def values(folder):
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise WaveformError(f"{path}: no values table")
+    with path.open(newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise WaveformError(f"{path}: no rows, or not the columns row, where and value")
+    return rows
+
+
+def corner_of(where):
+    """(corner, supply) of a values.csv place such as 'ss' or 'tt vdd=1.5 sample 2'."""
+    words = where.replace(",", " ").split()
+    supply = next((float(word.split("=")[1]) for word in words if word.startswith("vdd=")), None)
+    if supply is None and words and words[0] in CORNER_ORDER:
+        supply = spice.corner(words[0])["vdd"]
+    return (words[0] if words else ""), supply
+
+
+def by_corner(folder, row):
+    found = {}
+    for entry in values(folder):
+        if entry["row"] == row:
+            found.setdefault(corner_of(entry["where"]), []).append(float(entry["value"]))
+    return found
+
+
+def access_and_differential(folder, path, run):
+    """Read access and bitline differential at each corner of a read bench run, with the supply beside it;
+    points of one process at several supplies are joined."""
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3))
+    for axis, (row, label, limits) in zip(axes, (("access", "read access (ns)", spice.limit("access")),
+                                                 ("differential", "differential at sae (mV)", spice.limit("differential")))):
+        found = by_corner(folder, row)
+        if not found:
+            raise WaveformError(f"{folder}: values.csv holds no {row} row")
+        for corner in sorted({corner for corner, _ in found}, key=lambda name: CORNER_ORDER.index(name) if name in CORNER_ORDER else 99):
+            points = sorted((supply, min(found[corner, supply]), max(found[corner, supply])) for name, supply in found if name == corner)
+            supplies = [supply for supply, _, _ in points]
+            axis.plot(supplies, [(low + high) / 2 for _, low, high in points], marker="o", markersize=4, linewidth=1, label=corner)
+            axis.vlines(supplies, [low for _, low, _ in points], [high for _, _, high in points], linewidth=2)
+        for bound in limits:
+            if bound is not None:
+                axis.axhline(bound, color="red", linewidth=0.8, linestyle="--")
+        axis.set_xlabel("supply (V)", fontsize=8)
+        axis.set_ylabel(label, fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6)
+    title(figure, "read bench on the extracted array, range of the reads at each corner; dashed: the specification's limits", run)
+    save(figure, path)
+
+
+def place(name):
+    """'tt_temp_85_vdd_1.5_sample_1' as 'tt, 1.5 V, 85 C, sample 1'."""
+    match = re.fullmatch(r"(\w+?)_temp_([-\d.]+)_vdd_([\d.]+)(?:_sample_(\d+))?", name)
+    if not match:
+        return name
+    return f"{match[1]}, {match[3]} V, {match[2]} C" + (f", mismatch sample {match[4]}" if match[4] else "")
+
+
+def butterfly(folder, path, run):
+    table = read_table(Path(folder) / "snm.dat", ["v(in)"], rows=20)
+    sweep = table["v(in)"]
+    figure, axis = plt.subplots(figsize=(3.6, 3.6))
+    for cell in cell_names(table, r"v\((.+)\.qa\)"):
+        axis.plot(sweep, table[f"v({cell}.qa)"], color="tab:blue", linewidth=0.3, alpha=0.5)
+        axis.plot(table[f"v({cell}.qb)"], sweep, color="tab:orange", linewidth=0.3, alpha=0.5)
+    axis.set_xlabel("q (V)", fontsize=8)
+    axis.set_ylabel("qb (V)", fontsize=8)
+    axis.set_aspect("equal")
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3)
+    title(figure, f"read butterflies of 100 cells, {place(Path(folder).name)}", run)
+    save(figure, path)
+
+
+def offsets(folder):
+    found = []
+    for log in sorted(Path(folder).glob("*/post.log")):
+        match = re.search(r"(?m)^offset_mv = (\S+)$", log.read_text())
+        if not match:
+            raise WaveformError(f"{log}: no offset_mv")
+        found.append(float(match[1]))
+    if len(found) < 2:
+        raise WaveformError(f"{folder}: {len(found)} offset samples")
+    return found
+
+
+def offset_histogram(folder, path, run):
+    found = offsets(folder)
+    mean = sum(found) / len(found)
+    sigma = (sum((value - mean) ** 2 for value in found) / (len(found) - 1)) ** 0.5
+    figure, axis = plt.subplots(figsize=(4.5, 3))
+    axis.hist(found, bins=15, color="tab:blue", edgecolor="white")
+    axis.set_xlabel("input offset (mV)", fontsize=8)
+    axis.set_ylabel("samples", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3)
+    title(figure, f"sense-amplifier offset, {len(found)} samples, mean {mean:.2f} mV, sigma {sigma:.2f} mV", run)
+    save(figure, path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--run", required=True, help="the run's name for the titles, such as its date, commit and command")
+    parser.add_argument("--out", type=Path, default=HERE)
+    parser.add_argument("--snm", default="tt_temp_85_vdd_1.5_sample_1", help="the snm run to draw")
+    arguments = parser.parse_args()
+    spec = arguments.folder / "spec"
+    if not spec.is_dir():
+        raise SystemExit(f"{arguments.folder}: not a sign-off output folder (no spec/)")
+
+    drawn = 0
+    if (spec / "read" / "tt" / "read.dat").is_file():
+        read_waveform(spec / "read" / "tt", arguments.out / "read_tt.png", arguments.run)
+        drawn += 1
+    if any(entry["row"] == "access" for entry in values(arguments.folder)):
+        access_and_differential(arguments.folder, arguments.out / "access_corners.png", arguments.run)
+        drawn += 1
+    if (spec / "snm").is_dir():
+        butterfly(spec / "snm" / arguments.snm, arguments.out / "butterfly_1v5.png", arguments.run)
+        drawn += 1
+    if (spec / "sa_offset").is_dir():
+        offset_histogram(spec / "sa_offset", arguments.out / "sa_offset.png", arguments.run)
+        drawn += 1
+    if not drawn:
+        raise SystemExit(f"{arguments.folder} holds no read, snm or sa_offset run")
 
 
 if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mekta/spec/read/tt"
-    run = sys.argv[2] if len(sys.argv) > 2 else "read bench, last sign-off run"
-    read_waveform(folder, HERE / "read_tt.png", run)
+    try:
+        main()
+    except WaveformError as error:
+        raise SystemExit(f"plots: {error}")

@@ -30,15 +30,6 @@ class SearchError(RuntimeError):
     """A search that never brackets its figure, or a run that cannot be judged."""
 
 
-# pass and fail
-#
-# A run passes when the macro does exactly what each cycle asks of it. At the end of every cycle,
-# 0.2 ns before the next rising edge, every dout bit must sit below 20 % or above 80 % of vdd and
-# show the word that the cycle reads, or the word that dout held before when the cycle writes or is
-# disabled. Every word written must read back exactly in a later cycle. The address pins and the
-# data pins are judged bit by bit, since the word on dout tells which address bit or data bit went
-# wrong; a word with a bit between the rails fails every address pin of that cycle.
-
 def dout_bits(table, at, vdd):
     """dout's bits at a time: 0, 1, or None for a bit between the rails."""
     bits = []

@@ -18,6 +18,14 @@ from mekta import spice, usertiming as timing  # noqa: E402
 from mekta.runlog import check_log  # noqa: E402
 from mekta.waveform import WaveformError  # noqa: E402
 
+# A run passes when the macro does exactly what each cycle asks of it. At the end of every cycle,
+# 0.2 ns before the next rising edge, every dout bit must sit below 20 % or above 80 % of vdd and show
+# the word that the cycle reads, or the word that dout held before when the cycle writes or is disabled.
+# Every word written must read back exactly in a later cycle. Address and data pins are judged bit by
+# bit, since the word on dout tells which bit went wrong, and a word with a bit between the rails fails
+# every address pin of its cycle. Times run between the midpoints of the source edges, ahead of the
+# 1 kohm source resistance, and every figure is the passing end of its final bracket.
+
 CORNERS = ["tt", "ss", "ff"]
 RESOLUTION_NS = 0.02
 # the pattern bench's step; a 0.1 ns step moved read access by 25 ps at tt

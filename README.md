@@ -106,8 +106,13 @@ The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout
 | `make decks` | types out spice/array.spice and the whole-macro benches from their generators |
 | `make montecarlo` | the whole-macro mismatch rows with 50 samples (`SAMPLES`, `JOBS`), outside CI |
 | `make crossings` | block benches, and the whole-macro read and pattern, at the crossings of the supply and temperature ranges, outside CI; writes doc/crossings.rst |
+| `make timing` | setup and hold of every input, minimum clock high and low times and input capacitance at tt, ss and ff, outside CI; writes timing/macro.toml (`TIMING_JOBS` runs at once, 3 by default) |
 
 `CORNER=ss make sim` runs another corner.
+
+The datasheet plots are drawn from a sign-off output folder, whose run the label names, for example `python3 doc/plots.py build/signoff/mekta --run "sign-off run of DATE on commit HASH"`. The script needs matplotlib, which CI does not install, and draws what the folder holds: the tt read waveform (doc/read_tt.png) and access and differential against corner and supply (doc/access_corners.png) from the read bench, a butterfly at 1.5 V (doc/butterfly_1v5.png) from the snm bench, and the offset histogram (doc/sa_offset.png) from the sa_offset samples. doc/array_png.py draws the layout.
+
+`make timing` judges every figure by what the macro does in short whole-macro runs on the extracted array: the word read, the word written and read back, and dout at the end of each cycle. Each figure is bisected to 20 ps, and a search that never brackets its figure, or a run that fails to simulate, fails the target. Times are taken between the midpoints of the 0.2 ns source edges, ahead of the 1 kOhm source resistance. The eight data pins are searched together, each at its own offset in every run, because their latches are one subcircuit on one clock net with the same loads. Input capacitance is the imaginary part of each pin's admittance at 100 MHz with the macro idle and the clock low, the larger of the pin low and high.
 
 ## Layout of the repository
 
@@ -121,4 +126,5 @@ The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout
 | tests/ | unit tests of the measurement code; the inputs they write are in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the macro in mekta.toml, the drawn array in array.toml), the specification's limits and the list of open items |
 | crossings/ | the configuration and script of `make crossings` |
+| timing/ | timing/search.py, the search of `make timing`, and the timing/macro.toml that it writes |
 | doc/ | design review, design failures and plots |
