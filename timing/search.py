@@ -7,6 +7,7 @@ import concurrent.futures
 import datetime
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -37,13 +38,15 @@ HOLD = (-0.64, 1.92)
 DATA_SETUP = (-1.28, 0.32)
 DATA_HOLD = (-0.32, 1.28)
 HIGH = (0.4, 5.52)
-LOW = (0.2, 2.76)
+LOW = (0.3, 2.86)
 # the setup and hold runs' clock phases must exceed the minimum ones by this much
 PHASE_MARGIN_NS = 0.5
 
 MACRO = ROOT / "spice" / "mekta.spice"
 BUILD = ROOT / "build" / "timing"
 OUTPUT = HERE / "macro.toml"
+# set on the first failure, so that the other searches stop at their next run
+STOP = threading.Event()
 
 
 def simulate(run, corner, folder):
@@ -117,6 +120,8 @@ class Chain:
         for index in range(self.count):
             if all(search.done() for search in self.searches.values()):
                 break
+            if STOP.is_set():
+                raise timing.SearchError("stopped after a failure elsewhere")
             self.step(index)
         return {key: search.result() for key, search in self.searches.items()}
 
@@ -172,7 +177,10 @@ def main():
     run = stamp()
     started = time.time()
 
-    chains = [Chain(corner, kind) for corner in corners for kind in ("we", "address", "ce", "high", "low", "din")]
+    # the slow corner and the searches with the widest brackets go first, so that a failure shows early
+    order = sorted(corners, key=["ss", "tt", "ff"].index)
+    chains = [Chain(corner, kind) for kind in ("high", "low", "din") for corner in order]
+    chains += [Chain(corner, kind) for corner in order for kind in ("we", "address", "ce")]
     print(f"{sum(chain.count for chain in chains) + len(corners)} runs at most, {arguments.jobs} at a time", flush=True)
     figures = {corner: {} for corner in corners}
     caps, failures = {}, []
@@ -183,7 +191,8 @@ def main():
             owner = jobs[job]
             try:
                 found = job.result()
-            except (timing.SearchError, spice.SimulationError, WaveformError) as error:
+            except Exception as error:
+                STOP.set()
                 failures.append(f"{owner.corner} {owner.kind}" if isinstance(owner, Chain) else f"{owner} capacitance")
                 print(f"failed: {failures[-1]}: {error}", flush=True)
                 continue
