@@ -95,8 +95,10 @@ def access_and_differential(folder, path, run):
         for corner in sorted({corner for corner, _ in found}, key=lambda name: CORNER_ORDER.index(name) if name in CORNER_ORDER else 99):
             points = sorted((supply, min(found[corner, supply]), max(found[corner, supply])) for name, supply in found if name == corner)
             supplies = [supply for supply, _, _ in points]
-            axis.plot(supplies, [(low + high) / 2 for _, low, high in points], marker="o", markersize=4, linewidth=1, label=corner)
-            axis.vlines(supplies, [low for _, low, _ in points], [high for _, _, high in points], linewidth=2)
+            middles = [(low + high) / 2 for _, low, high in points]
+            line, = axis.plot(supplies, middles, marker="o", markersize=4, linewidth=1, label=corner)
+            axis.vlines(supplies, [low for _, low, _ in points], [high for _, _, high in points], linewidth=2, color=line.get_color())
+            axis.annotate(corner, (supplies[-1], middles[-1]), xytext=(4, 2), textcoords="offset points", fontsize=6)
         for bound in limits:
             if bound is not None:
                 axis.axhline(bound, color="red", linewidth=0.8, linestyle="--")
