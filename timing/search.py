@@ -38,7 +38,7 @@ HOLD = (-0.64, 1.92)
 DATA_SETUP = (-1.28, 0.32)
 DATA_HOLD = (-0.32, 1.28)
 HIGH = (0.4, 5.52)
-LOW = (0.3, 2.86)
+LOW = (0.3, 5.42)
 # the setup and hold runs' clock phases must exceed the minimum ones by this much
 PHASE_MARGIN_NS = 0.5
 
