@@ -72,6 +72,9 @@ Write data lost at ss
 Budget differential three times the bench's
    After the fourth energy attempt the budget predicted 674 mV at tt where the read bench measured 228 to 233 mV. Cause: its untracked term was the cell current over the trip-to-sae delay (814 ps), while the bitlines now stop when the wordline closes, before iso rises. Fix: the budget's detector deck drives the decoder and discharges rbl through the replica cells themselves, and the untracked time is the wordline's close after the trip less its opening after rwl, taken where the wordline passes 0.65 vdd, near the middle of the access device's current ramp. Taken at half rail the budget read 24 % high at sf, and at 0.8 vdd 21 % low at ff; at 0.65 vdd it lies within 13 % of the bench at every corner (``make budget`` of 2026-12-25).
 
+Wrong reads with a short clock low
+   At ss a read returns the previous read's word when the clock has been low for less than 3.92 ns before it (1.98 ns at tt, 1.36 ns at ff; ``make timing`` of 2026-12-26). On a read the precharge is released at the clock fall, and the trip, and with it iso, clears only once rbl is restored, 2.8 ns after the clock fall at ss. Until then the sense latches stay off the precharged bitlines, so a read that starts sooner senses on nodes that still hold the last decision. A read right after a write has a second hazard. The access latch holds the write until the trip clears, so at an early edge write is still asserted with clk_buf high, iso rises for about 1 ns and sae fires before the wordline has risen. Both were seen in a run of the clock sequence at ss with the clock high for 8 ns and low for 2.86 ns (2026-12-26, circuits of commit ff5bbae). Neither occurs at 50 MHz, where the clock is low for 10 ns, and the figure stands as the macro's minimum clock low time in timing/macro.toml.
+
 Whole macro
 -----------
 
