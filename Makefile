@@ -7,8 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 50
 JOBS ?= 4
+TIMING_JOBS ?= 3
 
-.PHONY: setup check test generated signoff sim sim-corner budget decks layout extract crossings montecarlo bist flow gates model
+.PHONY: setup check test generated signoff sim sim-corner budget decks layout extract crossings montecarlo bist flow gates model timing
 
 # setup first, then a fresh make that reads what it found
 check: setup
@@ -78,3 +79,7 @@ $(NETLIST):
 
 gates: $(NETLIST)
 	SIGNOFF_DIR=build/gates tb/run.sh $(NETLIST)
+
+# setup, hold, clock high and low and pin capacitance at tt, ss and ff, outside CI; writes timing/macro.toml
+timing: decks extract
+	$(PYTHON) timing/search.py -j $(TIMING_JOBS)
