@@ -2,7 +2,9 @@
 """Datasheet plots from a sign-off output folder (build/signoff/mekta after signoff run, or
 build/signoff/mekta.sim.BENCH after signoff sim). Each plot is drawn when the folder holds its bench.
 
-Use: python3 doc/plots.py FOLDER --run "LABEL" [--out doc]; the label names the run in every title."""
+Use: python3 doc/plots.py FOLDER --run "LABEL" [--model SWEEP --model-run "LABEL"] [--out doc]; the label names
+the run in every title. SWEEP is the output folder of a model_blocks run over corners and supplies
+(signoff sim signoff/mekta.toml model_blocks --corner tt,ss,ff,sf,fs --at vdd=1.5,1.65,1.8,1.95 --out SWEEP)."""
 
 import argparse
 import csv
@@ -27,6 +29,7 @@ SIGNALS = [("clk", "clk"), ("xmacro.pre_b", "pre_b"), ("xmacro.wl_en", "wl_en"),
            ("dout0", "dout0")]
 CORNER_ORDER = [corner["name"] for corner in spice.corners()]
 DPI = 80
+COLOURS = dict(zip(CORNER_ORDER, ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple")))
 
 
 def title(figure, text, run):
@@ -83,12 +86,31 @@ def by_corner(folder, row):
     return found
 
 
-def access_and_differential(folder, path, run):
+def model_points(folder):
+    """{figure: {corner: [(supply, value)]}} of the model's access_ns and dv_mv in a model_blocks sweep."""
+    found = {"access_ns": {}, "dv_mv": {}}
+    logs = sorted((Path(folder) / "spec" / "model_blocks").glob("*_vdd_*/command.log"))
+    if not logs:
+        raise WaveformError(f"{folder}: no model_blocks runs over supplies")
+    for log in logs:
+        corner, supply = re.fullmatch(r"(\w+?)_vdd_([\d.]+)", log.parent.name).groups()
+        text = log.read_text()
+        for name, points in found.items():
+            match = re.search(rf"(?m)^{name} = (\S+)$", text)
+            if not match:
+                raise WaveformError(f"{log}: no {name}")
+            points.setdefault(corner, []).append((float(supply), float(match[1])))
+    return found
+
+
+def access_and_differential(folder, path, run, model=None, model_run=""):
     """Read access and bitline differential at each corner of a read bench run, with the supply beside it;
-    points of one process at several supplies are joined."""
+    points of one process at several supplies are joined. With a model sweep, the model's curves are
+    dotted in the same colours."""
+    curves = model_points(model) if model else None
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 3))
-    for axis, (row, label, limits) in zip(axes, (("access", "read access (ns)", spice.limit("access")),
-                                                 ("differential", "differential at sae (mV)", spice.limit("differential")))):
+    for axis, (row, figure_name, label, limits) in zip(axes, (("access", "access_ns", "read access (ns)", spice.limit("access")),
+                                                              ("differential", "dv_mv", "differential at sae (mV)", spice.limit("differential")))):
         found = by_corner(folder, row)
         if not found:
             raise WaveformError(f"{folder}: values.csv holds no {row} row")
@@ -96,9 +118,13 @@ def access_and_differential(folder, path, run):
             points = sorted((supply, min(found[corner, supply]), max(found[corner, supply])) for name, supply in found if name == corner)
             supplies = [supply for supply, _, _ in points]
             middles = [(low + high) / 2 for _, low, high in points]
-            line, = axis.plot(supplies, middles, marker="o", markersize=4, linewidth=1, label=corner)
+            line, = axis.plot(supplies, middles, marker="o", markersize=4, linewidth=1, label=corner, color=COLOURS.get(corner))
             axis.vlines(supplies, [low for _, low, _ in points], [high for _, _, high in points], linewidth=2, color=line.get_color())
             axis.annotate(corner, (supplies[-1], middles[-1]), xytext=(4, 2), textcoords="offset points", fontsize=6)
+        for corner, points in (curves or {}).get(figure_name, {}).items():
+            points.sort()
+            axis.plot([supply for supply, _ in points], [value for _, value in points], linestyle=":", linewidth=1,
+                      color=COLOURS.get(corner, "gray"), label=f"{corner} model")
         for bound in limits:
             if bound is not None:
                 axis.axhline(bound, color="red", linewidth=0.8, linestyle="--")
@@ -107,7 +133,10 @@ def access_and_differential(folder, path, run):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
         axis.legend(fontsize=6)
-    title(figure, "read bench on the extracted array, range of the reads at each corner; dashed: the specification's limits", run)
+    text = "read bench on the extracted array, range of the reads at each corner; dashed: the specification's limits"
+    if curves:
+        text += f"\ndotted: the model against supply at each process and temperature corner, {model_run}"
+    title(figure, text, run)
     save(figure, path)
 
 
@@ -166,6 +195,8 @@ def main():
     parser.add_argument("folder", type=Path)
     parser.add_argument("--run", required=True, help="the run's name for the titles, such as its date, commit and command")
     parser.add_argument("--out", type=Path, default=HERE)
+    parser.add_argument("--model", type=Path, help="a model_blocks sweep over corners and supplies")
+    parser.add_argument("--model-run", default="", help="the model sweep's name for the title")
     parser.add_argument("--snm", default="tt_temp_85_vdd_1.5_sample_1", help="the snm run to draw")
     arguments = parser.parse_args()
     spec = arguments.folder / "spec"
@@ -177,7 +208,7 @@ def main():
         read_waveform(spec / "read" / "tt", arguments.out / "read_tt.png", arguments.run)
         drawn += 1
     if any(entry["row"] == "access" for entry in values(arguments.folder)):
-        access_and_differential(arguments.folder, arguments.out / "access_corners.png", arguments.run)
+        access_and_differential(arguments.folder, arguments.out / "access_corners.png", arguments.run, arguments.model, arguments.model_run)
         drawn += 1
     if (spec / "snm").is_dir():
         butterfly(spec / "snm" / arguments.snm, arguments.out / "butterfly_1v5.png", arguments.run)
