@@ -250,7 +250,7 @@ def test_capacitance_deck_recovers_known_capacitors():
     folder = CASES / "usertiming_capacitance"
     folder.mkdir(exist_ok=True)
     (folder / "macro.spice").write_text("\n".join(lines))
-    deck = timing.capacitance_deck(folder / "macro.spice", VDD).split("\n")
+    deck = timing.capacitance_deck(Path("macro.spice"), VDD).split("\n")
     (folder / "deck.sp").write_text("\n".join([deck[0], ".param vdd=1.8", *deck[1:]]))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr

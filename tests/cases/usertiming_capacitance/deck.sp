@@ -2,7 +2,7 @@ mekta input capacitance
 .param vdd=1.8
 * written by timing/search.py through mekta/usertiming.py
 
-.include /work/wt-timing/tests/cases/usertiming_capacitance/macro.spice
+.include macro.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
