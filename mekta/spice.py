@@ -139,8 +139,10 @@ def deck_text(path, corner, seed=None, params=None, first=(), kit=None):
         if match:
             target = Path(match[2])
             if not target.is_absolute():
-                beside = path.parent / target
-                target = (beside if beside.exists() else ROOT / target).resolve()
+                # beside the deck, as ngspice reads it, unless only the project's root holds it; a file that a
+                # build makes later (the extracted array) still resolves beside the deck
+                beside, rooted = (path.parent / target).resolve(), (ROOT / target).resolve()
+                target = rooted if not beside.exists() and rooted.exists() else beside
             line = f"{match[1]}{target}"
             if kit:
                 line = kit.include(target) or f"* {target.name} is in the netlist"
