@@ -63,19 +63,22 @@ module mbist_reset_tb;
 
     int cycles;
 
+    // the host drives start before it releases reset
+    task automatic release_reset;
+        repeat (3) @(posedge clk);
+        #2 start = 1'b0;
+        #3 rst_n = 1'b1;
+        repeat (6) @(posedge clk);
+    endtask
+
     initial begin
         // unknown host and macro, then reset with no clock edge seen
         #3 rst_n = 1'b0;
         #1 checking = 1'b1;
         clock_on = 1'b1;
 
-        // reset held over a few edges with start and dout unknown; the host drives start before release
-        repeat (3) @(posedge clk);
-        #2 start = 1'b0;
-        #3 rst_n = 1'b1;
-
-        // idle with dout still unknown
-        repeat (6) @(posedge clk);
+        // reset held over a few edges with start and dout unknown, then idle with dout still unknown
+        release_reset();
 
         // full run with the model's dout, which is unknown until its first read
         unknown_dout = 1'b0;
@@ -98,10 +101,7 @@ module mbist_reset_tb;
         @(negedge clk);
         start = 1'bx;
         rst_n = 1'b0;
-        repeat (3) @(posedge clk);
-        #2 start = 1'b0;
-        #3 rst_n = 1'b1;
-        repeat (6) @(posedge clk);
+        release_reset();
 
         checking = 1'b0;
         for (int index = 0; index < OUTPUTS; index++)
