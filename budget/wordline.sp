@@ -19,7 +19,7 @@ vrwl rwl 0 pwl(0 0 5n 0 5.2n {vdd} 7n {vdd} 7.2n 0)
 cwire_wl wl0 0 {c_wire_wl}
 cwire_rwl rwl 0 {c_wire_rwl}
 
-.tran 5p 8n
+.tran 20p 8n
 .meas tran q_wl integ i(vwl) from=0.5n to=2.5n
 .meas tran q_rwl integ i(vrwl) from=4.5n to=6.5n
 .meas tran c_wl param='-q_wl / vdd'
