@@ -26,7 +26,7 @@ def main():
     cycles = sequence.monte_carlo_cycles()
     (HERE / "model_read.sp").write_text(deck(
         "mekta read beside the model, two reads of unlike words", cycles, everything, sequence.end_ns(cycles) + 2,
-        "model_read.dat", ["clk", "vdd", "i(vsupply)", readout.SAE, *readout.DOUT, *bitlines, *readout.TIMING], 0.02,
+        "model_read.dat", ["clk", "vdd", "i(vsupply)", readout.SAE, *readout.DOUT, *bitlines, *readout.TIMING], 0.05,
         dout=sequence.MONTE_CARLO_DOUT))
     cycles = sequence.pattern_cycles()
     (HERE / "pattern.sp").write_text(deck(

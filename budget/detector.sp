@@ -34,7 +34,7 @@ xdecoder vss vss vss vss wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 cwl0 wl0 0 {c_wl}
 crwl rwl 0 {c_rwl}
 
-.tran 2p 14n
+.tran 5p 14n
 .meas tran t_clk when v(clk)='vdd / 2' rise=1
 .meas tran t_pre_b when v(pre_b)='vdd / 2' rise=1
 .meas tran t_rwl when v(rwl)='vdd / 2' rise=1
