@@ -1,5 +1,6 @@
 mekta node capacitances in the precharge state
-* klu halves the run: each of the twelve ac analyses solves the whole macro's operating point again
+* klu halves the run, since each of the twelve ac analyses solves the whole macro's operating point again,
+* though the run then holds about 2.7 GB
 .options klu
 * the drawn array as extracted (make extract); ngspice keeps the first definition of a subcircuit
 .include ../build/extracted/array.spice

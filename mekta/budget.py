@@ -44,17 +44,16 @@ def wire_load(net):
     return float(match[1]) * 1e-15
 
 
-def block_figures(corner, kit=None, out=OUT, jobs=1):
+def block_figures(corner, kit=None, out=OUT):
     """Capacitances, cell current and sense latch figures at one corner; under a kit (a command bench),
-    signoff's header and netlist stand for the library, the schematics and the extracted array. jobs decks
-    run at once."""
+    signoff's header and netlist stand for the library, the schematics and the extracted array."""
     folder = out / corner["name"]
     drawn = [] if kit else [spice.extracted_array()]
+    caps = spice.run(DECKS / "capacitance.sp", corner, folder / "capacitance", first=drawn, kit=kit)
     wires = {"c_wire_wl": wire_load("wl0"), "c_wire_rwl": wire_load("rwl")}
-    runs = [("capacitance", {}, drawn), ("wordline", wires, drawn), ("cell", {}, []), ("sense", {}, [])]
-    with ThreadPoolExecutor(jobs) as pool:
-        caps, lines, cell, sense = pool.map(
-            lambda run: spice.run(DECKS / f"{run[0]}.sp", corner, folder / run[0], params=run[1], first=run[2], kit=kit), runs)
+    lines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires, first=drawn, kit=kit)
+    cell = spice.run(DECKS / "cell.sp", corner, folder / "cell", kit=kit)
+    sense = spice.run(DECKS / "sense.sp", corner, folder / "sense", kit=kit)
     where = f"the budget decks at {corner['name']}"
     found = {name: spice.one(caps, f"c_{name}", where) for name in
              ("bl", "rbl", "pre_b", "iso", "sae", "wen", "clk_int", "wl_en", "dout", "sense")}

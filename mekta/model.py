@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import budget, readout, spice
@@ -22,8 +21,6 @@ WRITE_CLOCK_DECK = ROOT / "benches" / "write_clock.sp"
 PARAMETERS = ["vdd", "replicas", "t_pre", "t_wl", "t_sae", "sense_time", "t_out", "i_cell", "bl", "rbl", "v_trip",
               "dv", "wl", "rwl", "pre_b", "iso", "sae", "wl_en", "clk_int", "sense", "dout", "t_capture"]
 NUMBER = spice.NUMBER
-# block decks at once, each one ngspice thread; a fault reruns model_blocks one corner at a time
-BLOCK_JOBS = 3
 
 
 class ModelError(RuntimeError):
@@ -68,13 +65,11 @@ def capture_time(corner, folder, kit=None):
 
 def block_parameters(corner, folder, kit=None):
     count = budget.replicas()
-    with ThreadPoolExecutor(1) as pool:
-        capture = pool.submit(capture_time, corner, folder / corner["name"] / "write_clock", kit)
-        figures = budget.block_figures(corner, kit=kit, out=folder, jobs=BLOCK_JOBS)
-        figures |= budget.detector(corner, figures, count, kit=kit, out=folder)
-        dv = budget.differential(corner, figures, count)[0]
-        figures["t_out"] = output_delay(corner, dv, folder / corner["name"] / "output", kit)
-        figures["t_capture"] = capture.result()
+    figures = budget.block_figures(corner, kit=kit, out=folder)
+    figures |= budget.detector(corner, figures, count, kit=kit, out=folder)
+    dv = budget.differential(corner, figures, count)[0]
+    figures["t_out"] = output_delay(corner, dv, folder / corner["name"] / "output", kit)
+    figures["t_capture"] = capture_time(corner, folder / corner["name"] / "write_clock", kit)
     return parameters(corner, figures, count)
 
 
@@ -150,12 +145,11 @@ def main(argv):
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model")).resolve()
         corner = spice.environment_corner()
         kit = spice.Kit.from_environment(folder)
-        with ThreadPoolExecutor(1) as pool:
-            read = pool.submit(transistor_read, corner, folder / "read", kit) if argv == ["compare"] else None
-            values = block_parameters(corner, folder / "blocks", kit)
-            write_parameters(folder / "parameters.txt", values)
-            model = run_model(folder / "model", folder / "parameters.txt")
-            transistor = read.result() if read else None
+        # one simulation at a time: signoff gives a bench one core, and the whole-macro decks take 1.5 to 2.7 GB each
+        values = block_parameters(corner, folder / "blocks", kit)
+        write_parameters(folder / "parameters.txt", values)
+        model = run_model(folder / "model", folder / "parameters.txt")
+        transistor = transistor_read(corner, folder / "read", kit) if argv == ["compare"] else None
     except (spice.SimulationError, ModelError, WaveformError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
