@@ -127,7 +127,19 @@ Model
 -----
 
 Budget detector deck on its default loads
-   The first model read 0.39 ns from the clock edge to the pre_b rise at tt, where the whole-macro read shows 0.25 ns. Cause: the budget passed its measured loads to the detector and wordline decks as ``.param`` lines placed ahead of the decks' own defaults, and ngspice keeps the last definition of a parameter, so the detector deck ran with its defaults (70 fF on pre_b, 50 fF on iso, 90 fF on clk_int) and the wordline deck with a 14 fF wire in place of 1 fF. Fix: the given values now follow the deck's defaults. At tt the trip level barely moved (0.7318 to 0.7323 V), t_W went from -23 to -29 ps, and the wordline capacitance from 68.9 to 55.9 fF. The budget's differentials in the README come from the runs before the fix.
+   The first model read 0.39 ns from the clock edge to the pre_b rise at tt, where the whole-macro read shows 0.25 ns. Cause: the budget passed its measured loads to the detector and wordline decks as ``.param`` lines placed ahead of the decks' own defaults, and ngspice keeps the last definition of a parameter, so the detector deck ran with its defaults (70 fF on pre_b, 50 fF on iso, 90 fF on clk_int) and the wordline deck with a 14 fF wire in place of 1 fF. Fix: the given values now follow the deck's defaults. At tt the trip level barely moved (0.7318 to 0.7323 V), t_W went from -23 to -29 ps, and the wordline capacitance from 68.9 to 55.9 fF. The budget's differentials in the README come from a run after the fix (commit d96eed4).
 
 Rising outputs miscounted in Icarus
    The model's read energy counts the bits of dout that rise. Icarus 13 evaluated ``$countones(~from & to)`` at a wider width than the 8-bit operands and returned 11 for four rising bits. Fix: the rising bits are assigned to an 8-bit variable first. The model's known-answer test in ``tests/test_model.py`` holds the count.
+
+Sign-off run time
+-----------------
+
+Block decks missed the extracted array in a clean checkout
+   The first ``.ci/run`` with the model benches (2026-12-26, commit fe187f7) stopped at the unit tests: a test of the block decks under signoff's netlist found an include of the extracted array left in the capacitance deck. Cause: a relative include was resolved beside the deck only where the file already existed, and otherwise against the folder above the project, so in a clean checkout, before any extraction, the extracted array was named by a path that signoff's netlist could not stand for, and the model benches would have failed to simulate. Fix: an include resolves beside the deck, as ngspice reads it, unless only the project's root holds the file.
+
+make check over 30 minutes
+   The first whole run with the model, the controller and its flow took 2173 s (2026-12-26, commit 40d0b22): the spec check 1648 s and the faults 492 s. Cause: the model's fault reruns model_blocks at every corner one after another, at 92 s a corner, most of it the capacitance deck's twelve operating points of the whole macro and a wordline deck at a 5 ps step; the spec check is bound by the cores, and the two model benches added about 2100 core-seconds. Fix: KLU for the capacitance deck (52 to 24 s at tt, the same capacitances to five digits), the wordline deck at a 20 ps step (c_wl within 0.05 %), and the block decks three at a time beside the transistor read (taken back after the third run, below). The second run took 1824 s (commit bdbbbee): the spec check 1556 s, and the faults 232 s, now bound by the two sense-pair faults, whose 60 samples each run on one core since five faults share the eight. The model's two-read deck then went to the pattern bench's 0.05 ns step, which moves its access by 14 to 18 ps, and the detector deck to a 5 ps step.
+
+Model benches out of memory
+   In the third run (2026-12-26, commit d2da614) model_access had no value at two corners: the kernel's out-of-memory killer had ended their capacitance decks. Cause: with KLU the capacitance deck holds about 2.7 GB and a whole-macro read about 1.5 GB, and each of the ten model benches ran up to four simulations at once, beyond the one core that signoff counts for a bench. Fix: the model benches run one simulation at a time again, keeping KLU and the coarser steps. The fourth run took 1735 s (commit 293b397): the spec check 1466 s and the faults 226 s.

@@ -1,0 +1,389 @@
+Mekta 16 x 8 self-timed SRAM macro
+==================================
+
+Mekta is a single-port static RAM of 16 words of 8 bits in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Every access starts on the rising edge of clk. A read is timed by a replica bitline: three replica cells, drawn like the data cells and loaded like a data column, discharge the replica bitline rbl, and its trip through a detector inverter ends the wordline and fires the sense amplifiers. The bitline differential at sensing therefore follows the cell current over process, supply and temperature. The macro has no trim, and every offset in this manual is untrimmed.
+
+The macro runs from 1.5 to 1.95 V between 0 and 85 C with a 50 MHz clock. A read at 1.5 V takes at most 4.5 ns from the clock edge to dout on the extracted array, against the specification's 6 ns.
+
+Block diagram
+-------------
+
+::
+
+    clk  ce  we  a0-a3          din0-din7
+     |    |   |    |                |
+     |   input latches x6      data latches x8 <-- dclk -- write_clock
+     |   (open while clk low)  (open in a pulse after a write's edge)
+     |    |   |    |                |
+     +-> control --wl_en--> decoder --wl0-wl15--> array 16 x 8 --bl/blb x8--+--> sense_amp x8 --> output_latch x8 --> dout0-dout7
+          ^  |                  \------rwl------>  replica column          |    precharge x9, write_driver x9
+          |  +-- pre_b, wen, iso, sae                  |                   |
+          +------------ detector <------- rbl ---------+                   +--- column_load x8
+
+=================  ==========================================================================================
+Block              Function
+=================  ==========================================================================================
+input_latch        D latch, transparent while its clock is low; six hold ce, we and the address, eight hold din
+write_clock        opens the data latches in a pulse after the rising edge of a write, and shuts them within 0.9 ns
+control            clock buffer, access latches, replica detector, wordline enable, write extension, pre_b, wen, iso and sae drivers
+decoder            two 2-to-4 predecoders and seventeen NAND2 gates with static drivers (wl0 to wl15 and rwl)
+array              16 x 8 6T cells, a replica column of 16 replica cells with three on rwl, and a ring of dummy cells
+precharge          two PMOS pull-ups on each bitline pair, on while pre_b is low; one more, with a write driver and a sense latch held inactive, loads rbl as a data bitline is loaded
+write_driver       NMOS pull-down stacks, bl low for a 0 and blb low for a 1, while wen is high
+sense_amp          PMOS isolation devices, a cross-coupled latch with an NMOS pair and tail, and output inverters
+output_latch       set-reset latch that holds dout between reads
+column_load        a MIM capacitor on each bitline of the eight data columns
+=================  ==========================================================================================
+
+The array is drawn by a klayout.db script. Every other block is a hand-written SPICE subcircuit, and the top level carries estimated loads of the routes outside the array.
+
+Pins
+----
+
+==============  =========  ==============================================================
+Pin             Direction  Function
+==============  =========  ==============================================================
+clk             input      the rising edge starts an access
+ce              input      chip enable, taken at the rising edge; low leaves the macro idle
+we              input      write enable, taken at the rising edge
+a0 to a3        input      word address, a0 the least significant bit, taken at the rising edge
+din0 to din7    input      write data, taken in a pulse after the rising edge of a write
+dout0 to dout7  output     read data, held until the next read
+vdd             supply     1.5 to 1.95 V
+vss             supply     ground
+==============  =========  ==============================================================
+
+Operation
+---------
+
+While clk is low, pre_b holds every bitline and rbl at vdd, the input latches follow ce, we and the address, and the decoder settles on the next word. The rising edge shuts the input latches. With ce high, pre_b rises and then wl_en, so the addressed wordline and rwl rise together.
+
+On a read (we low), the selected cells and the three replica cells discharge their bitlines. When rbl falls through the detector's threshold, wl_en and rwl fall, and iso rises once the wordline is down, so the sense latches are cut off the bitlines. sae follows iso, each latch resolves the differential held on its own nodes, and the output latches take the result. dout holds the word until the next read. pre_b falls when clk falls.
+
+On a write (we high), the data latches open in a pulse from the clock edge and shut within 0.9 ns, so din must be held until then. wen pulls one bitline of each column low while the wordline is open, and the wordline is held past the trip by a write extension of about 1 ns at typical before it ends. iso stays high through the write, so no sense latch follows a written bitline, and dout keeps the last word read. pre_b falls once the wordline is down.
+
+With ce low the macro draws only leakage, and dout holds. After power-up, dout is unknown until the first read, and every word is unknown until it is written.
+
+Timing diagram
+--------------
+
+::
+
+              _________           _________           _________
+    clk   ___|         |_________|         |_________|         |____
+          ___ _____________________ ___________________ ____________
+    a     ___X__ word A (read) _____X__ word B (write) __X____________
+                  |<-tsu->|<-th->|
+          _______________________________ ___________________________
+    din   ______________________________X___ data for B ___X_________
+                                        |<------ th(din) ----->|
+    dout  ===============X=== word A ===============================
+             |<- access ->|
+
+The address, ce and we must be stable from the setup time before each rising edge to the hold time after it. din must be stable from its setup time before the edge of a write until its hold time after it, and may settle after the edge where its setup time is negative. dout changes at the access time after the edge of a read and holds until the next read.
+
+Timing for the user
+-------------------
+
+The figures below were found by ``make timing`` (2026-12-26, commit 4e20731, on the circuits that the sign-off run below simulates) in short whole-macro runs on the transistors with the extracted array, at tt, ss and ff. Each figure was bisected to 20 ps and judged by what the macro did: the word read, the word written and read back, and dout at the end of every cycle. Times are taken between the midpoints of 0.2 ns source edges, ahead of the 1 kOhm source resistance of the benches. A setup time is counted before the rising edge of clk and a hold time after it, so a negative setup time means that the input may settle after the edge. The skewed corners sf and fs were not searched.
+
+=========================  ======  ======  ======  ==========================================
+Figure                     tt      ss      ff      Requirement over the three corners
+=========================  ======  ======  ======  ==========================================
+ce setup (ns)              0.20    0.40    0.12    0.40 before the edge
+ce hold (ns)               0.08    0.12    0.06    0.12 after the edge
+we setup (ns)              0.40    0.86    0.24    0.86 before the edge
+we hold (ns)               0.06    0.12    0.06    0.12 after the edge
+a0 to a3 setup (ns)        0.06    0.14    0.04    0.14 before the edge
+a0 to a3 hold (ns)         0.12    0.22    0.10    0.22 after the edge
+din0 to din7 setup (ns)    -0.25   -0.45   -0.21   valid by 0.21 after the edge
+din0 to din7 hold (ns)     0.41    0.79    0.31    0.79 after the edge
+clk high, minimum (ns)     1.84    3.32    1.72    3.32
+clk low, minimum (ns)      1.98    3.92    1.36    3.92
+input capacitance (fF)     5.84    5.81    5.96    at most 5.96, every input but clk
+=========================  ======  ======  ======  ==========================================
+
+Each address pin was searched on its own, and all four gave the same figures. The eight data pins were searched together, each at its own offset in every run, since their latches are one subcircuit on one clock net with the same loads; at tt two of them differed by about 20 ps, and the table gives the figure that holds for all. The minimum clock low time at ss is set by a read that follows a read or a write, because the sense latches stay off the bitlines until rbl is restored, about 2.8 ns after the clock fall. At 50 MHz every phase is 10 ns, well clear of these minimums. The input capacitance is the imaginary part of each pin's admittance at 100 MHz with the macro idle and clk low, the larger of the pin low and high. The capacitance of clk itself was not measured.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone of commit 293b397 on 2026-12-26 (``signoff run signoff/mekta.toml``, from its spec/values.csv), except where a row names another run. The minimum and maximum are taken over the five corners and every read, bit or sample of each corner, and the typical value at tt. The corners are tt (1.8 V, 27 C), ss (1.5 V, 0 C, high resistors and capacitors), ff (1.95 V, 85 C, low resistors and capacitors), sf (1.5 V, 0 C) and fs (1.95 V, 85 C). The whole-macro benches simulate the drawn array as extracted (capacitance only) with the other blocks as schematics and estimated loads of the routes outside the array; the source column says "extracted array" for them. sign-off's own table labels every row of this configuration "on the schematic", since it is of kind models.
+
+The budget column is the bound that ``make budget`` sets for the figure, from the run of 2026-12-26 on commit d96eed4 (BUDGET_SAMPLES=0, on the same circuits), or from the full run of 2026-12-25 (commit ec26b22, the same circuits) where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 11 9 10 22 13
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Budget
+     - Source
+   * - Read access, clock edge to dout at half rail (ns)
+     - 1.78 (ff)
+     - 2.29 to 2.39
+     - 4.46 (ss)
+     - at most 6
+     - none; the model's chain gives 1.67 to 4.54
+     - extracted array
+   * - Bitline differential at sense enable (mV)
+     - 175.2 (sf)
+     - 227.7 to 233.1
+     - 257.8 (ff)
+     - 90 to 350
+     - 198 (sf) to 218 (ff); needed 58.0 at tt
+     - extracted array
+   * - Read energy per access, tt (pJ)
+     - 1.90
+     - 1.96
+     -
+     - at most 2
+     - 1.959, every net of the metered read
+     - extracted array
+   * - Sense-amplifier offset sigma, 60 samples, tt (mV)
+     -
+     - 8.17
+     -
+     - at most 12
+     - 7.93 (24 seeds), 6 sigma of it in the needed differential
+     - schematic
+   * - Sense-amplifier mean offset, tt (mV)
+     -
+     - -0.06
+     -
+     - -30 to 30 (project row)
+     - -0.36
+     - schematic
+   * - Sense time, C/gm ln(VDD/dV) (ps)
+     - 33 (ff)
+     - 56
+     - 498 (sf)
+     - none
+     - budget figure only
+     - schematic
+   * - Read static noise margin at 1.5 V, 0 and 85 C, mean minus 4 sigma (mV)
+     - 303.8 (sf, 85 C)
+     - 341.8 to 364.0
+     - 396.5 (fs)
+     - at least 50
+     - none
+     - schematic
+   * - Write trip at 1.5 V, 0 and 85 C, mean minus 4 sigma (mV)
+     - 341.1 (fs, 85 C)
+     - 389.7 to 405.5
+     - 452.1 (sf)
+     - at least 150
+     - none
+     - schematic
+   * - Checkerboard and inverse at 50 MHz (bit errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - none
+     - extracted array
+   * - Data latches shut after a write's clock edge (ns)
+     - 0.35 (ff)
+     - 0.45
+     - 0.81 (ss)
+     - at most 0.9 (project row)
+     - none
+     - schematic
+   * - Standby leakage, ff, 1.95 V, 85 C (uA)
+     -
+     -
+     - 3.08
+     - at most 1 (stretch, missed)
+     - none
+     - extracted array
+
+Yield at low supply
+-------------------
+
+The whole-macro read was simulated under mismatch at ss and sf, 1.5 V, 0 and 85 C, with 4 fixed-seed samples at each point, two reads of unlike words a sample, on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 18 18 24
+
+   * - Point
+     - Bit errors
+     - Smallest differential (mV)
+     - Smallest, mean minus 3 sigma (mV)
+     - Largest, mean plus 3 sigma (mV)
+     - Budget margin (sigma), needed differential (mV)
+   * - ss, 0 C
+     - 0
+     - 170.4
+     - 135.6
+     - 253.0
+     - 11.1, 30.9
+   * - ss, 85 C
+     - 0
+     - 179.7
+     - 157.9
+     - 228.5
+     - 18.0, 30.4
+   * - sf, 0 C
+     - 0
+     - 146.8
+     - 102.7
+     - 248.3
+     - 7.4, 57.6
+   * - sf, 85 C
+     - 0
+     - 177.3
+     - 152.7
+     - 226.6
+     - 16.6, 30.3
+
+The limits are 0 bit errors and 90 to 350 mV. The budget's margin is the mean of each sample's smallest differential less the magnitude of the mean offset, over the root sum of squares of their sigmas, with the sense-amplifier offset run at the same point and seeds (full ``make budget`` of 2026-12-25). The needed differential there is 6 sigma and the mean of that offset and 3 sigma of kT/C noise. With four samples a point, these figures show the spread, not a yield in parts per million. The 50-sample run (``make montecarlo``) was last made on the schematic before the array was drawn.
+
+Model
+-----
+
+model/mekta.sv is a real-number SystemVerilog model of the macro with the pins above, for system simulation and for the self-test controller's testbench. It stores data as the array does and drives dout at its access time after the edge of a read. Its access time is the sum of the read chain's terms, each taken from a block simulation at the model's corner (``python3 -m mekta.model``, which writes the parameter file that the model reads with ``+parameters=FILE``):
+
+.. math::
+
+   t_{access} = t_{pre} + t_{wl} + \frac{C_{RBL}(V_{DD} - V_{TRIP})}{N\,I_{CELL}} + t_{sae} + \frac{C}{g_m}\ln\frac{V_{DD}}{\Delta V} + t_{out}
+
+The swing is the budget's differential, :math:`\Delta V = V_{SW} C_{RBL}/(N C_{BL}) + I_{CELL} t_W / C_{BL}`, computed by the same function that ``make budget`` uses. The model's read energy counts the bitlines, rbl and the control lines that a read charges, and leaves out the clock buffers, the input latches, the decoder's inner nodes and crowbar current, so it reads 31 to 43 % below the transistors.
+
+The model bench (every corner in sign-off) runs the block decks, the model and a two-read transistor deck on the extracted array, and compares the model's access with the slowest dout of the transistor read. From the sign-off run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model access (ns)
+     - Transistor access (ns)
+     - Error
+     - Model swing (mV)
+     - Transistor differential (mV)
+     - Model energy (pJ)
+     - Transistor energy (pJ)
+   * - tt, 1.8 V, 27 C
+     - 2.189
+     - 2.405
+     - 9.0 %
+     - 216.3
+     - 235.8 to 239.0
+     - 1.368
+     - 2.107
+   * - ss, 1.5 V, 0 C
+     - 4.539
+     - 4.486
+     - 1.2 %
+     - 209.5
+     - 198.8 to 202.2
+     - 0.989
+     - 1.432
+   * - ff, 1.95 V, 85 C
+     - 1.666
+     - 1.881
+     - 11.4 %
+     - 218.2
+     - 254.6 to 258.0
+     - 1.571
+     - 2.747
+   * - sf, 1.5 V, 0 C
+     - 3.937
+     - 3.755
+     - 4.8 %
+     - 197.8
+     - 176.5 to 181.0
+     - 0.955
+     - 1.378
+   * - fs, 1.95 V, 85 C
+     - 1.971
+     - 2.240
+     - 12.0 %
+     - 208.5
+     - 244.2 to 246.7
+     - 1.602
+     - 2.673
+
+The limit on the access error is 15 % at every corner. The model's swing is held to the specification's 90 to 350 mV by a project row on the model_blocks bench, which runs the block decks and the model alone, and which a planted fault (the stack that ends wl_en at the trip drawn at L = 1.5 um) takes out of the window at every corner. Against supply, the model gives a read access of 4.54 ns at ss and 1.5 V and 1.67 ns at ff and 1.95 V, and a swing of 179 to 225 mV over all five process and temperature corners from 1.5 to 1.95 V (model_blocks over the corners at 1.5, 1.65, 1.8 and 1.95 V, 2026-12-26, commit a16179b, drawn in the access plot below).
+
+Self-test controller
+--------------------
+
+The macro comes with a March C- self-test controller (rtl/mbist.sv) that drives its ports directly from the same clock. A run applies March C- under four data backgrounds, and every element runs over all 16 words: up (w0), up (r0, w1), up (r1, w0), down (r0, w1), down (r1, w0), up (r0), where 0 stands for the background and 1 for its complement. The backgrounds are 0x00, a checkerboard (0x55 in even words, 0xaa in odd ones), 0x33 and 0x0f, so every pair of bits in a word is equal in one background and unlike in another, and coupling between bits of one word can show. A run takes 640 accesses, 642 clock cycles from start to done. The first miscompare ends the run with fail set, and the failing word and its lowest failing bit are held.
+
+==============================  =========  ==============================================================
+Port                            Direction  Function
+==============================  =========  ==============================================================
+clk                             input      the macro's clock, 50 MHz
+rst_n                           input      asynchronous reset, active low
+start                           input      starts a run when high while the controller is idle
+done                            output     set at the end of a run, held until the next start
+fail                            output     set with done when a read differed from the expected word
+fail_address                    output     word of the first miscompare
+fail_bit                        output     lowest failing bit of that word
+ce, we, a0 to a3, din0 to din7  output     to the macro
+dout0 to dout7                  input      from the macro
+==============================  =========  ==============================================================
+
+Every output to the macro changes on the falling edge of clk, so each has half a period of setup and of hold against the macro's rising edge, which covers din's hold time without delay cells. dout is taken at the rising edge that follows the read's edge.
+
+The self-checking testbench runs the controller against the model in Icarus and plants each fault in the model's storage in turn: stuck-at 0 and 1, transition faults in both directions, and inversion and idempotent coupling between neighbouring cells (the same bit of the next word, the next bit of the same word and the diagonal), each with its aggressor below and above its victim, 50 cases in all. Each fault must end the run with fail and its victim's word and bit, the good model must pass, and done must come within 700 cycles. A separate reset test holds start and dout unknown through reset, runs a whole test, resets again in the middle of a run, and counts every output bit that is ever unknown after reset.
+
+The controller goes through the stock OpenROAD flow for sky130hd at 50 MHz, at the slow (1.40 V, -40 C) and fast (1.95 V, 100 C) Liberty corners, which bound the macro's supply and temperature ranges, with a 5 % derate on early and late delays and a hold margin of 0.1 ns. The output delays and loads of the pins that drive the macro are the worst setup time, hold time and input capacitance of each pin over the corners of the user timing above. dout is taken to arrive by the specification's 6 ns access limit and to change as early as the read's own edge.
+
+============================================================  ==========  =======
+Figure (sign-off run above)                                   Limit       Value
+============================================================  ==========  =======
+wrong verdicts of the self-checking testbench                 0           0
+outputs unknown after reset                                   0           0
+worst setup slack, slow and fast corners (ns)                 at least 0  2.09
+worst hold slack, slow and fast corners (ns)                  at least 0  0.19
+routing and antenna violations                                0           0
+cells, of which 105 tap cells and 68 flip-flops               none        431
+cell area (um2)                                               none        3621
+============================================================  ==========  =======
+
+The die is 8742 um2 at 44 % utilization.
+
+Curves
+------
+
+The tt read (word 15 after a write to word 0) shows pre_b rising, then wl_en, rwl and the wordline, rbl falling to the trip, the wordline closing, then iso and sae, and dout. The data bitlines stop near the sensed differential because the wordline closes before iso rises.
+
+.. image:: read_tt.png
+
+Read access and differential at the five corners of the sign-off run, with the model's curves against supply:
+
+.. image:: access_corners.png
+
+Read butterflies of 100 mismatched cells at tt, 1.5 V, 85 C, and the sense-amplifier offset of 60 samples at tt:
+
+.. image:: butterfly_1v5.png
+
+.. image:: sa_offset.png
+
+The drawn array (54.56 x 81.72 um), with the replica column beside the data columns and the ring of dummy cells:
+
+.. image:: array.png
+
+Every plot except the layout was drawn by doc/plots.py from the sign-off run's output folder and names that run in its title; the layout was drawn by doc/array_png.py from the GDS that the same commit builds.
+
+Not measured
+------------
+
+The following were not measured, and no figure in this manual stands for them:
+
+- the periphery's layout: only the array is drawn, and the other blocks are simulated as schematics with estimated loads of the routes outside the array;
+- noise in transient, since ngspice's devices are silent there; the read budget's kT/C term is an estimate from the latch node's capacitance;
+- data retention at low supply, and the supply at which a cell loses its state;
+- the clock pin's capacitance, input slew and source impedance other than 1 kOhm with 0.2 ns edges;
+- user timing at the skewed corners sf and fs, and at the crossings of the supply and temperature ranges;
+- whole-macro figures at the crossings of the supply and temperature ranges beyond those recorded in the crossing runs (document Crossings);
+- supply drop, electromigration and latch-up;
+- the state after power-up beyond the statement that dout and every word are unknown until read or written;
+- the 50-sample whole-macro Monte Carlo on the present circuits (the last was on the schematic before the array was drawn);
+- the controller's power, and its timing against the macro on the transistors (the flow's constraints carry the macro's measured pin timing, and the self-test runs against the model).

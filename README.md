@@ -27,7 +27,7 @@ The address, ce and we pass input latches that are transparent while clk is low 
 
 ## Results
 
-The figures below come from spec/table.md and spec/values.csv of the sign-off run of 2026-12-25 on commit ec26b22, run by `.ci/run` in a clean clone with an empty HOME (signoff/mekta.toml SIGNOFF OPEN, signoff/array.toml SIGNOFF PASS). The whole-macro benches (pattern, read, read_mc, standby) simulate the extracted array (Magic, capacitance only) with the other blocks as schematics and the estimated loads of the routes outside the array; the block benches are schematics. signoff's status column reads "on the schematic" for every row of signoff/mekta.toml, a configuration of kind models, although the array in the whole-macro benches is the extraction (each run's cells.spice holds it). Corners: tt 1.8 V 27 C; ss 1.5 V 0 C; ff 1.95 V 85 C; sf 1.5 V 0 C; fs 1.95 V 85 C. Where a row has several values at a corner (one a read, bit or sample), the range is given.
+The figures below come from spec/table.md and spec/values.csv of the sign-off run of 2026-12-26 on commit 293b397, run by `.ci/run` in a clean clone with an empty HOME (signoff/mekta.toml SIGNOFF OPEN, signoff/array.toml SIGNOFF PASS). The datasheet sets the same figures beside their budget bounds. The whole-macro benches (pattern, read, read_mc, standby) simulate the extracted array (Magic, capacitance only) with the other blocks as schematics and the estimated loads of the routes outside the array; the block benches are schematics. signoff's status column reads "on the schematic" for every row of signoff/mekta.toml, a configuration of kind models, although the array in the whole-macro benches is the extraction (each run's cells.spice holds it). Corners: tt 1.8 V 27 C; ss 1.5 V 0 C; ff 1.95 V 85 C; sf 1.5 V 0 C; fs 1.95 V 85 C. Where a row has several values at a corner (one a read, bit or sample), the range is given.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -46,8 +46,13 @@ The figures below come from spec/table.md and spec/values.csv of the sign-off ru
 | control_sequence: control order errors (errors) | 0 | schematic | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | read_order: read events out of order (events) | 0 | extracted array | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | sa_offset_mean, 60 samples (mV) | -30 to 30 | schematic | -0.06 | | | | | met (project row) |
-| model_access: model read access against transistors (%) | at most 15 | model, extracted array | | | | | | not in that run (section Model) |
-| bist, bist_reset, flow_setup, flow_hold, flow_route | | | | | | | | built after this run (Self-test controller below) |
+| model_access: model read access against transistors (%) | at most 15 | model, extracted array | 9.0 | 1.2 | 11.4 | 4.8 | 12.0 | met |
+| model_swing: model differential at sense enable (mV) | 90 to 350 | model | 216.3 | 209.5 | 218.2 | 197.8 | 208.5 | met (project row) |
+| bist: wrong verdicts of the self-checking testbench (failures) | 0 | model, RTL | 0 | | | | | met |
+| bist_reset: controller outputs unknown after reset | 0 | RTL | 0 | | | | | met |
+| flow_setup: controller setup slack, slow and fast Liberty corners (ns) | at least 0 | routed controller | 2.09 | | | | | met |
+| flow_hold: controller hold slack, slow and fast Liberty corners (ns) | at least 0 | routed controller | 0.19 | | | | | met |
+| flow_route: controller routing and antenna violations | 0 | routed controller | 0 | | | | | met |
 
 The whole-macro read under mismatch (project rows, read_mc bench on the extracted array, 4 samples a point at 1.5 V, fixed seeds) in the same run:
 
@@ -60,19 +65,19 @@ The whole-macro read under mismatch (project rows, read_mc bench on the extracte
 
 The limits are 0 bits and 90 to 350 mV. `make montecarlo` (50 samples a point) was last run on the schematic of commit cb6abc6, before the array was drawn and before the fourth energy attempt: 0 bit errors, every differential 139.5 to 258.6 mV, mean minus 3 sigma of the smallest 175.6, 139.5, 213.2 and 166.1 mV and mean plus 3 sigma of the largest 214.2, 166.2, 261.8 and 198.3 mV (ss 0 C, ss 85 C, sf 0 C, sf 85 C), in 115 minutes. It has not been rerun on the present circuits.
 
-The planted faults were run in the same sign-off: the layout fault of signoff/array.toml (the via from the blb-side access gate to the wordline left out of the bitcell) fails LVS, and the sense-pair slip at L = 0.38 um fails sa_offset_mean. The slip at L = 0.36 um moves the mean offset to +28.7 mV, inside the row, and stays in signoff/pending as a listed miss (doc/failures.rst). Every other open row is listed with its reason in signoff/pending. The whole `make check` took 1305 s of wall time on 8 cores (the sign-off spec check of signoff/mekta.toml 1224 s of it, its faults 53 s).
+The planted faults were run in the same sign-off: the layout fault of signoff/array.toml (the via from the blb-side access gate to the wordline left out of the bitcell) fails LVS, the sense-pair slip at L = 0.38 um fails sa_offset_mean, the stack that ends wl_en at the trip drawn at L = 1.5 um (wordline_end_length) takes the model's swing out of its window and fails model_swing, the March elements that run up where two must run down (march_direction) fail bist, and ce left out of the controller's reset (reset_ce) fails bist_reset. The slip at L = 0.36 um moves the mean offset to +28.7 mV, inside the row, and stays in signoff/pending as a listed miss (Design failures, Sense-amplifier offset bench). Every other open row is listed with its reason in signoff/pending. The whole `make check` took 1735 s of wall time on 8 cores (the sign-off spec check of signoff/mekta.toml 1466 s of it, its faults 226 s).
 
-The read budget (`make budget`, 2026-12-25, with BUDGET_SAMPLES=0, on the circuits of commit ec26b22 and the budget decks committed with this README) beside the read bench of the same sign-off run:
+The read budget (`make budget`, 2026-12-26, with BUDGET_SAMPLES=0, on commit d96eed4, whose circuits are those of the sign-off run) beside the read bench of the sign-off run:
 
 | Figure | Budget | Read bench | Budget against bench |
 |---|---|---|---|
-| differential at tt (mV) | 220 | 227.7 to 233.1 | -3 to -6 % |
-| differential at ss (mV) | 206 | 195.8 to 200.6 | +3 to +5 % |
-| differential at ff (mV) | 228 | 252.4 to 257.8 | -10 to -12 % |
-| differential at sf (mV) | 196 | 175.2 to 181.0 | +8 to +12 % |
-| differential at fs (mV) | 213 | 240.4 to 244.8 | -11 to -13 % |
+| differential at tt (mV) | 216 | 227.7 to 233.1 | -5 to -7 % |
+| differential at ss (mV) | 209 | 195.8 to 200.6 | +4 to +7 % |
+| differential at ff (mV) | 218 | 252.4 to 257.8 | -14 to -15 % |
+| differential at sf (mV) | 198 | 175.2 to 181.0 | +9 to +13 % |
+| differential at fs (mV) | 208 | 240.4 to 244.8 | -13 to -15 % |
 | read energy at tt (pJ) | 1.959 (every net of the metered read) | 1.895 to 1.961 | -0.1 % of the worst read |
-| needed differential at tt (mV) | 58.1 (6 sigma of a 24-seed offset of 7.93 mV, mean offset, kT/C noise, weakest of 128 cells) | smallest 175.2 (sf) | |
+| needed differential at tt (mV) | 58.0 (6 sigma of a 24-seed offset of 7.93 mV, mean offset, kT/C noise, weakest of 128 cells) | smallest 175.2 (sf) | |
 
 The budget's differential is V_SW C_RBL / (N C_BL) plus I_CELL t_W / C_BL, where t_W is the wordline's close after the trip less its opening after rwl, both taken where the wordline passes 0.65 vdd. Its centred replica count is 4; the array has 3. The read margin under mismatch, from the full `make budget` run of 2026-12-25 on the same circuits (its Monte Carlo part, 4 samples a point, the same seeds as the sign-off rows):
 
@@ -113,17 +118,17 @@ The swing is the budget's differential, dv = V_SW C_RBL / (N C_BL) + I_CELL t_W 
 
 The model_blocks bench carries the swing row and its planted fault, so that the fault's reruns at every corner hold no transistor read. The fault (tests/faults/wordline_end_length.patch) draws the stack that ends wl_en at the trip at L = 1.5 um.
 
-Figures of `signoff sim signoff/mekta.toml model --corner X` on 2026-12-26, on commit 3a3ec66. Model figures come from the model with block-deck parameters, transistor figures from benches/model_read.sp with the extracted array:
+Figures of the model and model_blocks benches in the sign-off run above. Model figures come from the model with block-deck parameters, transistor figures from benches/model_read.sp with the extracted array:
 
 | Corner | Model access (ns) | Transistor access (ns) | Error | Model swing (mV) | Transistor differential (mV) | Model energy (pJ) | Transistor energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.189 | 2.391 | 8.4 % | 216.1 | 228.8 to 232.1 | 1.369 | 2.097 |
-| ss, 1.5 V, 0 C | 4.540 | 4.478 | 1.4 % | 209.4 | 196.9 to 199.4 | 0.993 | 1.432 |
-| ff, 1.95 V, 85 C | 1.666 | 1.854 | 10.1 % | 218.2 | 253.8 to 257.3 | 1.567 | 2.727 |
-| sf, 1.5 V, 0 C | 3.938 | 3.729 | 5.6 % | 197.7 | 176.1 to 180.1 | 0.953 | 1.378 |
-| fs, 1.95 V, 85 C | 1.971 | 2.222 | 11.3 % | 208.4 | 241.6 to 244.2 | 1.601 | 2.670 |
+| tt, 1.8 V, 27 C | 2.189 | 2.405 | 9.0 % | 216.3 | 235.8 to 239.0 | 1.368 | 2.107 |
+| ss, 1.5 V, 0 C | 4.539 | 4.486 | 1.2 % | 209.5 | 198.8 to 202.2 | 0.989 | 1.432 |
+| ff, 1.95 V, 85 C | 1.666 | 1.881 | 11.4 % | 218.2 | 254.6 to 258.0 | 1.571 | 2.747 |
+| sf, 1.5 V, 0 C | 3.937 | 3.755 | 4.8 % | 197.8 | 176.5 to 181.0 | 0.955 | 1.378 |
+| fs, 1.95 V, 85 C | 1.971 | 2.240 | 12.0 % | 208.5 | 244.2 to 246.7 | 1.602 | 2.673 |
 
-The transistor access is the slowest dout of the two reads, the differential that of every column at sae, and the energy that of the costlier read's cycle. The model bench took 225 to 238 s a corner on one core, and model_blocks 93 to 108 s, which printed the same swing at every corner and met model_swing. With the fault applied to a copy of the tree of commit c76312d, which computes the swing as 3a3ec66 does, `signoff sim signoff/mekta.toml model_blocks` gave a model swing of 409.2 mV at tt, 363.7 at ss, 444.8 at ff, 403.0 at sf and 385.6 at fs (2026-12-26), so the row fails at every corner. The differential grows because the wordline now closes 0.3 to 0.5 ns later after the trip, and because the tenfold gate of XM79 on the trip node lets rbl fall further before the trip (0.64 V in place of 0.73 V at tt).
+The transistor access is the slowest dout of the two reads, the differential that of every column at sae, and the energy that of the costlier read's cycle. The two-read deck runs at the pattern bench's 0.05 ns step, where the read bench takes 0.02 ns, which moved its access by 14 ps at tt and 18 ps at fs and its differential by about 3 % (2026-12-26, `signoff sim signoff/mekta.toml model` at both steps). Both benches run one simulation at a time, and model_blocks takes 33 to 46 s a corner. With the fault applied (sign-off's fault run of the same commit), model_blocks gives a model swing of 409.4 mV at tt, 363.9 mV at ss, 444.8 mV at ff, 403.2 mV at sf and 385.8 mV at fs, so model_swing fails at every corner. The differential grows because the wordline now closes 0.3 to 0.5 ns later after the trip, and because the tenfold gate of XM79 on the trip node lets rbl fall further before the trip (0.64 V in place of 0.73 V at tt).
 
 ## Layout
 
@@ -153,28 +158,30 @@ tb/mbist_tb.sv runs the controller against the model (model/mekta.sv) in Icarus.
 
 flow/run.py takes the controller through the stock OpenROAD flow for sky130hd at 50 MHz, with CORNERS set to slow (ss, 1.40 V, -40 C) and fast (ff, 1.95 V, 100 C), which bound the supply and temperature ranges, a 5 % derate on early and late delays and a hold margin of 0.1 ns. The output delays and loads of the ports to the macro are the worst setup time, hold time and input capacitance of each pin over the corners of timing/macro.toml, which `make timing` writes. dout arrives by the 6 ns access limit of the specification, and is taken to change as early as the read's edge. The script also checks that the clock's half period covers the macro's shortest high and low times.
 
-The figures below come from `signoff sim signoff/mekta.toml bist` and `signoff sim signoff/mekta.toml flow` on 2026-12-26, on commit 7fdee7d, with a provisional timing/macro.toml (every pin's capacitance 6 fF, a0 to a3, ce and we 0.6 ns setup and 0.4 ns hold, din 0 ns setup and 1.0 ns hold, clock at least 5 ns high and 3 ns low). The bist bench takes under a second and the flow about 100 s on two cores.
+The bist bench takes under a second and the flow about 100 s on two cores. Their rows are in the results table above. The routed controller's figures below come from the flow bench of the same sign-off run, constrained by the timing/macro.toml that `make timing` wrote.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| bist: wrong verdicts of 50 cases (failures) | 0 | 0 | met |
-| bist_reset: outputs unknown after reset | 0 | 0 | met |
-| flow_setup: worst setup slack, slow and fast (ns) | at least 0 | 2.09 | met |
-| flow_hold: worst hold slack, slow and fast (ns) | at least 0 | 0.19 | met |
-| flow_route: routing and antenna violations | 0 | 0 | met |
+The routed controller holds 431 cells with 3621 um2 of cell area, of which 105 are tap cells, 68 flip-flops and 45 timing repair buffers, on a die of 8742 um2 (44 % utilization). Its shortest clock period is 12.9 ns at the slow corner. Both benches also passed on the routed netlist with the kit's cell models (`make gates`, 2026-12-26, commit 7fdee7d, with the provisional pin timing).
 
-The routed controller holds 431 cells with 3621 um2 of cell area, of which 105 are tap cells, 68 flip-flops and 45 timing repair buffers, on a die of 8742 um2 (44 % utilization). Its shortest clock period is 12.9 ns at the slow corner. Both benches also pass on the routed netlist with the kit's cell models (`make gates`, same run).
+Two logic faults are planted. march_direction joins the two terms that select the descending elements with && instead of ||, so every element runs up, and two of the diagonal coupling faults with the aggressor in the word below go undetected (failures = 2). reset_ce leaves ce out of the reset branch (unknown_outputs = 1). Both are caught in the sign-off run above.
 
-Two logic faults are planted. march_direction joins the two terms that select the descending elements with && instead of ||, so every element runs up, and two of the diagonal coupling faults with the aggressor in the word below go undetected (failures = 2). reset_ce leaves ce out of the reset branch (unknown_outputs = 1). Both figures come from tb/run.sh on patched copies of the same commit.
+## Timing for the user
+
+`make timing` (outside CI) searches the setup and hold time of every input, the minimum clock high and low times and the input capacitance at tt, ss and ff, and writes timing/macro.toml, which the controller's flow reads for its port constraints. The committed file comes from `make timing` of 2026-12-26 on commit 4e20731 (55 minutes on 3 cores), whose circuits are those of the sign-off run. Over the three corners the address needs 0.14 ns of setup and 0.22 ns of hold, ce 0.40 and 0.12 ns, and we 0.86 and 0.12 ns. din may settle up to 0.21 ns after the edge and must be held 0.79 ns after it. clk must stay high for 3.32 ns and low for 3.92 ns at ss, and every input but clk loads its driver with at most 5.96 fF. The datasheet gives the table of every corner.
 
 ## Use
 
-The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout's module (`$PYTHON_EXE`, or `python3` with the PyPI package klayout), GNU make, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default) and KLayout, and `signoff`, the sign-off command installed on the design machines. doc/plots.py also needs matplotlib. Only a last line of SIGNOFF PASS from `signoff` means that the macro is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project runs on a design machine with ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default), KLayout, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `./setup.sh` installs what a fresh machine lacks of the rest (ngspice, make, git and Icarus Verilog from the system's packages, NumPy and pytest from PyPI, and KLayout's Python module where `$PYTHON_EXE` has none), and fails plainly on a tool that it cannot install. `make sim` and `make check` run it first, so these two commands need nothing else:
+
+```
+make sim      # the whole macro at tt: the pattern and read benches, with their figures printed
+make check    # the unit tests, then every configuration in signoff/; CI runs it through .ci/run
+```
+
+Only a last line of SIGNOFF PASS from `signoff` means that the macro is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole macro at tt: the pattern and read benches, with their figures printed |
-| `make check` | the unit tests, then the layout, then `signoff run` on every configuration in signoff/ (this is the test command, and CI runs it through .ci/run) |
+| `make setup` | ./setup.sh alone |
 | `make layout` | draws the array into build/layout/array.gds |
 | `make extract` | the drawn array's netlist as signoff extracts it, in build/extracted/array.spice |
 | `make budget` | the read budget from short simulations at every corner, with the energy of every net at tt and the read margin under mismatch |
@@ -189,7 +196,7 @@ The project needs ngspice, Python 3 with NumPy and pytest, a Python with KLayout
 
 `CORNER=ss make sim` runs another corner.
 
-The datasheet plots are drawn from a sign-off output folder, whose run the label names, for example `python3 doc/plots.py build/signoff/mekta --run "sign-off run of DATE on commit HASH"`. The script needs matplotlib, which CI does not install, and draws what the folder holds: the tt read waveform (doc/read_tt.png) and access and differential against corner and supply (doc/access_corners.png) from the read bench, a butterfly at 1.5 V (doc/butterfly_1v5.png) from the snm bench, and the offset histogram (doc/sa_offset.png) from the sa_offset samples. doc/array_png.py draws the layout.
+The datasheet plots are drawn from a sign-off output folder, whose run the label names, for example `python3 doc/plots.py build/signoff/mekta --run "sign-off run of DATE on commit HASH"`. The script needs matplotlib, which CI does not install, and draws what the folder holds: the tt read waveform (doc/read_tt.png) and access and differential against corner and supply (doc/access_corners.png) from the read bench, with the model's curves where `--model` names a model_blocks sweep over corners and supplies, a butterfly at 1.5 V (doc/butterfly_1v5.png) from the snm bench, and the offset histogram (doc/sa_offset.png) from the sa_offset samples. doc/array_png.py draws the layout.
 
 `make timing` judges every figure by what the macro does in short whole-macro runs on the extracted array: the word read, the word written and read back, and dout at the end of each cycle. Each figure is searched to 20 ps, and a search that never brackets its figure, or a run that fails to simulate, fails the target. Times are taken between the midpoints of the 0.2 ns source edges, ahead of the 1 kOhm source resistance. The eight data pins are searched together, each at its own offset in every run, because their latches are one subcircuit on one clock net with the same loads. Input capacitance is the imaginary part of each pin's admittance at 100 MHz with the macro idle and the clock low, the larger of the pin low and high.
 
@@ -202,13 +209,13 @@ The datasheet plots are drawn from a sign-off output folder, whose run the label
 | benches/ | ngspice testbenches; read.sp, read_mc.sp, model_read.sp, pattern.sp and standby.sp are generated by benches/decks.py from mekta/sequence.py |
 | budget/ | the short block simulations that the budget and the model's benches run |
 | model/ | the real-number SystemVerilog model of the macro |
-| tb/ | the model's testbench |
 | mekta/ | measurement code used by the benches, the cycle sequences, the budget and the model's parameter writer |
 | tests/ | unit tests of the measurement code; the inputs they write are in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the macro in mekta.toml, the drawn array in array.toml), the specification's limits and the list of open items |
 | rtl/ | the March C- self-test controller |
-| tb/ | the controller's testbenches in Icarus and tb/run.sh, which runs them |
+| tb/ | the model's testbench, the controller's testbenches in Icarus and tb/run.sh, which runs them |
 | flow/ | the OpenROAD flow's design configuration and flow/run.py |
 | crossings/ | the configuration and script of `make crossings` |
 | timing/ | timing/search.py, the search of `make timing`, and the timing/macro.toml that it writes |
-| doc/ | design review, design failures and plots |
+| doc/ | the datasheet, design review, design failures, crossings and plots |
+| setup.sh | installs what the make targets use where the machine lacks it |
