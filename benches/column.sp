@@ -2,6 +2,7 @@ one column at the design point: write 0, read 0, write 1, read 1
 .include spice/precharge.spice
 .include spice/write_driver.spice
 .include spice/sense_latch.spice
+.include spice/sense_output.spice
 .include spice/sense_amp.spice
 .include spice/output_latch.spice
 

@@ -1,6 +1,7 @@
 sense amplifier input offset, one strobed differential ramp
 .include spice/precharge.spice
 .include spice/sense_latch.spice
+.include spice/sense_output.spice
 .include spice/sense_amp.spice
 .include spice/output_latch.spice
 

@@ -1,5 +1,6 @@
 mekta sense amplifier and output latch, one strobe for each polarity
 .include ../spice/sense_latch.spice
+.include ../spice/sense_output.spice
 .include ../spice/sense_amp.spice
 .include ../spice/output_latch.spice
 

@@ -1,5 +1,6 @@
 mekta sense latch node capacitance and transconductance
 .include ../spice/sense_latch.spice
+.include ../spice/sense_output.spice
 .include ../spice/sense_amp.spice
 
 vsupply vdd 0 {vdd}

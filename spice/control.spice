@@ -1,12 +1,14 @@
 .subckt control clk ce_q we_q rbl clk_int pre_b wl_en wen iso sae vdd vss
+* pfets that sit off in standby are drawn at l = 0.18 um and 1.2 times the width, since at 0.15 um
+* they leak about eighty times more at ff, 1.95 V, 85 C
 
 * clock buffer
 XM1 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clock drivers
 XM2 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the clock drivers
 XM3 clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ local clock, opens the access
-XM4 clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ local clock, opens the access
+XM4 clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.51 l=0.18 ad=0.4379 as=0.4379 pd=3.6 ps=3.6 $ local clock, opens the access
 XM5 clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 30 fF of clk_int in 0.2 ns
-XM6 clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 30 fF of clk_int in 0.2 ns
+XM6 clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.51 l=0.18 ad=0.4379 as=0.4379 pd=3.6 ps=3.6 $ 30 fF of clk_int in 0.2 ns
 
 * access latch
 * hold the access type until done, sae, iso and the trip have cleared, because the input latches
@@ -26,13 +28,13 @@ XM18 open_b_n idle2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0
 XM19 open_b idle1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off the access path
 XM20 open_b idle2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off the access path
 XM21 open open_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two latches
-XM22 open open_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, drives two latches
+XM22 open open_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ minimum, drives two latches
 XM23 ce_p1 ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ minimum latch
 XM24 ce_held_b open_b ce_p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum latch
 XM25 ce_held_b open ce_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum latch
 XM26 ce_n1 ce_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ minimum latch
 XM27 ce_held ce_held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum latch
-XM28 ce_held ce_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
+XM28 ce_held ce_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ twice n
 XM29 ce_p2 ce_held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ minimum latch
 XM30 ce_held_b open ce_p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum latch
 XM31 ce_held_b open_b ce_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum latch
@@ -42,7 +44,7 @@ XM34 we_held_b open_b we_p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XM35 we_held_b open we_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum latch
 XM36 we_n1 we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ minimum latch
 XM37 we_held we_held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum latch
-XM38 we_held we_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
+XM38 we_held we_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ twice n
 XM39 we_p2 we_held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ minimum latch
 XM40 we_held_b open we_p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum latch
 XM41 we_held_b open_b we_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum latch
@@ -52,13 +54,13 @@ XM44 read_b_n we_held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 
 XM45 read_b ce_held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during the cycle
 XM46 read_b we_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during the cycle
 XM47 read read_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during the cycle
-XM48 read read_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static during the cycle
+XM48 read read_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ static during the cycle
 XM49 write_b ce_held write_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ static during the cycle
 XM50 write_b_n we_held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ static during the cycle
 XM51 write_b ce_held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during the cycle
 XM52 write_b we_held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during the cycle
 XM53 write write_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during the cycle
-XM54 write write_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static during the cycle
+XM54 write write_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ static during the cycle
 
 * precharge release and its end
 * on a read pre_b falls at the clock fall, long after the outputs have settled; on a write it waits for write_done
@@ -69,7 +71,7 @@ XM58 pre clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XM59 pre ce_held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pre_b fall has no deadline
 XM60 pre stop_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pre_b fall has no deadline
 XM61 pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pre_b fall has no deadline
-XM62 pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre_b rise into 35 fF opens the access
+XM62 pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ pre_b rise into 35 fF opens the access
 XM63 stop_b write_done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pre_b fall has no deadline
 XM66 stop_b write_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM67 write_done wl_en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, write end has no deadline
@@ -81,7 +83,7 @@ XM72 write_done_p2 write_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.05
 
 * replica detector
 XM73 trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on rbl
-XM74 trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wide against the nfet, raises the threshold on the slow rbl ramp
+XM74 trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide against the nfet, raises the threshold on the slow rbl ramp
 
 * wordline enable, ended by the trip on a read and by done on a write
 * stall also takes clk_buf, so that wl_en stays off when done clears at the clock fall before pre_b has fallen
@@ -94,9 +96,9 @@ XM148 stall clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XM79 wl_en trip wl_en_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2352 pd=3.94 ps=3.64 $ ends wl_en one gate after the trip
 XM80 wl_en_n read vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2352 as=0.4872 pd=3.64 ps=3.94 $ ends wl_en one gate after the trip
 XM81 wl_en stall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds wl_en off
-XM82 wl_en_p stall vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=2.28 ps=2.58 $ stack of two into 20 fF
-XM83 wl_en trip wl_en_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=2.28 $ stack of two into 20 fF
-XM84 wl_en read wl_en_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=2.28 $ stack of two into 20 fF
+XM82 wl_en_p stall vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.168 as=0.348 pd=2.68 ps=2.98 $ stack of two into 20 fF
+XM83 wl_en trip wl_en_p vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.168 pd=2.98 ps=2.68 $ stack of two into 20 fF
+XM84 wl_en read wl_en_p vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.168 pd=2.98 ps=2.68 $ stack of two into 20 fF
 XM85 wl_en_b wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, wen has no deadline
 XM86 wl_en_b wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, wen has no deadline
 XM87 wen wl_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ wen into 30 fF
@@ -113,7 +115,7 @@ XM142 late1_p write_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as
 XM93 wl_en_late2 wl_en_late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum delay stage
 XM94 wl_en_late2 wl_en_late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
 XM95 wl_en_late wl_en_late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum delay stage
-XM96 wl_en_late wl_en_late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
+XM96 wl_en_late wl_en_late2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ minimum delay stage
 
 * isolation and sense enable
 * on a read iso waits for wl_en to fall, so that the bitlines stop near the sensed differential;
@@ -131,7 +133,7 @@ XM102 iso_b_p done iso_b_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 
 XM157 iso_b_up write vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ iso_b rise at the clock fall
 XM158 iso_b_up clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ iso_b rise at the clock fall
 XM103 iso iso_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ iso into 30 fF
-XM104 iso iso_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ iso into 30 fF
+XM104 iso iso_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.51 l=0.18 ad=0.4379 as=0.4379 pd=3.6 ps=3.6 $ iso into 30 fF
 XM105 sae_b iso sae_b_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ fall after iso
 XM106 sae_b_n clk_buf sae_b_r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ fall after iso
 XM159 sae_b_r read vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of three, no sae on a write
@@ -139,7 +141,7 @@ XM160 sae_b read vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XM107 sae_b iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise clears sae at the clock fall
 XM108 sae_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise clears sae at the clock fall
 XM109 sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sae into 40 fF
-XM110 sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sae into 40 fF
+XM110 sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sae into 40 fF
 
 * done latch, cleared while clk is low
 * only a write sets it; on a read the trip holds wl_en and iso, because rbl stays low until the precharge
@@ -150,7 +152,7 @@ XM115 done_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 XM117 done_b ext done_b_p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=1.12 $ minimum stack
 XM118 done_b_p2 done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=1.12 ps=1.42 $ minimum stack
 XM119 done done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, five gates
-XM120 done done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ done rise ends a write
+XM120 done done_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ done rise ends a write
 
 * write extension
 * nand and nor stages clear at once when ext_in falls, so the chain is idle long before the next edge
@@ -159,7 +161,7 @@ XM122 ext_in_b_n write vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 a
 XM123 ext_in_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM124 ext_in_b write vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM125 ext_in ext_in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XM126 ext_in ext_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XM126 ext_in ext_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ minimum
 XM127 ext1 ext_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l sets the write pulse
 XM128 ext1 ext_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l sets the write pulse
 XM129 ext2 ext1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l sets the write pulse

@@ -9,6 +9,8 @@
 .include precharge.spice
 .include write_driver.spice
 .include sense_latch.spice
+.include sense_output.spice
+.include sense_output_dummy.spice
 .include sense_amp.spice
 .include output_latch.spice
 .include write_clock.spice
@@ -84,13 +86,13 @@ xol6 out6 outb6 dout6 vdd vss output_latch
 xol7 out7 outb7 dout7 vdd vss output_latch
 
 * replica column periphery
-* Held inactive, these load rbl as the periphery loads a data bitline. The replica
-* column carries the sense amplifier's latch without its output stage, whose inverters
-* would conduct through the slow rbl ramp; iso stays low there so that the latch node
-* stays on rbl, as a data column's does until the trip.
+* Held inactive, these load rbl exactly as the periphery loads a data bitline. iso stays low
+* there, so the latch node stays on rbl as a data column's does until the trip, and the output
+* stage is a dummy that carries the gate load without drawing current on the slow rbl ramp.
 xpre_r rbl vdd pre_b vdd precharge
 xwd_r rbl vdd vss vss vdd vss write_driver
 xsa_r rbl vdd vss vss sn_r snb_r vdd vss sense_latch
+xso_r sn_r snb_r vdd vss sense_output_dummy
 
 * wire loads
 * Routes outside the drawn array, whose own wiring its extraction holds, at 0.2 fF/um on the drawn
