@@ -1,4 +1,8 @@
-PYTHON ?= python3
+# the project's python, a virtual environment that setup.sh makes; first on PATH, so that signoff's
+# post scripts and command benches (python3 -m ...) run in it too
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON ?= $(VENV)/bin/python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # written by setup.sh: the python with the klayout module
 -include build/setup.mk

@@ -6,9 +6,10 @@ cd "$(dirname "$0")"
 
 # system packages
 need=()
-for tool in ngspice make git iverilog; do
+for tool in ngspice make git iverilog python3; do
   command -v "$tool" >/dev/null 2>&1 || need+=("$tool")
 done
+python3 -c 'import ensurepip, venv' >/dev/null 2>&1 || need+=(python3-venv)
 if [ "${#need[@]}" -gt 0 ]; then
   sudo=()
   [ "$(id -u)" -eq 0 ] || sudo=(sudo)
@@ -16,20 +17,22 @@ if [ "${#need[@]}" -gt 0 ]; then
   DEBIAN_FRONTEND=noninteractive "${sudo[@]}" apt-get install -y -qq "${need[@]}"
 fi
 
-# python packages
-python3 -c 'import numpy, pytest' >/dev/null 2>&1 ||
-  python3 -m pip install --quiet --disable-pip-version-check --no-input pytest numpy
-python3 -c 'import numpy, pytest' || { echo "setup: numpy or pytest did not install" >&2; exit 1; }
+# python packages, in a virtual environment of the project's own, since a distribution's python3
+# refuses pip installs (externally managed); every make target runs the project's python from it
+venv=build/venv
+[ -x "$venv/bin/python3" ] || python3 -m venv "$venv"
+"$venv/bin/python3" -c 'import numpy, pytest' >/dev/null 2>&1 ||
+  "$venv/bin/python3" -m pip install --quiet --disable-pip-version-check --no-input pytest numpy
+"$venv/bin/python3" -c 'import numpy, pytest' || { echo "setup: numpy or pytest did not install in $venv" >&2; exit 1; }
 
-# the layout script needs klayout's python module: the kit's python where it has one, else python3 with it installed
+# the layout script needs klayout's python module: the kit's python where it has one, else the environment's
 python="${PYTHON_EXE:-}"
 if [ -z "$python" ] || ! "$python" -c 'import klayout.db' >/dev/null 2>&1; then
-  python3 -c 'import klayout.db' >/dev/null 2>&1 ||
-    python3 -m pip install --quiet --disable-pip-version-check --no-input klayout
-  python=python3
+  "$venv/bin/python3" -c 'import klayout.db' >/dev/null 2>&1 ||
+    "$venv/bin/python3" -m pip install --quiet --disable-pip-version-check --no-input klayout
+  python="$venv/bin/python3"
 fi
 "$python" -c 'import klayout.db' || { echo "setup: no python with the klayout module" >&2; exit 1; }
-mkdir -p build
 echo "KLAYOUT_PYTHON := $python" > build/setup.mk
 
 # tools of the design machines
