@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches read.sp, read_mc.sp, model_read.sp, pattern.sp and standby.sp from the sequences in mekta.sequence."""
+"""Types out the whole-macro benches read.sp, read_mc.sp, model_read.sp, pattern.sp, standby.sp and restore_split.sp
+from the sequences in mekta.sequence."""
 
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ sys.path.insert(0, str(HERE.parent))
 
 from mekta import readout, sequence  # noqa: E402
 from mekta.decks import deck  # noqa: E402
+from mekta.flow import macro_timing  # noqa: E402
 
 
 def main():
@@ -36,6 +38,15 @@ def main():
     (HERE / "standby.sp").write_text(deck(
         "mekta standby current with the clock stopped", cycles, everything, readout.STANDBY_WINDOW_NS[1] + 2, "standby.dat",
         ["clk", "vdd", "i(vsupply)"], 0.1))
+    # the residue is read in a quiet window, where 0.02 ns or reltol = 1e-4 moved it by under 0.02 mV at ss
+    cycles = sequence.restore_cycles()
+    clock = macro_timing(HERE.parent / "timing" / "macro.toml")
+    timing = sequence.restore_timing(cycles, clock["high_ns"], clock["low_ns"])
+    (HERE / "restore_split.sp").write_text(deck(
+        "mekta bitline split left by a write at the next read, shortest clock phases", cycles, everything,
+        readout.restore_stop_ns(timing), "restore_split.dat",
+        ["clk", "vdd", readout.SAE, *readout.DOUT, *bitlines, *readout.TIMING, "xmacro.wl2"], 0.05,
+        dout=sequence.RESTORE_DOUT, timing=timing))
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ BENCHES = {
     "read_mc": "mekta.readout:post_read_mc",
     "pattern": "mekta.readout:post_pattern",
     "standby": "mekta.readout:post_standby",
+    "restore_split": "mekta.readout:post_restore_split",
     "replica_load": "mekta.loads:post_replica_load",
 }
 

@@ -1,5 +1,6 @@
 """Whole-macro figures: read access, bitline differential at sense enable, read energy, bit errors, standby current."""
 
+import math
 import re
 
 import numpy as np
@@ -239,3 +240,95 @@ def post_model_read(folder):
     errors = bit_errors(table, cycles, DOUT, vdd, start_words)
     check_storage(folder, cycle_ends(cycles), vdd, STORAGE_NODES)
     return figures | {"bit_errors": len(errors)}
+
+
+# a column counts as written when its split in the write reaches this share of vdd in the written direction
+WRITTEN_SPLIT = 0.8
+# The residue is taken as the read's pre_b passes 0.9 vdd, where the equalizer is within 0.1 vdd of cutting
+# off and the bitlines start to float. Later in the read the split moves for reasons of the read's own: rbl's
+# fall couples into the column beside it, and the access devices of the read cells form their channels,
+# which lift the read side by about 20 mV at tt by the wordline's half-rail crossing.
+PRECHARGE_OFF = 0.9
+# the selected wordline must still be below this share of vdd when the residue is taken
+WORDLINE_IDLE = 0.1
+
+
+def restore_stop_ns(timing):
+    """The restore deck ends at the first whole ns after the last read's clock fall, since the storage
+    nodes are written at a 1 ns step."""
+    edge, high = timing[-1]
+    return float(math.ceil(edge + high))
+
+
+def post_restore_split(folder):
+    """The split that a write leaves on each column as the next read releases the precharge, with the clock
+    low before that read for the time that the deck gives it."""
+    check_log(folder)
+    cycles = sequence.restore_cycles()
+    start_words = sequence.checkerboard_words()
+    wordlines = [f"xmacro.wl{cycle.address}" for cycle in cycles if cycle.is_read]
+    table = read_table(folder / "restore_split.dat", ["clk", "vdd", "xmacro.pre_b", *DOUT, *sum(COLUMNS, ()), *wordlines])
+    vdd = supply(table)
+    rises = crossings(table.scale, table["clk"], vdd / 2, "rise")
+    falls = crossings(table.scale, table["clk"], vdd / 2, "fall")
+    if len(rises) != len(cycles):
+        raise WaveformError(f"{table.path}: {len(rises)} rising clock edges, {len(cycles)} expected")
+    ends = [at - CYCLE_END_NS * NS for at in rises[1:]] + [table.scale[-1] - CYCLE_END_NS * NS]
+
+    figures = {"split_mv": [], "written_split_mv": [], "low_before_read_ns": []}
+    words = sequence.expected(cycles, start_words)
+    for index, cycle in enumerate(cycles):
+        if not cycle.is_read or index == 0 or not cycles[index - 1].is_write:
+            continue
+        written, edge = cycles[index - 1], rises[index]
+        window = (table.scale >= rises[index - 1]) & (table.scale <= edge)
+        for column, (true, complement) in enumerate(COLUMNS):
+            split = table[true][window] - table[complement][window]
+            # din = 1 drives blb low
+            toward = split if written.data >> column & 1 else -split
+            reached = float(np.max(toward))
+            if reached < WRITTEN_SPLIT * vdd:
+                raise WaveformError(f"column {column} reaches {reached * 1e3:.0f} mV of split in the write at "
+                                    f"{rises[index - 1] / NS:.3f} ns, below {WRITTEN_SPLIT:.0%} of vdd")
+            figures["written_split_mv"].append(reached * 1e3)
+        before = [at for at in falls if rises[index - 1] < at < edge]
+        if len(before) != 1:
+            raise WaveformError(f"{len(before)} clock falls between the write at {rises[index - 1] / NS:.3f} ns and the read")
+        figures["low_before_read_ns"].append((edge - before[0]) / NS)
+        release = first_crossing(table.scale, table["xmacro.pre_b"], PRECHARGE_OFF * vdd, "rise", edge, "pre_b")
+        if release > ends[index]:
+            raise WaveformError(f"pre_b does not rise in the read at {edge / NS:.3f} ns")
+        wordline = f"xmacro.wl{cycle.address}"
+        if value_at(table.scale, table[wordline], release) > WORDLINE_IDLE * vdd:
+            raise WaveformError(f"{wordline} is above {WORDLINE_IDLE:.0%} of vdd when pre_b releases the bitlines "
+                                f"at {release / NS:.3f} ns")
+        figures["split_mv"] += [abs(split) * 1e3 for split in differentials(table, release, COLUMNS, 0)]
+
+    errors = 0
+    for index, cycle in enumerate(cycles):
+        if cycle.is_read:
+            errors += bin(word_at(table, DOUT, ends[index], vdd) ^ words[index]).count("1")
+    check_cells(folder, cycles, ends, vdd, start_words)
+    return figures | {"bit_errors": errors}
+
+
+def check_cells(folder, cycles, ends, vdd, start_words):
+    """Every data cell holds its word at each cycle's end. A cell written in the run needs only its low node
+    below 0.2 vdd and its high node above it, since after a write cut by the clock fall the cell's long pull-up
+    takes over 10 ns at ss to lift the high node from the level that the access device left."""
+    from .decks import cell_node, data_cells
+
+    cells = data_cells()
+    table = read_table(folder / "nodes.dat", [cell_node(name, node) for name in cells.values() for node in ("q", "qb")],
+                       until=max(ends))
+    memory, written = dict(start_words), set()
+    for cycle, at in zip(cycles, ends):
+        if cycle.is_write:
+            memory[cycle.address] = cycle.data
+            written.add(cycle.address)
+        for (row, column), name in sorted(cells.items()):
+            q, qb = (value_at(table.scale, table[cell_node(name, node)], at) / vdd for node in ("q", "qb"))
+            low, high = (qb, q) if memory[row] >> column & 1 else (q, qb)
+            if low > MIDRAIL[0] or (high <= low if row in written else high < MIDRAIL[1]):
+                raise WaveformError(f"{name} does not hold {memory[row] >> column & 1} at {at / NS:.2f} ns "
+                                    f"(q at {q:.0%}, qb at {qb:.0%} of vdd)")

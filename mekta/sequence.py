@@ -81,6 +81,27 @@ def standby_cycles():
     return [write(0, 0x55), write(WORDS - 1, 0xAA), read(0)]
 
 
+def restore_cycles():
+    """Unlike data into word 0 and a read of word 15, then unlike data into word 15 and a read of word 2, so
+    that every column is read right after a write in each direction, and both reads change every bit of dout."""
+    return [write(0, checkerboard(0) ^ 0xFF), read(WORDS - 1), write(WORDS - 1, checkerboard(WORDS - 1) ^ 0xFF), read(2)]
+
+
+# dout starts as the complement of the first read's word
+RESTORE_DOUT = checkerboard(WORDS - 1) ^ 0xFF
+
+
+def restore_timing(cycles, high_ns, low_ns):
+    """(rising edge, high time) in ns of each cycle: a write is held high for high_ns and followed by low_ns
+    low, a read keeps the 50 MHz phases."""
+    timing, edge = [], FIRST_EDGE_NS
+    for cycle in cycles:
+        high, low = (high_ns, low_ns) if cycle.is_write else (PERIOD_NS / 2, PERIOD_NS / 2)
+        timing.append((edge, high))
+        edge += high + low
+    return timing
+
+
 def measured_reads(cycles):
     """Indices of the reads that the read bench measures: every read after the first."""
     reads = [index for index, cycle in enumerate(cycles) if cycle.is_read]
