@@ -62,15 +62,19 @@ vblb7 xmacro.blb7 0 {vdd} ac 0
 vrbl xmacro.rbl 0 {vdd} ac 0
 
 * c = -im(i) / omega at 100 mhz
+* a let that fails keeps the vector's old value, so each level is unset once printed, and a net that
+* the macro lacks prints no number
 * each analysis's plot is destroyed once read, since every plot holds the whole macro's vectors (about
 * 100 MB) and seventeen of them doubled the run's memory
 .control
 op
 let level = v(vdd)
 echo state vdd $&level
+unlet level
 foreach net pre_b iso sae wen wl_en rwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
   let level = v(xmacro.$net)
   echo state $net $&level
+  unlet level
 end
 destroy all
 foreach line bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 rbl

@@ -27,6 +27,8 @@ def read_log(path):
         raise WaveformError(f"{path}: no run log")
     found = {"state": {}, "capacitance": {}}
     for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1):
+        if line.startswith("Error"):
+            raise WaveformError(f"{path}, line {number}: {line.strip()[:120]}")
         if not line.startswith(("state", "capacitance")):
             continue
         match = ENTRY.match(line.strip())

@@ -93,3 +93,12 @@ def test_line_given_twice_fails():
 def test_missing_log_fails():
     with pytest.raises(WaveformError, match="no run log"):
         loads.post_replica_load(CASES / "loads_absent")
+
+
+def test_simulator_error_fails():
+    # a probe on a net that the macro lacks leaves an error and a state line without a number
+    text = log_text(BITLINES | {"rbl": 43.5}).replace("state iso 9.1E-09", 'Error: RHS "v(xmacro.iso)" invalid\nstate iso')
+    with pytest.raises(WaveformError, match="RHS"):
+        loads.post_replica_load(load_case("loads_error", text))
+    with pytest.raises(WaveformError, match="cannot read 'state iso'"):
+        loads.post_replica_load(load_case("loads_no_number", text.replace('Error: RHS "v(xmacro.iso)" invalid\n', "")))
