@@ -18,6 +18,9 @@ At-speed write counted once
 Leakage from a short transient
    A 20 ns transient started with ``uic`` read 0.77 uA a cell at ff, 1.95 V, 85 C, where the settled figure is about 20 pA. Cause: the internal nodes had not settled. Fix: the standby bench averages over a window that starts 80 ns after the last clock edge.
 
+Written cell slow to settle after a write at the shortest clock high (open)
+   With the clock high for 3.32 ns, the macro's shortest at ss, the clock fall ends the write and the wordline is up for about 2.4 ns at ss. The written cell's rising node then stands near 16 % of vdd when the wordline falls, and the cell's own pull-up takes it to 80 % of vdd about 13 ns later (7.4 ns at sf, 3.0 ns at tt, 2.2 ns at ff; restore_split bench, 2026-12-26, commit f417630, storage nodes at a 1 ns step). Cause: in so short a pulse the L = 2 um access device lifts the node only partway, and the L = 4 um pull-up is weak by design. The cell holds its new value throughout. A read of the just-written word inside that time has not been simulated. The restore_split bench therefore asks of each cell written in its run only that its low node is below 0.2 vdd and its high node above it.
+
 Column periphery
 ----------------
 
@@ -86,6 +89,12 @@ Bitline undershoot at the wordline's fall
 
 Standby leakage (open, stretch)
    The macro draws 3.08 uA at ff, 1.95 V, 85 C with the clock stopped, on the extracted array (sign-off run of 2026-12-25 on commit ec26b22; 4.30 uA on the schematic of commit 2961fef, 8.4 uA before the smaller periphery of the second energy attempt), against the 1 uA stretch row.
+
+Restore residue read under the read's own signal
+   The first restore_split bench took the split of each just-written column where the next read's selected wordline crosses half rail, and read 14.4 to 14.6 mV at tt and 8.0 to 9.6 mV at ss, where the split left by the write is 0.03 mV at tt and 0.68 mV at ss when pre_b releases the bitlines (2026-12-26). Cause: as the wordline rises, the access devices of the read cells form their channels and lift the read side of every column by about 20 mV at tt before the cell current pulls it down, and rbl's fall couples 0.4 to 0.7 mV into column 7, beside the replica column, before the wordline moves. Both belong to every read and are part of the differential that the read bench measures. Fix: the bench takes the split where the read's pre_b passes 0.9 vdd, and fails when the selected wordline is then above 0.1 vdd.
+
+Replica bitline heavier than a data bitline (open)
+   The replica_load bench reads rbl's whole load 27.4 to 36.0 % below the mean data bitline over the five corners, because column_load puts about 17.8 fF of MIM on every data bitline and none on rbl. With the column_load instances removed from a copy of spice/mekta.spice, rbl reads 8.0 to 9.1 % above the mean instead (31.60 fF against 29.11 fF at tt). Cause: the replica detector's input inverter (XM73 and the 3/0.18 um XM74 of the control block) hangs 2.8 to 2.9 fF of gate on rbl at every corner, which no data bitline carries. With those two gates tied to vdd in the same copy, rbl reads -0.9 to -1.3 %, near the array share's -1.75 % at tt (bitline bench of signoff/array.toml). All runs 2026-12-26, commit f417630. The row needs either a matching gate load on every data bitline or a much smaller detector input.
 
 Layout
 ------
