@@ -38,7 +38,9 @@ def main():
     (HERE / "standby.sp").write_text(deck(
         "mekta standby current with the clock stopped", cycles, everything, readout.STANDBY_WINDOW_NS[1] + 2, "standby.dat",
         ["clk", "vdd", "i(vsupply)"], 0.1))
-    # the residue is read in a quiet window, where 0.02 ns or reltol = 1e-4 moved it by under 0.02 mV at ss
+    # Writes are held high for the macro's shortest high time over the corners, so the clock fall ends
+    # every write and the restore has exactly the shortest low time before the read. The residue is read
+    # in a quiet window, where 0.02 ns or reltol = 1e-4 moved it by under 0.02 mV at ss.
     cycles = sequence.restore_cycles()
     clock = macro_timing(HERE.parent / "timing" / "macro.toml")
     timing = sequence.restore_timing(cycles, clock["high_ns"], clock["low_ns"])
