@@ -93,7 +93,7 @@ Standby leakage (open, stretch)
 Restore residue read under the read's own signal
    The first restore_split bench took the split of each just-written column where the next read's selected wordline crosses half rail, and read 14.4 to 14.6 mV at tt and 8.0 to 9.6 mV at ss, where the split left by the write is 0.03 mV at tt and 0.68 mV at ss when pre_b releases the bitlines (2026-12-26). Cause: as the wordline rises, the access devices of the read cells form their channels and lift the read side of every column by about 20 mV at tt before the cell current pulls it down, and rbl's fall couples 0.4 to 0.7 mV into column 7, beside the replica column, before the wordline moves. Both belong to every read and are part of the differential that the read bench measures. Fix: the bench takes the split where the read's pre_b passes 0.9 vdd, and fails when the selected wordline is then above 0.1 vdd.
 
-Replica bitline heavier than a data bitline (open)
+Replica bitline load unlike a data bitline's (open)
    The replica_load bench reads rbl's whole load 27.4 to 36.0 % below the mean data bitline over the five corners, because column_load puts about 17.8 fF of MIM on every data bitline and none on rbl. With the column_load instances removed from a copy of spice/mekta.spice, rbl reads 8.0 to 9.1 % above the mean instead (31.60 fF against 29.11 fF at tt). Cause: the replica detector's input inverter (XM73 and the 3/0.18 um XM74 of the control block) hangs 2.8 to 2.9 fF of gate on rbl at every corner, which no data bitline carries. With those two gates tied to vdd in the same copy, rbl reads -0.9 to -1.3 %, near the array share's -1.75 % at tt (bitline bench of signoff/array.toml). All runs 2026-12-26, commit f417630. The row needs either a matching gate load on every data bitline or a much smaller detector input.
 
 Layout
