@@ -7,7 +7,7 @@ import klayout.db as db
 
 ROWS = 16
 COLUMNS = 8
-REPLICAS = 3
+REPLICAS = 4
 WIDTH = 4.96
 HEIGHT = 4.54
 CENTRE = WIDTH / 2

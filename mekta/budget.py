@@ -9,7 +9,7 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from . import energy, offset, readout, spice
+from . import energy, loads, offset, readout, spice
 
 ROOT = spice.ROOT
 DECKS = ROOT / "budget"
@@ -27,6 +27,11 @@ OFFSET_LIMIT_MV = spice.limit("sa_offset")[1]
 DIFFERENTIAL_AIM_MV = (110, 300, 180)
 WORKERS = int(os.environ.get("BUDGET_JOBS", "4"))
 ENERGY_LINES = 24
+# drawn periphery: about 5 um of metal1 at 0.2 fF/um on each net local to a column slice (4.96 um pitch) or a
+# decoder row (4.54 um pitch), counted on the nets that the metered read switches
+DRAWN_NET_F = 1e-15
+DRAWN_BLOCKS = ("xsa", "xol", "xpre", "xwd", "xdet", "xdecoder.", "out", "outb")
+SWITCHED_J = 1e-15
 
 
 def replicas():
@@ -50,14 +55,17 @@ def block_figures(corner, kit=None, out=OUT):
     folder = out / corner["name"]
     drawn = [] if kit else [spice.extracted_array()]
     caps = spice.run(DECKS / "capacitance.sp", corner, folder / "capacitance", first=drawn, kit=kit)
+    spice.run(ROOT / "benches" / "replica_load.sp", corner, folder / "lines", first=drawn, kit=kit)
+    lines = loads.post_replica_load(folder / "lines")
     wires = {"c_wire_wl": wire_load("wl0"), "c_wire_rwl": wire_load("rwl")}
-    lines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires, first=drawn, kit=kit)
+    wordlines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires, first=drawn, kit=kit)
     cell = spice.run(DECKS / "cell.sp", corner, folder / "cell", kit=kit)
     sense = spice.run(DECKS / "sense.sp", corner, folder / "sense", kit=kit)
     where = f"the budget decks at {corner['name']}"
     found = {name: spice.one(caps, f"c_{name}", where) for name in
-             ("bl", "rbl", "pre_b", "iso", "sae", "wen", "clk_int", "wl_en", "dout", "sense")}
-    found |= {"wl": spice.one(lines, "c_wl", where), "rwl": spice.one(lines, "c_rwl", where)}
+             ("pre_b", "iso", "sae", "wen", "clk_int", "wl_en", "dout", "sense")}
+    found |= {"bl": lines["c_mean_ff"] * 1e-15, "rbl": lines["c_rbl_ff"] * 1e-15}
+    found |= {"wl": spice.one(wordlines, "c_wl", where), "rwl": spice.one(wordlines, "c_rwl", where)}
     found |= {"i_cell": spice.one(cell, "i_cell0", where), "c_node": spice.one(sense, "c_node", where),
               "gm": spice.one(sense, "gm_n", where) + spice.one(sense, "gm_p", where)}
     return found
@@ -245,6 +253,11 @@ def main():
         print("  read bench: no run found under build/signoff (signoff sim signoff/mekta.toml read --corner tt)")
     else:
         print(f"  {'read bench, worst read':38}{bench[0]:9.3f}  ({bench[1]}; the nets account for {read['total'] * 1e12 / bench[0]:.1%} of it)")
+    local = [net for net, value in read["nets"].items() if net.startswith(DRAWN_BLOCKS) and value > SWITCHED_J]
+    drawn = len(local) * DRAWN_NET_F * corners["tt"]["vdd"] ** 2
+    print(f"  {'likely addition of the drawn periphery':38}{drawn * 1e12:9.3f}  ({len(local)} nets of the column slices and the decoder"
+          f" switch in the read, each about {DRAWN_NET_F * 1e15:.0f} fF of local metal1 when drawn at the pitch)")
+    result |= {"energy_drawn_pj": drawn * 1e12}
     result |= {"energy_lines_pj": {name: value * 1e12 for name, _, value in read["lines"]}, "energy_pj": read["total"] * 1e12,
                "energy_supply_pj": read["supply"] * 1e12,
                "energy_wires_pj": read["wires"] * 1e12}

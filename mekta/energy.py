@@ -79,7 +79,8 @@ def ranking(by_net, vdd):
 
 
 def run(corner, folder):
-    """Simulate the metered read at a corner: {'lines': ranking, 'total': sum of nets, 'supply': vsupply's energy}."""
+    """Simulate the metered read at a corner: {'lines': ranking, 'total': sum of nets, 'supply': vsupply's energy,
+    'nets': each net's energy}."""
     folder = Path(folder)
     meters = write_deck(folder)
     spice.run(folder / "energy.sp", corner, folder, minutes=30)
@@ -91,7 +92,7 @@ def run(corner, folder):
     lines = ranking(by_net, vdd)
     wires = wire_energy(table, netlist.wire_loads(netlist.spice_path()), vdd, start, stop)
     return {"lines": lines, "total": sum(energy for _, _, energy in lines), "supply": supply * vdd, "wires": wires,
-            "window_ns": (start / NS, stop / NS)}
+            "window_ns": (start / NS, stop / NS), "nets": {net: charge * vdd for net, charge in by_net.items()}}
 
 
 def _bench_rows(prefix, root):

@@ -83,7 +83,7 @@ XM72 write_done_p2 write_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.05
 
 * replica detector
 XM73 trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on rbl
-XM74 trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide against the nfet, raises the threshold on the slow rbl ramp
+XM74 trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wide against the nfet, raises the threshold on the slow rbl ramp; l 0.15, since l 0.18 trips later
 
 * wordline enable, ended by the trip on a read and by done on a write
 * stall also takes clk_buf, so that wl_en stays off when done clears at the clock fall before pre_b has fallen

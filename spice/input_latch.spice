@@ -6,7 +6,7 @@ XM2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * input clocked inverter, open while clk is low
 XM3 ip d vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.1414 as=0.2929 pd=2.3 ps=2.6 $ l 0.18 against standby leakage, stack of two, written within the write clock pulse at ss
-XM4 x clk ip vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.2929 as=0.1414 pd=2.6 ps=2.3 $ l 0.18 against standby leakage, as xm3
+XM4 x clk ip vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ as xm3, l 0.15 since it conducts whenever the clock is low
 XM5 x clkb in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ as xm3
 XM6 in d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ as xm3
 

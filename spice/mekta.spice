@@ -11,10 +11,10 @@
 .include sense_latch.spice
 .include sense_output.spice
 .include sense_output_dummy.spice
+.include detector_dummy.spice
 .include sense_amp.spice
 .include output_latch.spice
 .include write_clock.spice
-.include column_load.spice
 
 .subckt mekta clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss
@@ -68,14 +68,23 @@ xsa4 bl4 blb4 iso sae out4 outb4 vdd vss sense_amp
 xsa5 bl5 blb5 iso sae out5 outb5 vdd vss sense_amp
 xsa6 bl6 blb6 iso sae out6 outb6 vdd vss sense_amp
 xsa7 bl7 blb7 iso sae out7 outb7 vdd vss sense_amp
-xload0 bl0 blb0 vss column_load
-xload1 bl1 blb1 vss column_load
-xload2 bl2 blb2 vss column_load
-xload3 bl3 blb3 vss column_load
-xload4 bl4 blb4 vss column_load
-xload5 bl5 blb5 vss column_load
-xload6 bl6 blb6 vss column_load
-xload7 bl7 blb7 vss column_load
+* the replica detector's gate load on every data bitline, as on rbl
+xdet0 bl0 vdd vss detector_dummy
+xdetb0 blb0 vdd vss detector_dummy
+xdet1 bl1 vdd vss detector_dummy
+xdetb1 blb1 vdd vss detector_dummy
+xdet2 bl2 vdd vss detector_dummy
+xdetb2 blb2 vdd vss detector_dummy
+xdet3 bl3 vdd vss detector_dummy
+xdetb3 blb3 vdd vss detector_dummy
+xdet4 bl4 vdd vss detector_dummy
+xdetb4 blb4 vdd vss detector_dummy
+xdet5 bl5 vdd vss detector_dummy
+xdetb5 blb5 vdd vss detector_dummy
+xdet6 bl6 vdd vss detector_dummy
+xdetb6 blb6 vdd vss detector_dummy
+xdet7 bl7 vdd vss detector_dummy
+xdetb7 blb7 vdd vss detector_dummy
 xol0 out0 outb0 dout0 vdd vss output_latch
 xol1 out1 outb1 dout1 vdd vss output_latch
 xol2 out2 outb2 dout2 vdd vss output_latch
