@@ -88,96 +88,96 @@ XM70 w0s p0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd
 XM71 w0b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM72 w0b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM73 wl0 w0b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM74 wl0 w0b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM74 wl0 w0b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM75 w1b q0 w1s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM76 w1s p1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM77 w1b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM78 w1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM79 wl1 w1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM80 wl1 w1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM80 wl1 w1b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM81 w2b q0 w2s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM82 w2s p2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM83 w2b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM84 w2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM85 wl2 w2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM86 wl2 w2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM86 wl2 w2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM87 w3b q0 w3s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM88 w3s p3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM89 w3b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM90 w3b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM91 wl3 w3b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM92 wl3 w3b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM92 wl3 w3b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM93 w4b q1 w4s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM94 w4s p0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM95 w4b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM96 w4b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM97 wl4 w4b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM98 wl4 w4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM98 wl4 w4b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM99 w5b q1 w5s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM100 w5s p1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM101 w5b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM102 w5b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM103 wl5 w5b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM104 wl5 w5b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM104 wl5 w5b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM105 w6b q1 w6s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM106 w6s p2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM107 w6b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM108 w6b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM109 wl6 w6b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM110 wl6 w6b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM110 wl6 w6b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM111 w7b q1 w7s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM112 w7s p3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM113 w7b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM114 w7b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM115 wl7 w7b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM116 wl7 w7b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM116 wl7 w7b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM117 w8b q2 w8s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM118 w8s p0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM119 w8b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM120 w8b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM121 wl8 w8b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM122 wl8 w8b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM122 wl8 w8b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM123 w9b q2 w9s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM124 w9s p1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM125 w9b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM126 w9b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM127 wl9 w9b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM128 wl9 w9b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM128 wl9 w9b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM129 w10b q2 w10s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM130 w10s p2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM131 w10b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM132 w10b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM133 wl10 w10b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM134 wl10 w10b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM134 wl10 w10b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM135 w11b q2 w11s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM136 w11s p3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM137 w11b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM138 w11b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM139 wl11 w11b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM140 wl11 w11b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM140 wl11 w11b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM141 w12b q3 w12s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM142 w12s p0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM143 w12b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM144 w12b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM145 wl12 w12b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM146 wl12 w12b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM146 wl12 w12b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM147 w13b q3 w13s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM148 w13s p1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM149 w13b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM150 w13b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM151 wl13 w13b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM152 wl13 w13b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM152 wl13 w13b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM153 w14b q3 w14s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM154 w14s p2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM155 w14b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM156 w14b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM157 wl14 w14b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM158 wl14 w14b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM158 wl14 w14b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 XM159 w15b q3 w15s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of two, drives the driver gate
 XM160 w15s p3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=2.8 ps=3.1 $ stack of two, drives the driver gate
 XM161 w15b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM162 w15b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ turns the driver off quickly
 XM163 wl15 w15b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast wordline fall ends the read
-XM164 wl15 w15b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long l holds standby leakage, slow rise, so rwl leads and the wordline's untracked time stays short
+XM164 wl15 w15b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ long l holds standby leakage, slower rise, the replica leads
 
 .ends
