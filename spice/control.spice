@@ -8,7 +8,7 @@ XM2 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 XM3 clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ local clock, opens the access
 XM4 clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.51 l=0.18 ad=0.4379 as=0.4379 pd=3.6 ps=3.6 $ local clock, opens the access
 XM5 clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 30 fF of clk_int in 0.2 ns
-XM6 clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.51 l=0.18 ad=0.4379 as=0.4379 pd=3.6 ps=3.6 $ 30 fF of clk_int in 0.2 ns
+XM6 clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.18 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 30 fF of clk_int in 0.2 ns; 1.5 times the width at l 0.18 keeps the address latches' hold at ss
 
 * access latch
 * hold the access type until done, sae, iso and the trip have cleared, because the input latches
