@@ -1,0 +1,748 @@
+"""Per-bit read failure at low supply from block statistics with mismatch: the read cell on its column, the sense
+amplifier's offset from rest and the replica's trip time (make yield)."""
+
+import dataclasses
+import datetime
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import budget, decks, readout, runlog, sequence, spice
+from .waveform import WaveformError, first_crossing, read_table, value_at
+
+ROOT = spice.ROOT
+DECKS = ROOT / "yield"
+OUT = ROOT / "build" / "yield"
+BOLTZMANN = 1.380649e-23
+NS = 1e-9
+
+# instances a deck, and one deck a seed. each mismatched device takes about 0.8 MB in ngspice, so a deck is
+# kept near 3500 devices (2.7 GB)
+CELL_COLUMNS = 130
+AMPLIFIERS = 300
+REPLICA_COLUMNS = 80
+SEEDS = {"cells": (1, 2), "offset": (21,), "replica": (11, 12)}
+JOBS = int(os.environ.get("YIELD_JOBS", "2"))
+
+BITS = 128
+LEVEL = 0.95
+AIM_SIGMA = 6.0
+# estimates bounded at once: the means and sigmas of the differential, the offset and the trip time
+ESTIMATES = 6
+
+# the whole-macro read bench's step
+READ_STEP_NS = 0.02
+
+# successive approximation of each amplifier's offset, one decision from rest a run
+OFFSET_RANGE = 64e-3
+OFFSET_RUNS = 7
+# bitlines below vdd while the offset is searched, as in the sa_offset bench
+OFFSET_COMMON = 50e-3
+# near balance the latch regenerates slowly at 1.5 V, so a decision is the sign of sn - snb 1.6 ns after sae
+RESOLVED = 5e-3
+
+
+class YieldError(RuntimeError):
+    """A simulation the estimate needs failed, or its output does not hold what the estimate needs."""
+
+
+# statistics
+
+def normal_tail(x):
+    """P(Z > x) of a standard normal."""
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def _gamma_regularized(a, x):
+    """P(a, x), the regularized lower incomplete gamma function."""
+    if x <= 0:
+        return 0.0
+    scale = math.exp(a * math.log(x) - x - math.lgamma(a))
+    if x < a + 1:
+        term = total = 1.0 / a
+        denominator = a
+        while abs(term) > abs(total) * 1e-16:
+            denominator += 1
+            term *= x / denominator
+            total += term
+        return scale * total
+    # continued fraction of the upper function (modified Lentz)
+    tiny = 1e-300
+    b = x + 1 - a
+    c, d = 1 / tiny, 1 / b
+    h = d
+    for index in range(1, 100000):
+        an = -index * (index - a)
+        b += 2
+        d = an * d + b
+        d = 1 / (d if abs(d) > tiny else tiny)
+        c = b + an / c
+        c = c if abs(c) > tiny else tiny
+        h *= d * c
+        if abs(d * c - 1) < 1e-16:
+            break
+    return 1 - scale * h
+
+
+def _beta_regularized(a, b, x):
+    """I_x(a, b), the regularized incomplete beta function."""
+    if x <= 0:
+        return 0.0
+    if x >= 1:
+        return 1.0
+    front = math.exp(math.lgamma(a + b) - math.lgamma(a) - math.lgamma(b) + a * math.log(x) + b * math.log1p(-x))
+    if x > (a + 1) / (a + b + 2):
+        return 1 - _beta_regularized(b, a, 1 - x)
+    tiny = 1e-300
+    c, d = 1.0, 1 - (a + b) * x / (a + 1)
+    d = 1 / (d if abs(d) > tiny else tiny)
+    h = d
+    for m in range(1, 100000):
+        for numerator in (m * (b - m) * x / ((a + 2 * m - 1) * (a + 2 * m)),
+                          -(a + m) * (a + b + m) * x / ((a + 2 * m) * (a + 2 * m + 1))):
+            d = 1 + numerator * d
+            d = 1 / (d if abs(d) > tiny else tiny)
+            c = 1 + numerator / c
+            c = c if abs(c) > tiny else tiny
+            h *= d * c
+        if abs(d * c - 1) < 1e-16:
+            break
+    return front * h / a
+
+
+def chi2_cdf(x, df):
+    return _gamma_regularized(df / 2, x / 2)
+
+
+def t_cdf(t, df):
+    tail = 0.5 * _beta_regularized(df / 2, 0.5, df / (df + t * t))
+    return 1 - tail if t > 0 else tail
+
+
+def _solve(function, target, low, high):
+    """x in [low, high] where an increasing function reaches target, by bisection to the last bit."""
+    for _ in range(400):
+        middle = (low + high) / 2
+        if middle in (low, high):
+            break
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def chi2_quantile(p, df):
+    if not (0 < p < 1 and df >= 1):
+        raise ValueError(f"chi-square quantile of p {p} with {df} degrees of freedom")
+    return _solve(lambda x: chi2_cdf(x, df), p, 0.0, df + 200 * math.sqrt(df) + 200)
+
+
+def t_quantile(p, df):
+    if not (0 < p < 1 and df >= 1):
+        raise ValueError(f"t quantile of p {p} with {df} degrees of freedom")
+    if p < 0.5:
+        return -t_quantile(1 - p, df)
+    return _solve(lambda t: t_cdf(t, df), p, 0.0, 1e7)
+
+
+@dataclasses.dataclass(frozen=True)
+class Spread:
+    """Count, mean and sample sigma of a set of samples, with one-sided bounds at a confidence level."""
+    count: int
+    mean: float
+    sigma: float
+
+    @classmethod
+    def of(cls, samples, name="samples"):
+        values = np.asarray(samples, dtype=float)
+        if values.ndim != 1 or values.size < 2:
+            raise YieldError(f"{name}: {values.size} values, at least 2 are needed for a sigma")
+        if not np.all(np.isfinite(values)):
+            raise YieldError(f"{name}: a value is not finite")
+        return cls(int(values.size), float(values.mean()), float(values.std(ddof=1)))
+
+    def mean_low(self, level):
+        return self.mean - t_quantile(level, self.count - 1) * self.sigma / math.sqrt(self.count)
+
+    def mean_high(self, level):
+        return self.mean + t_quantile(level, self.count - 1) * self.sigma / math.sqrt(self.count)
+
+    def magnitude_high(self, level):
+        """Upper bound of |mean| from the two-sided interval at level."""
+        tail = (1 + level) / 2
+        return max(abs(self.mean_low(tail)), abs(self.mean_high(tail)))
+
+    def sigma_high(self, level):
+        """Upper bound of sigma, sigma sqrt((n - 1) / chi2 quantile at 1 - level)."""
+        return self.sigma * math.sqrt((self.count - 1) / chi2_quantile(1 - level, self.count - 1))
+
+
+def read_margin(cell, offset, trip, slope, noise):
+    """Margin of a bit in sigmas.
+
+    The bit's differential is the cell's, moved by the slope times the trip's shift from its nominal time, and it
+    meets the offset of either polarity. (mean differential - |mean offset|) / rss of the cell's, the offset's,
+    the trip's (times the slope) and the noise's sigmas.
+    """
+    mean = cell.mean + slope * trip.mean - abs(offset.mean)
+    return mean / math.sqrt(cell.sigma ** 2 + offset.sigma ** 2 + (slope * trip.sigma) ** 2 + noise ** 2)
+
+
+def margin_bound(cell, offset, trip, slope, noise, level=LEVEL):
+    """Lower bound of read_margin at level, each of the six estimates bounded at 1 - (1 - level) / 6 so that all
+    hold together (Bonferroni): t bounds on the means, chi-square bounds on the sigmas."""
+    each = 1 - (1 - level) / ESTIMATES
+    trip_shift = min(slope * trip.mean_low(each), slope * trip.mean_high(each))
+    mean = cell.mean_low(each) + trip_shift - offset.magnitude_high(each)
+    spread = math.sqrt(cell.sigma_high(each) ** 2 + offset.sigma_high(each) ** 2 + (slope * trip.sigma_high(each)) ** 2
+                       + noise ** 2)
+    return mean / spread
+
+
+def tail_log10(x):
+    """log10 P(Z > x) of a standard normal; past x = 30, where erfc underflows, from its asymptotic series."""
+    if x < 30:
+        return math.log10(normal_tail(x))
+    series = 1 - 1 / x ** 2 + 3 / x ** 4 - 15 / x ** 6
+    return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log(series)) / math.log(10)
+
+
+def macro_failure_log10(bit_log10, bits=BITS):
+    """log10 of 1 - (1 - p)^bits for a bit failure p = 10^bit_log10, without the rounding of 1 - p."""
+    bit = 10.0 ** bit_log10
+    if bit < 1e-12:
+        return bit_log10 + math.log10(bits)
+    return math.log10(-math.expm1(bits * math.log1p(-bit)))
+
+
+def kt_c_noise(c_node, temp):
+    """Sigma of the differential kT/C noise sampled on both latch nodes."""
+    return math.sqrt(2 * BOLTZMANN * (273.15 + temp) / c_node)
+
+
+# waveforms of the nominal read
+
+WINDOW_NETS = ["clk", "xmacro.pre_b", "xmacro.rwl", "xmacro.wl0", "xmacro.xcontrol.trip", "xmacro.iso", "xmacro.sae"]
+# the nominal read starts from word 0 of a checkerboard, with dout holding its complement
+WINDOW_WORD = 0
+
+
+def window_events(table, vdd):
+    """Times of the nominal read: the clock edge, pre_b, rwl and the wordline at 0.65 vdd, the trip, iso and sae."""
+    time = table.scale
+    clock = first_crossing(time, table["clk"], vdd / 2, "rise", name="clk")
+    rwl, wordline, trip = table["xmacro.rwl"], table["xmacro.wl0"], table["xmacro.xcontrol.trip"]
+    events = {"clk": clock}
+    events["pre"] = first_crossing(time, table["xmacro.pre_b"], vdd / 2, "rise", clock, "pre_b")
+    events["rwl_on"] = first_crossing(time, rwl, 0.65 * vdd, "rise", clock, "rwl")
+    events["wl_on"] = first_crossing(time, wordline, 0.65 * vdd, "rise", clock, "wl0")
+    events["wl_full"] = first_crossing(time, wordline, 0.95 * vdd, "rise", clock, "wl0")
+    events["trip"] = first_crossing(time, trip, vdd / 2, "rise", events["rwl_on"], "trip")
+    events["wl_fall"] = first_crossing(time, wordline, 0.95 * vdd, "fall", events["wl_full"], "wl0")
+    events["wl_close"] = first_crossing(time, wordline, 0.65 * vdd, "fall", events["wl_on"], "wl0")
+    events["rwl_fall"] = first_crossing(time, rwl, 0.95 * vdd, "fall", events["rwl_on"], "rwl")
+    events["iso"] = first_crossing(time, table["xmacro.iso"], vdd / 2, "rise", events["wl_on"], "iso")
+    events["sae"] = first_crossing(time, table["xmacro.sae"], vdd / 2, "rise", events["iso"], "sae")
+    # the trip may come before the wordline is fully on, at sf
+    for chain in (["clk", "pre", "rwl_on", "wl_on", "wl_close", "iso", "sae"], ["wl_on", "wl_full", "wl_fall", "wl_close"],
+                  ["rwl_on", "trip", "wl_close"]):
+        for early, late in zip(chain, chain[1:]):
+            if not events[early] < events[late]:
+                raise WaveformError(f"{table.path}: {late} ({events[late] / NS:.3f} ns) is not after {early} ({events[early] / NS:.3f} ns)")
+    return events
+
+
+def thin(time, values, tolerance):
+    """Indices of the points that a piecewise-linear line through them keeps within tolerance (Douglas-Peucker)."""
+    keep = {0, len(time) - 1}
+    stack = [(0, len(time) - 1)]
+    while stack:
+        first, last = stack.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        line = values[first] + (values[last] - values[first]) * (time[inner] - time[first]) / (time[last] - time[first])
+        worst = int(np.argmax(np.abs(values[inner] - line)))
+        if abs(values[inner[worst]] - line[worst]) > tolerance:
+            split = int(inner[worst])
+            keep.add(split)
+            stack += [(first, split), (split, last)]
+    return sorted(keep)
+
+
+def pwl(time, values, start, stop, hold_after=None, tolerance=0.5e-3):
+    """A pwl source's points for the waveform between start and stop, moved to begin at 0. Past hold_after the
+    waveform keeps its highest value, so that a line the nominal read ended stays up."""
+    inside = (time >= start) & (time <= stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    levels = np.interp(times, time, values)
+    if hold_after is not None:
+        later = times > hold_after
+        if np.any(later):
+            peak = float(np.max(levels[~later]))
+            levels[later] = peak
+    times, unique = np.unique(times, return_index=True)
+    levels = levels[unique]
+    points = thin(times, levels, tolerance)
+    pairs = [f"{(times[index] - start) / NS:.5f}n {levels[index]:.5f}" for index in points]
+    lines = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+# the column and the replica column of the top level
+
+def top_lines():
+    text = spice.TOP.read_text()
+    match = re.search(r"(?ms)^\.subckt mekta\b.*?^\.ends", text)
+    if not match:
+        raise YieldError(f"{spice.TOP} has no subcircuit mekta")
+    joined = re.sub(r"\n\+", " ", match[0])
+    return [line.split() for line in joined.split("\n") if line.strip() and not line.startswith("*")]
+
+
+def blocks_on(nets, lines):
+    """Subcircuits of the top level with a port on any of nets."""
+    return {words[-1] for words in lines if words[0].lower().startswith("x") and set(words[1:-1]) & set(nets)}
+
+
+def check_columns(lines=None):
+    """The decks hold the data column's and the replica column's periphery by hand; fail when the top level puts
+    another block on a bitline or rbl. column_load is left out, because the column capacitor is leaving every
+    bitline."""
+    lines = top_lines() if lines is None else lines
+    found = blocks_on(("bl0", "blb0"), lines) - {"array", "column_load"}
+    if found != {"precharge", "write_driver", "sense_amp"}:
+        raise YieldError(f"spice/mekta.spice puts {', '.join(sorted(found))} on bl0 and blb0, which yield/cells.sp does not match")
+    found = blocks_on(("rbl", "sn_r", "snb_r"), lines) - {"array", "control"}
+    if found != {"precharge", "write_driver", "sense_latch", "sense_output_dummy"}:
+        raise YieldError(f"spice/mekta.spice puts {', '.join(sorted(found))} on rbl, which yield/replica.sp does not match")
+
+
+def control_devices():
+    text = (ROOT / "spice" / "control.spice").read_text()
+    devices = []
+    for line in text.split("\n"):
+        words = line.split("$")[0].split()
+        if words and words[0].upper().startswith("XM"):
+            devices.append(words)
+    if not devices:
+        raise YieldError("spice/control.spice holds no devices")
+    return devices
+
+
+def detector_lines(devices):
+    """The detector's devices (gated by rbl) as drawn, and every device that trip gates, with its source and drain
+    on its bulk, so that trip carries the control block's gate load."""
+    detector = [words for words in devices if words[2] == "rbl"]
+    if not detector or any(set(words[1:5]) - {"trip", "rbl", "vdd", "vss"} for words in detector):
+        raise YieldError("spice/control.spice has no detector of rbl onto trip")
+    load = [[f"xtrip_{words[0].lower()}", words[4], "trip", words[4], words[4], *words[5:]]
+            for words in devices if words[2] == "trip"]
+    if not load:
+        raise YieldError("spice/control.spice gates nothing with trip")
+    return [" ".join(words) for words in detector + load]
+
+
+# decks
+
+def insert(text, heading, lines):
+    marker = f"* {heading}\n"
+    if text.count(marker) != 1:
+        raise YieldError(f"the deck has no single heading '* {heading}'")
+    return text.replace(marker, marker + "".join(line + "\n" for line in lines))
+
+
+def write_deck(template, folder, sections):
+    text = (DECKS / template).read_text().replace("../spice/", str(ROOT / "spice") + "/")
+    for heading, lines in sections.items():
+        text = insert(text, heading, lines)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / template
+    path.write_text(text)
+    return path
+
+
+def transient(table, saves, span, step="10p", linear=None):
+    """Save the vectors, run the transient over span seconds and write them to table. With linear, the table is
+    linearized to that step; the step cap stays at step."""
+    if linear:
+        lines = [f"tran {linear} {span / NS:.4f}n 0 {step}", "linearize"]
+    else:
+        lines = [f"tran {step} {span / NS:.4f}n"]
+    return [".save " + " ".join(saves), ".control", "set wr_singlescale", "set wr_vecnames", *lines,
+            f"wrdata {table} " + " ".join(saves), ".endc"]
+
+
+def cell_deck(folder, window, events, count):
+    """count columns, even ones holding 0 (bl falls) and odd ones 1 (blb falls)."""
+    start, stop = events["pre"] - 0.3 * NS, events["sae"] + 0.3 * NS
+    time = window.scale
+    drives = [f"v{name} {name}_drive 0 {pwl(time, window[net], start, stop)}"
+              for name, net in (("pre", "xmacro.pre_b"), ("wl", "xmacro.wl0"), ("iso", "xmacro.iso"), ("sae", "xmacro.sae"))]
+    columns, saves = [], ["v(xcolumn0.wl)", "v(xcolumn0.sae)"]
+    for index in range(count):
+        low, high = ("q", "qb") if index % 2 == 0 else ("qb", "q")
+        columns += [f"xcolumn{index} pre_drive wl_drive iso_drive sae_drive vdd vss data_column",
+                    f".ic v(xcolumn{index}.xcell.{low})=0 v(xcolumn{index}.xcell.{high})={{vdd}}"]
+        saves += [f"v(xcolumn{index}.{node})" for node in ("bl", "blb", "xcell.q", "xcell.qb")]
+    return write_deck("cells.sp", folder, {"control waveforms": drives,
+                                            "columns": columns + transient("cells.dat", saves, stop - start, linear="10p")})
+
+
+def cell_figures(table, count, vdd):
+    """Each column's differential at sae, in the direction its cell pulls, and its rate while the wordline is
+    above 0.95 vdd, over at most the last 0.2 ns before it falls. A cell that ends flipped is counted; one near
+    mid-rail fails the run."""
+    time = table.scale
+    sense = first_crossing(time, table["v(xcolumn0.sae)"], vdd / 2, "rise", name="sae")
+    full = first_crossing(time, table["v(xcolumn0.wl)"], 0.95 * vdd, "rise", name="wordline")
+    fall = first_crossing(time, table["v(xcolumn0.wl)"], 0.95 * vdd, "fall", full, "wordline")
+    before = max(full, fall - 0.2 * NS)
+    if fall - before < 0.05 * NS:
+        raise WaveformError(f"{table.path}: the wordline is above 0.95 vdd for {(fall - full) / NS:.3f} ns, too short for its rate")
+    differentials, slopes, flipped = [], [], 0
+    for index in range(count):
+        stored = index % 2
+        bl, blb = table[f"v(xcolumn{index}.bl)"], table[f"v(xcolumn{index}.blb)"]
+        split = bl - blb if stored else blb - bl
+        differentials.append(value_at(time, split, sense))
+        slopes.append((value_at(time, split, fall) - value_at(time, split, before)) / (fall - before))
+        state = table[f"v(xcolumn{index}.xcell.q)"][-1] - table[f"v(xcolumn{index}.xcell.qb)"][-1]
+        if abs(state) < 0.5 * vdd:
+            raise WaveformError(f"{table.path}: cell {index} ends with q - qb at {state:.3f} V")
+        flipped += (state > 0) != bool(stored)
+    return {"differential": np.array(differentials), "slope": np.array(slopes), "flipped": flipped}
+
+
+def replica_deck(folder, window, events, count, replicas):
+    """count replica columns. rwl follows the nominal read's rise and then stays up, so that a column slower than
+    the nominal one still trips."""
+    start, stop = events["pre"] - 0.3 * NS, events["trip"] + 0.6 * NS
+    time = window.scale
+    drives = [f"vpre pre_drive 0 {pwl(time, window['xmacro.pre_b'], start, stop)}",
+              f"vrwl rwl_drive 0 {pwl(time, window['xmacro.rwl'], start, stop, hold_after=events['rwl_fall'])}"]
+    cells = [f"xreplica{index} rbl vdd rwl vdd vss replica_cell" for index in range(replicas)]
+    columns = [f"xcolumn{index} pre_drive rwl_drive vdd vss replica_column" for index in range(count)]
+    saves = [f"v(xcolumn{index}.{node})" for index in range(count) for node in ("rwl", "trip")]
+    return write_deck("replica.sp", folder, {"replica cells on rwl": cells, "detector": detector_lines(control_devices()),
+                                              "control waveforms": drives,
+                                              "columns": columns + transient("replica.dat", saves, stop - start, linear="2p")})
+
+
+def trip_times(table, count, vdd):
+    """Each replica column's trip (trip at vdd / 2, rising) after its rwl reaches 0.65 vdd."""
+    time = table.scale
+    found = []
+    for index in range(count):
+        start = first_crossing(time, table[f"v(xcolumn{index}.rwl)"], 0.65 * vdd, "rise", name=f"rwl of replica column {index}")
+        trip = first_crossing(time, table[f"v(xcolumn{index}.trip)"], vdd / 2, "rise", start, f"trip of replica column {index}")
+        found.append(trip - start)
+    return np.array(found)
+
+
+def offset_deck(folder, window, events, differentials):
+    """One amplifier for each differential (bl - blb, volts). Its bitlines step from vdd to their levels at
+    0.1 ns, 0.8 ns before iso rises, and the decision is read 1.6 ns after sae."""
+    start, stop = events["iso"] - 0.8 * NS, events["sae"] + 1.6 * NS
+    time = window.scale
+    drives = [f"v{name} {name}_drive 0 {pwl(time, window[net], start, stop)}" for name, net in (("iso", "xmacro.iso"), ("sae", "xmacro.sae"))]
+    amplifiers, saves = [], []
+    for index, split in enumerate(differentials):
+        bl, blb = OFFSET_COMMON - split / 2, OFFSET_COMMON + split / 2
+        amplifiers += [f"vbl{index} bl_drive{index} 0 pwl(0 {{vdd}} 0.1n {{vdd}} 0.3n {{vdd - {bl:.6f}}})",
+                       f"vblb{index} blb_drive{index} 0 pwl(0 {{vdd}} 0.1n {{vdd}} 0.3n {{vdd - {blb:.6f}}})",
+                       f"xamplifier{index} bl_drive{index} blb_drive{index} iso_drive sae_drive vdd vss offset_amplifier"]
+        saves += [f"v(xamplifier{index}.{node})" for node in ("out", "outb", "xsa.sn", "xsa.snb", "xsa.xlatch.tail")]
+    return write_deck("offset.sp", folder, {"control waveforms": drives,
+                                             "amplifiers": amplifiers + transient("offset.dat", saves, stop - start, linear="0.1n")})
+
+
+def decisions(table, count, vdd):
+    """Each amplifier's decision at the end of the run, from its latch nodes: 1 where sn is above snb (bl read
+    high), 0 where it is below, None where they are still within RESOLVED of each other, so the input sits at
+    the offset. A latch whose nodes stayed up never fired, and outputs against a resolved latch are swapped;
+    both fail the run. Also each tail's voltage at rest, which differs between mismatch draws."""
+    found, tails = [], []
+    for index in range(count):
+        name = f"xamplifier{index}"
+        sn, snb = table[f"v({name}.xsa.sn)"][-1], table[f"v({name}.xsa.snb)"][-1]
+        out, outb = table[f"v({name}.out)"][-1], table[f"v({name}.outb)"][-1]
+        tails.append(table[f"v({name}.xsa.xlatch.tail)"][0])
+        if (sn + snb) / 2 > 0.8 * vdd:
+            raise WaveformError(f"{table.path}: amplifier {index} never fired (sn {sn:.3f} V, snb {snb:.3f} V)")
+        if abs(sn - snb) > 0.5 * vdd and (out > outb) != (sn > snb):
+            raise WaveformError(f"{table.path}: amplifier {index} has out {out:.3f} V and outb {outb:.3f} V against sn {sn:.3f} V and snb {snb:.3f} V")
+        found.append(None if abs(sn - snb) < RESOLVED else int(sn > snb))
+    return found, np.array(tails)
+
+
+class Search:
+    """Successive approximation of each amplifier's offset within +-span. A decision of 1 (bl read high) puts the
+    offset below the trial, and an undecided latch puts it at the trial."""
+
+    def __init__(self, count, span=OFFSET_RANGE):
+        self.span = span
+        self.low = np.full(count, -span)
+        self.high = np.full(count, span)
+        self.seen = np.zeros((count, 2), dtype=bool)
+
+    def trials(self):
+        return (self.low + self.high) / 2
+
+    def update(self, decided):
+        trial = self.trials()
+        if len(decided) != len(trial):
+            raise YieldError(f"{len(decided)} decisions for {len(trial)} amplifiers")
+        for index, decision in enumerate(decided):
+            if decision is None:
+                self.low[index] = self.high[index] = trial[index]
+                self.seen[index] = True
+            elif decision:
+                self.high[index] = trial[index]
+                self.seen[index, 1] = True
+            else:
+                self.low[index] = trial[index]
+                self.seen[index, 0] = True
+
+    def offsets(self):
+        """The offsets, midway in each final bracket. One that never decided both ways lies at or beyond the span."""
+        stuck = np.nonzero(~self.seen.all(axis=1))[0]
+        if len(stuck):
+            raise YieldError(f"{len(stuck)} amplifiers decided one way only, so their offset lies at or beyond "
+                             f"+-{self.span * 1e3:.0f} mV (first: amplifier {stuck[0]})")
+        return (self.low + self.high) / 2
+
+
+# simulations at one point
+
+def points():
+    """The corners and conditions of the whole-macro mismatch rows in signoff/mekta.toml."""
+    rows = [row for row in tomllib.loads((ROOT / "signoff" / "mekta.toml").read_text())["spec"]
+            if row["figure"].startswith("read_mc.")]
+    if not rows:
+        raise YieldError("signoff/mekta.toml has no read_mc row")
+    row = rows[0]
+    temps = row["at"]["temp"] if isinstance(row["at"]["temp"], list) else [row["at"]["temp"]]
+    found = []
+    for name in row["corners"]:
+        for temp in temps:
+            base = spice.corner(name)
+            found.append(base | {"name": f"{name}_{temp}c", "vdd": row["at"].get("vdd", base["vdd"]), "temp": temp})
+    return found
+
+
+def nominal_read(point, folder):
+    """A whole-macro read of word 0 on the extracted array without mismatch: the control waveforms that the decks
+    replay, the wordline window and each column's differential at sae."""
+    cycles = [sequence.read(WINDOW_WORD)]
+    stop = sequence.edge_ns(0) + sequence.PERIOD_NS / 2 - 0.5
+    nets = WINDOW_NETS + [net for pair in readout.COLUMNS for net in pair]
+    text = decks.deck("mekta nominal read, whose control waveforms the yield decks replay", cycles,
+                      sequence.checkerboard_words(), stop, "window.dat", nets, READ_STEP_NS, macro=str(spice.TOP),
+                      dout=sequence.checkerboard(WINDOW_WORD) ^ 0xFF)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "window.sp").write_text(text)
+    spice.run(folder / "window.sp", point, folder, first=[spice.extracted_array()], minutes=30)
+    runlog.check_log(folder)
+    table = read_table(folder / "window.dat", nets, until=stop * NS)
+    # nodes.dat is linearized to the transient's 1 ns step
+    readout.check_storage(folder, [math.floor(stop) * NS], point["vdd"], readout.STORAGE_NODES)
+    events = window_events(table, point["vdd"])
+    word = sequence.checkerboard_words()[WINDOW_WORD]
+    return table, events, readout.differentials(table, events["sae"], readout.COLUMNS, word)
+
+
+def share_figures(array, cell, replicas, where):
+    """The extracted array's share of a data bitline (the largest of the 16, less the read cell's own) and of rbl
+    (less the replica cells on rwl), in farads, from the figures of the bitline bench and of yield/cell_load.sp."""
+    lines = array.get("c_bitline_ff", [])
+    if len(lines) != 2 * sequence.BITS:
+        raise YieldError(f"{where}: {len(lines)} data bitlines, {2 * sequence.BITS} expected")
+    own = max(spice.one(cell, "c_cell_bl_ff", where), spice.one(cell, "c_cell_blb_ff", where))
+    bitline = max(lines) - own
+    replica = spice.one(array, "c_rbl_ff", where) - replicas * spice.one(cell, "c_replica_ff", where)
+    if not (bitline > 0 and replica > 0):
+        raise YieldError(f"{where}: no share left of the bitline ({bitline:.3g} fF) or of rbl ({replica:.3g} fF)")
+    return {"bitline": bitline * 1e-15, "rbl": replica * 1e-15, "largest": max(lines) * 1e-15}
+
+
+def shares(point, replicas, folder):
+    array = spice.run(ROOT / "benches" / "bitline.sp", point, folder / "bitline", first=[spice.extracted_array()])
+    cell = spice.run(DECKS / "cell_load.sp", point, folder / "cell_load")
+    return share_figures(array, cell, replicas, f"the bitline decks at {point['name']}")
+
+
+def simulate(deck, point, seed, params):
+    spice.run(deck, point, deck.parent, seed=seed, params=params, minutes=30)
+    runlog.check_log(deck.parent)
+
+
+def check_draws(first, tails, where):
+    """The search needs the same draws in every run; a tail that rests elsewhere than in the first run shows
+    another draw."""
+    if len(first) != len(tails) or not np.allclose(tails, first, rtol=0, atol=1e-4):
+        raise YieldError(f"{where}: the tails rest at other voltages than in the first run, so the runs drew other mismatch")
+
+
+def offsets(point, window, events, c_bitline, folder, seed):
+    """Each amplifier's offset from OFFSET_RUNS decisions from rest, every run with the same draws."""
+    search = Search(AMPLIFIERS)
+    rest = None
+    for step in range(OFFSET_RUNS):
+        deck = offset_deck(folder / f"run{step}", window, events, search.trials())
+        simulate(deck, point, seed, {"c_bitline": f"{c_bitline:.4g}"})
+        found, tails = decisions(read_table(deck.parent / "offset.dat"), AMPLIFIERS, point["vdd"])
+        rest = tails if rest is None else rest
+        check_draws(rest, tails, deck.parent)
+        search.update(found)
+    return search.offsets()
+
+
+def estimate(point):
+    """Every simulation at one point, and its margin."""
+    folder = OUT / point["name"]
+    vdd = point["vdd"]
+    replicas = budget.replicas()
+    window, events, nominal_dv = nominal_read(point, folder / "window")
+    loads = shares(point, replicas, folder / "shares")
+    sense = spice.run(budget.DECKS / "sense.sp", point, folder / "sense")
+    noise = kt_c_noise(spice.one(sense, "c_node", f"budget/sense.sp at {point['name']}"), point["temp"])
+    route_bl, route_rbl = budget.wire_load("bl0"), budget.wire_load("rbl")
+
+    # replica trip, nominal and then with mismatch
+    params = {"c_share": f"{loads['rbl']:.4g}", "c_route": f"{route_rbl:.4g}"}
+    deck = replica_deck(folder / "replica_nominal", window, events, 1, replicas)
+    spice.run(deck, point, deck.parent, params=params)
+    runlog.check_log(deck.parent)
+    trip_nominal = float(trip_times(read_table(deck.parent / "replica.dat"), 1, vdd)[0])
+    trips = []
+    for seed in SEEDS["replica"]:
+        deck = replica_deck(folder / f"replica{seed}", window, events, REPLICA_COLUMNS, replicas)
+        simulate(deck, point, seed, params)
+        trips.append(trip_times(read_table(deck.parent / "replica.dat"), REPLICA_COLUMNS, vdd))
+    trips = np.concatenate(trips)
+
+    # read cells, nominal and then with mismatch
+    params = {"c_share": f"{loads['bitline']:.4g}", "c_route": f"{route_bl:.4g}"}
+    deck = cell_deck(folder / "cells_nominal", window, events, 2)
+    spice.run(deck, point, deck.parent, params=params)
+    runlog.check_log(deck.parent)
+    cell_nominal = cell_figures(read_table(deck.parent / "cells.dat"), 2, vdd)
+    found = []
+    for seed in SEEDS["cells"]:
+        deck = cell_deck(folder / f"cells{seed}", window, events, CELL_COLUMNS)
+        simulate(deck, point, seed, params)
+        found.append(cell_figures(read_table(deck.parent / "cells.dat"), CELL_COLUMNS, vdd))
+    cells = {name: np.concatenate([part[name] for part in found]) for name in ("differential", "slope")}
+    cells["flipped"] = sum(part["flipped"] for part in found)
+
+    found_offsets = np.concatenate([offsets(point, window, events, loads["bitline"] + route_bl, folder / f"offset{seed}", seed)
+                                    for seed in SEEDS["offset"]])
+
+    cell = Spread.of(cells["differential"], "differential at sae")
+    offset = Spread.of(found_offsets, "offset")
+    trip = Spread.of(trips - trip_nominal, "trip shift")
+    slope = float(np.mean(cells["slope"]))
+    margin = read_margin(cell, offset, trip, slope, noise)
+    bound = margin_bound(cell, offset, trip, slope, noise)
+    np.savetxt(folder / "differential_mv.txt", cells["differential"] * 1e3, fmt="%.4f")
+    np.savetxt(folder / "offset_mv.txt", found_offsets * 1e3, fmt="%.4f")
+    np.savetxt(folder / "trip_shift_ps.txt", (trips - trip_nominal) * 1e12, fmt="%.3f")
+    return {"point": point["name"], "corner": point["process"], "vdd": vdd, "temp": point["temp"], "replicas": replicas,
+            "bitline_share_ff": loads["bitline"] * 1e15, "bitline_largest_ff": loads["largest"] * 1e15,
+            "rbl_share_ff": loads["rbl"] * 1e15, "route_ff": route_bl * 1e15,
+            "window_ns": (events["wl_close"] - events["wl_on"]) / NS,
+            "trip_macro_ns": (events["trip"] - events["rwl_on"]) / NS, "trip_nominal_ns": trip_nominal / NS,
+            "macro_dv_mv": [value * 1e3 for value in nominal_dv],
+            "nominal_dv_mv": [float(value) * 1e3 for value in cell_nominal["differential"]],
+            "cells": cell.count, "dv_mean_mv": cell.mean * 1e3, "dv_sigma_mv": cell.sigma * 1e3,
+            "dv_least_mv": float(cells["differential"].min()) * 1e3, "flipped": cells["flipped"],
+            "slope_mv_per_ns": slope * 1e3 * NS,
+            "amplifiers": offset.count, "offset_mean_mv": offset.mean * 1e3, "offset_sigma_mv": offset.sigma * 1e3,
+            "offset_largest_mv": float(np.max(np.abs(found_offsets))) * 1e3,
+            "replica_columns": trip.count, "trip_shift_mean_ps": trip.mean * 1e12, "trip_sigma_ps": trip.sigma * 1e12,
+            "trip_sigma_mv": slope * trip.sigma * 1e3, "noise_mv": noise * 1e3,
+            "margin_sigma": margin, "margin_low_sigma": bound,
+            "bit_failure_log10": tail_log10(margin), "bit_failure_high_log10": tail_log10(bound),
+            "macro_failure_log10": macro_failure_log10(tail_log10(margin)),
+            "macro_failure_high_log10": macro_failure_log10(tail_log10(bound))}
+
+
+# report
+
+def probability(log10):
+    mantissa, exponent = math.modf(log10)
+    if mantissa < 0:
+        mantissa, exponent = mantissa + 1, exponent - 1
+    return f"{10 ** mantissa:.1f}e{int(exponent)}"
+
+
+def run_record():
+    def git(*words):
+        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else "unknown"
+    dirty = git("status", "--porcelain", "--untracked-files=no")
+    return {"command": "make yield", "date": datetime.date.today().isoformat(), "commit": git("rev-parse", "--short", "HEAD"),
+            "modified": bool(dirty and dirty != "unknown")}
+
+
+def table(found):
+    rows = ["| Point | dV mean (mV) | sigma | Offset mean (mV) | sigma | Trip sigma (ps) | as dV (mV) | Noise (mV) "
+            "| Margin (sigma) | 95 % lower bound | Bit failure | at the bound | Macro failure | at the bound |",
+            "|" + "---|" * 14]
+    for point in found:
+        rows.append(f"| {point['corner']}, {point['vdd']} V, {point['temp']} C | {point['dv_mean_mv']:.1f} | {point['dv_sigma_mv']:.2f} "
+                    f"| {point['offset_mean_mv']:+.2f} | {point['offset_sigma_mv']:.2f} | {point['trip_sigma_ps']:.1f} "
+                    f"| {point['trip_sigma_mv']:.2f} | {point['noise_mv']:.2f} | {point['margin_sigma']:.1f} | {point['margin_low_sigma']:.1f} "
+                    f"| {probability(point['bit_failure_log10'])} | {probability(point['bit_failure_high_log10'])} "
+                    f"| {probability(point['macro_failure_log10'])} | {probability(point['macro_failure_high_log10'])} |")
+    return rows
+
+
+def checks(found):
+    rows = ["| Point | Replicas | Bitline share (fF) | rbl share (fF) | Window (ns) | Trip, macro (ns) | Trip, replica deck (ns) "
+            "| Slope (mV/ns) | dV, nominal deck (mV) | Least dV (mV) | Cells flipped | Largest offset (mV) | Macro dV with the column capacitor (mV) |",
+            "|" + "---|" * 13]
+    for point in found:
+        macro = point["macro_dv_mv"]
+        rows.append(f"| {point['corner']}, {point['vdd']} V, {point['temp']} C | {point['replicas']} | {point['bitline_share_ff']:.2f} "
+                    f"| {point['rbl_share_ff']:.2f} | {point['window_ns']:.3f} | {point['trip_macro_ns']:.3f} | {point['trip_nominal_ns']:.3f} "
+                    f"| {point['slope_mv_per_ns']:.0f} | {min(point['nominal_dv_mv']):.1f} | {point['dv_least_mv']:.1f} | {point['flipped']} "
+                    f"| {point['offset_largest_mv']:.1f} | {min(macro):.1f} to {max(macro):.1f} |")
+    return rows
+
+
+def main():
+    check_columns()
+    record = run_record()
+    started = time.monotonic()
+    with ThreadPoolExecutor(JOBS) as pool:
+        found = list(pool.map(estimate, points()))
+    record |= {"minutes": (time.monotonic() - started) / 60, "jobs": JOBS}
+    samples = {"cells": CELL_COLUMNS * len(SEEDS["cells"]), "amplifiers": AMPLIFIERS * len(SEEDS["offset"]),
+               "replica_columns": REPLICA_COLUMNS * len(SEEDS["replica"])}
+    lines = [f"Read margin a bit from block statistics ({record['command']}, {record['date']}, commit {record['commit']}"
+             f"{' with local changes' if record['modified'] else ''}, {record['minutes']:.1f} minutes with {JOBS} simulations at once)",
+             f"{samples['cells']} cells, {samples['amplifiers']} amplifiers and {samples['replica_columns']} replica columns a point, "
+             f"seeds {SEEDS}", "", *table(found), "", *checks(found), ""]
+    short = [point["point"] for point in found if point["margin_low_sigma"] < AIM_SIGMA]
+    lines.append(f"The 95 % lower bound falls short of {AIM_SIGMA:g} sigma a bit at {', '.join(short)}." if short else
+                 f"The 95 % lower bound is at least {AIM_SIGMA:g} sigma a bit at every point.")
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "yield.json").write_text(json.dumps({"run": record, "samples": samples, "points": found}, indent=1) + "\n")
+    (OUT / "table.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
