@@ -9,7 +9,7 @@ SAMPLES ?= 50
 JOBS ?= 4
 TIMING_JOBS ?= 3
 
-.PHONY: setup check test generated signoff sim sim-corner budget decks layout extract crossings montecarlo bist flow gates model timing
+.PHONY: setup check test generated signoff sim sim-corner budget decks layout extract crossings montecarlo bist flow gates model timing yield
 
 # setup first, then a fresh make that reads what it found
 check: setup
@@ -83,3 +83,7 @@ gates: $(NETLIST)
 # setup, hold, clock high and low and pin capacitance at tt, ss and ff, outside CI; writes timing/macro.toml
 timing: decks extract
 	$(PYTHON) timing/search.py -j $(TIMING_JOBS)
+
+# per-bit read margin at low supply from mismatched block decks, outside CI; writes build/yield
+yield: decks extract
+	$(PYTHON) -m mekta.yieldest
