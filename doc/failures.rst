@@ -143,3 +143,15 @@ make check over 30 minutes
 
 Model benches out of memory
    In the third run (2026-12-26, commit d2da614) model_access had no value at two corners: the kernel's out-of-memory killer had ended their capacitance decks. Cause: with KLU the capacitance deck holds about 2.7 GB and a whole-macro read about 1.5 GB, and each of the ten model benches ran up to four simulations at once, beyond the one core that signoff counts for a bench. Fix: the model benches run one simulation at a time again, keeping KLU and the coarser steps. The fourth run took 1735 s (commit 293b397): the spec check 1466 s and the faults 226 s.
+
+Read yield estimate
+-------------------
+
+Wordline window of the budget's detector deck (open)
+   At ss, 1.5 V, 0 C the budget's detector deck holds the data wordline open for 1.44 ns (0.65 vdd to 0.65 vdd) and trips 1.50 ns after rwl, where a nominal whole-macro read on the extracted array gives 1.07 ns and 1.27 ns (2026-12-26, circuits of commit ea47f7c). Cause: its rbl capacitor takes the whole rbl of the capacitance deck, which already counts the replica cells, the replica precharge and the detector's gates that the deck places again. The yield estimate takes its window from a whole-macro read instead. The detector deck is unchanged.
+
+Replica trip early without the trip node's load
+   The first replica deck of the yield estimate held the detector inverter alone on trip, and its nominal trip came 1.10 ns after rwl at ss, 1.5 V, 0 C, against 1.27 ns in the whole-macro read. Cause: rbl falls slowly through the detector's threshold, so the trip node rises slowly and its load sets much of the delay. Fix: trip carries a copy of every control device that it gates, with source and drain on the bulk. The deck then trips 1.25 ns after rwl, 1.7 % early.
+
+Undecided amplifiers in the offset search
+   The first offset search from rest read each decision from out and outb 1.6 ns after sae, and at ss, 1.5 V, 0 C three of 300 amplifiers had neither output above the other by half the supply at the first trial of 0 mV. Near balance both latch nodes settle near 0.65 V, where the minimum PMOS pair barely conducts, and split by only 10 to 50 mV in 1.3 ns. Fix: the decision is the sign of sn - snb, and only a latch whose nodes lie within 5 mV of each other is taken to sit at its offset.
