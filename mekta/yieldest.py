@@ -327,6 +327,25 @@ def check_columns(lines=None):
         raise YieldError(f"spice/mekta.spice puts {', '.join(sorted(found))} on rbl, which yield/replica.sp does not match")
 
 
+def drawn_replicas(text):
+    """Replica cells on rwl in the extracted array: access devices gated by rwl with a terminal on rbl."""
+    count = 0
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and words[2] == "rwl" and "rbl" in (words[1], words[3]):
+            count += 1
+    return count
+
+
+def check_replicas():
+    """The replica deck takes its count from spice/array.py and the nominal read from the drawn array; both must
+    hold the same."""
+    count, drawn = budget.replicas(), drawn_replicas(spice.extracted_array().read_text())
+    if count != drawn:
+        raise YieldError(f"spice/array.py puts {count} replica cells on rwl and the extracted array {drawn}")
+    return count
+
+
 def control_devices():
     text = (ROOT / "spice" / "control.spice").read_text()
     devices = []
@@ -611,7 +630,7 @@ def estimate(point):
     """Every simulation at one point, and its margin."""
     folder = OUT / point["name"]
     vdd = point["vdd"]
-    replicas = budget.replicas()
+    replicas = check_replicas()
     window, events, nominal_dv = nominal_read(point, folder / "window")
     loads = shares(point, replicas, folder / "shares")
     sense = spice.run(budget.DECKS / "sense.sp", point, folder / "sense")
@@ -697,14 +716,14 @@ def run_record():
 
 def table(found):
     rows = ["| Point | dV mean (mV) | sigma | Offset mean (mV) | sigma | Trip sigma (ps) | as dV (mV) | Noise (mV) "
-            "| Margin (sigma) | 95 % lower bound | Bit failure | at the bound | Macro failure | at the bound |",
+            "| Margin (sigma) | 95 % lower bound | Bit failure | at the bound | Read yield of 128 bits | at the bound |",
             "|" + "---|" * 14]
     for point in found:
         rows.append(f"| {point['corner']}, {point['vdd']} V, {point['temp']} C | {point['dv_mean_mv']:.1f} | {point['dv_sigma_mv']:.2f} "
                     f"| {point['offset_mean_mv']:+.2f} | {point['offset_sigma_mv']:.2f} | {point['trip_sigma_ps']:.1f} "
                     f"| {point['trip_sigma_mv']:.2f} | {point['noise_mv']:.2f} | {point['margin_sigma']:.1f} | {point['margin_low_sigma']:.1f} "
                     f"| {probability(point['bit_failure_log10'])} | {probability(point['bit_failure_high_log10'])} "
-                    f"| {probability(point['macro_failure_log10'])} | {probability(point['macro_failure_high_log10'])} |")
+                    f"| 1 - {probability(point['macro_failure_log10'])} | 1 - {probability(point['macro_failure_high_log10'])} |")
     return rows
 
 
@@ -723,6 +742,7 @@ def checks(found):
 
 def main():
     check_columns()
+    check_replicas()
     record = run_record()
     started = time.monotonic()
     with ThreadPoolExecutor(JOBS) as pool:

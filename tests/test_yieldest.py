@@ -384,3 +384,16 @@ def test_replica_deck_holds_the_arrays_replica_count_and_the_detector(tmp_path):
     assert deck.count("rbl vdd rwl vdd vss replica_cell\n") == 5
     assert re.search(r"(?m)^XM73 trip rbl vss vss ", deck) and re.search(r"(?m)^xtrip_xm79 vss trip vss vss ", deck)
     assert deck.count(" replica_column\n") == 2
+
+
+def test_replica_cells_of_the_drawn_array():
+    text = """.subckt array bl0 wl0 rwl rbl vdd vss
+X1 rbl rwl net_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
+X2 net_2 rwl rbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
+X3 rbl vss net_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
+X4 bl0 wl0 net_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
+Cw1 rbl rwl 4.8e-16
+.ends
+"""
+    assert yieldest.drawn_replicas(text) == 2
+    assert yieldest.drawn_replicas(text.replace("X2 net_2 rwl rbl", "X2 net_2 vss rbl")) == 1
