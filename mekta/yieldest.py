@@ -1,5 +1,5 @@
 """Per-bit read failure at low supply from block statistics with mismatch: the read cell on its column, the sense
-amplifier's offset from rest and the replica's trip time (make yield)."""
+amplifier's offset from rest, the replica's trip and the decoder's wordline edges (make yield)."""
 
 import dataclasses
 import datetime
@@ -29,15 +29,13 @@ NS = 1e-9
 CELL_COLUMNS = 130
 AMPLIFIERS = 300
 REPLICA_COLUMNS = 80
-SEEDS = {"cells": (1, 2), "offset": (21,), "replica": (11, 12)}
+DECODERS = 16
+SEEDS = {"cells": (1, 2), "offset": (21,), "replica": (11, 12), "decoder": (31, 32, 33)}
 JOBS = int(os.environ.get("YIELD_JOBS", "2"))
 
 BITS = 128
 LEVEL = 0.95
 AIM_SIGMA = 6.0
-# estimates bounded at once: the means and sigmas of the differential, the offset and the trip time
-ESTIMATES = 6
-
 # the whole-macro read bench's step
 READ_STEP_NS = 0.02
 
@@ -186,26 +184,27 @@ class Spread:
         return self.sigma * math.sqrt((self.count - 1) / chi2_quantile(1 - level, self.count - 1))
 
 
-def read_margin(cell, offset, trip, slope, noise):
+def read_margin(cell, offset, timings, slope, noise):
     """Margin of a bit in sigmas.
 
-    The bit's differential is the cell's, moved by the slope times the trip's shift from its nominal time, and it
-    meets the offset of either polarity. (mean differential - |mean offset|) / rss of the cell's, the offset's,
-    the trip's (times the slope) and the noise's sigmas.
+    The bit's differential is the cell's, moved by the slope times each lengthening of the wordline window from
+    its nominal length (timings, in seconds), and it meets the offset of either polarity: (mean differential -
+    |mean offset|) / rss of the cell's, the offset's, each timing's (times the slope) and the noise's sigmas.
     """
-    mean = cell.mean + slope * trip.mean - abs(offset.mean)
-    return mean / math.sqrt(cell.sigma ** 2 + offset.sigma ** 2 + (slope * trip.sigma) ** 2 + noise ** 2)
+    mean = cell.mean + sum(slope * timing.mean for timing in timings) - abs(offset.mean)
+    spread = cell.sigma ** 2 + offset.sigma ** 2 + sum((slope * timing.sigma) ** 2 for timing in timings) + noise ** 2
+    return mean / math.sqrt(spread)
 
 
-def margin_bound(cell, offset, trip, slope, noise, level=LEVEL):
-    """Lower bound of read_margin at level, each of the six estimates bounded at 1 - (1 - level) / 6 so that all
-    hold together (Bonferroni): t bounds on the means, chi-square bounds on the sigmas."""
-    each = 1 - (1 - level) / ESTIMATES
-    trip_shift = min(slope * trip.mean_low(each), slope * trip.mean_high(each))
-    mean = cell.mean_low(each) + trip_shift - offset.magnitude_high(each)
-    spread = math.sqrt(cell.sigma_high(each) ** 2 + offset.sigma_high(each) ** 2 + (slope * trip.sigma_high(each)) ** 2
-                       + noise ** 2)
-    return mean / spread
+def margin_bound(cell, offset, timings, slope, noise, level=LEVEL):
+    """Lower bound of read_margin at level. Every mean and sigma is bounded at 1 - (1 - level) / k, where k counts
+    them, so that all hold together (Bonferroni): t bounds on the means, chi-square bounds on the sigmas."""
+    each = 1 - (1 - level) / (2 * (2 + len(timings)))
+    shift = sum(min(slope * timing.mean_low(each), slope * timing.mean_high(each)) for timing in timings)
+    mean = cell.mean_low(each) + shift - offset.magnitude_high(each)
+    spread = (cell.sigma_high(each) ** 2 + offset.sigma_high(each) ** 2
+              + sum((slope * timing.sigma_high(each)) ** 2 for timing in timings) + noise ** 2)
+    return mean / math.sqrt(spread)
 
 
 def tail_log10(x):
@@ -231,7 +230,7 @@ def kt_c_noise(c_node, temp):
 
 # waveforms of the nominal read
 
-WINDOW_NETS = ["clk", "xmacro.pre_b", "xmacro.rwl", "xmacro.wl0", "xmacro.xcontrol.trip", "xmacro.iso", "xmacro.sae"]
+WINDOW_NETS = ["clk", "xmacro.pre_b", "xmacro.wl_en", "xmacro.rwl", "xmacro.wl0", "xmacro.xcontrol.trip", "xmacro.iso", "xmacro.sae"]
 # the nominal read starts from word 0 of a checkerboard, with dout holding its complement
 WINDOW_WORD = 0
 
@@ -243,6 +242,7 @@ def window_events(table, vdd):
     rwl, wordline, trip = table["xmacro.rwl"], table["xmacro.wl0"], table["xmacro.xcontrol.trip"]
     events = {"clk": clock}
     events["pre"] = first_crossing(time, table["xmacro.pre_b"], vdd / 2, "rise", clock, "pre_b")
+    events["wl_en_on"] = first_crossing(time, table["xmacro.wl_en"], vdd / 2, "rise", clock, "wl_en")
     events["rwl_on"] = first_crossing(time, rwl, 0.65 * vdd, "rise", clock, "rwl")
     events["wl_on"] = first_crossing(time, wordline, 0.65 * vdd, "rise", clock, "wl0")
     events["wl_full"] = first_crossing(time, wordline, 0.95 * vdd, "rise", clock, "wl0")
@@ -250,11 +250,12 @@ def window_events(table, vdd):
     events["wl_fall"] = first_crossing(time, wordline, 0.95 * vdd, "fall", events["wl_full"], "wl0")
     events["wl_close"] = first_crossing(time, wordline, 0.65 * vdd, "fall", events["wl_on"], "wl0")
     events["rwl_fall"] = first_crossing(time, rwl, 0.95 * vdd, "fall", events["rwl_on"], "rwl")
+    events["wl_en_off"] = first_crossing(time, table["xmacro.wl_en"], vdd / 2, "fall", events["trip"], "wl_en")
     events["iso"] = first_crossing(time, table["xmacro.iso"], vdd / 2, "rise", events["wl_on"], "iso")
     events["sae"] = first_crossing(time, table["xmacro.sae"], vdd / 2, "rise", events["iso"], "sae")
     # the trip may come before the wordline is fully on, at sf
-    for chain in (["clk", "pre", "rwl_on", "wl_on", "wl_close", "iso", "sae"], ["wl_on", "wl_full", "wl_fall", "wl_close"],
-                  ["rwl_on", "trip", "wl_close"]):
+    for chain in (["clk", "pre", "wl_en_on", "rwl_on", "wl_on", "wl_close", "iso", "sae"], ["wl_on", "wl_full", "wl_fall", "wl_close"],
+                  ["rwl_on", "trip", "wl_en_off", "wl_close"]):
         for early, late in zip(chain, chain[1:]):
             if not events[early] < events[late]:
                 raise WaveformError(f"{table.path}: {late} ({events[late] / NS:.3f} ns) is not after {early} ({events[early] / NS:.3f} ns)")
@@ -438,7 +439,7 @@ def cell_figures(table, count, vdd):
         state = table[f"v(xcolumn{index}.xcell.q)"][-1] - table[f"v(xcolumn{index}.xcell.qb)"][-1]
         if abs(state) < 0.5 * vdd:
             raise WaveformError(f"{table.path}: cell {index} ends with q - qb at {state:.3f} V")
-        flipped += (state > 0) != bool(stored)
+        flipped += int((state > 0) != bool(stored))
     return {"differential": np.array(differentials), "slope": np.array(slopes), "flipped": flipped}
 
 
@@ -466,6 +467,53 @@ def trip_times(table, count, vdd):
         trip = first_crossing(time, table[f"v(xcolumn{index}.trip)"], vdd / 2, "rise", start, f"trip of replica column {index}")
         found.append(trip - start)
     return np.array(found)
+
+
+def decoder_deck(folder, window, events, count, replicas):
+    """count decoders opening wl0 and rwl from the nominal read's wl_en, and closing them after it falls. wl0
+    carries the data cells of word 0 holding its checkerboard word, and rwl the replica cells."""
+    start, stop = events["wl_en_on"] - 0.3 * NS, events["wl_close"] + 0.4 * NS
+    word = sequence.checkerboard_words()[WINDOW_WORD]
+    cells = [f"xcell{bit} vdd vdd wl0 vdd vss bitcell" for bit in range(sequence.BITS)]
+    cells += [f"xreplica{index} vdd vdd rwl vdd vss replica_cell" for index in range(replicas)]
+    drives = [f"vwl_en wl_en_drive 0 {pwl(window.scale, window['xmacro.wl_en'], start, stop)}"]
+    decoders, saves = [], []
+    for index in range(count):
+        decoders.append(f"xdecoder{index} wl_en_drive vdd vss decoder_rows")
+        for bit in range(sequence.BITS):
+            low, high = ("qb", "q") if word >> bit & 1 else ("q", "qb")
+            decoders.append(f".ic v(xdecoder{index}.xcell{bit}.{low})=0 v(xdecoder{index}.xcell{bit}.{high})={{vdd}}")
+        saves += [f"v(xdecoder{index}.{node})" for node in ("wl_en", "wl0", "rwl")]
+    return write_deck("decoder.sp", folder, {"cells on the lines, bitlines precharged": cells, "control waveforms": drives,
+                                              "decoders": decoders + transient("decoder.dat", saves, stop - start, linear="2p")})
+
+
+def wiring(text, net):
+    """The extracted capacitance of a net to every other, in farads."""
+    total = 0.0
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 4 and words[0].upper().startswith("C") and net in words[1:3]:
+            total += float(words[3])
+    if total <= 0:
+        raise YieldError(f"the extracted array holds no capacitance on {net}")
+    return total
+
+
+def decoder_edges(table, count, vdd):
+    """Each decoder's wordline opening after rwl's (both at 0.65 vdd, rising) and its closing (0.65 vdd, falling)
+    after wl_en falls through vdd / 2."""
+    time = table.scale
+    opening, closing = [], []
+    for index in range(count):
+        name = f"xdecoder{index}"
+        rwl = first_crossing(time, table[f"v({name}.rwl)"], 0.65 * vdd, "rise", name=f"rwl of decoder {index}")
+        wordline = first_crossing(time, table[f"v({name}.wl0)"], 0.65 * vdd, "rise", name=f"wl0 of decoder {index}")
+        ended = first_crossing(time, table[f"v({name}.wl_en)"], vdd / 2, "fall", wordline, f"wl_en of decoder {index}")
+        close = first_crossing(time, table[f"v({name}.wl0)"], 0.65 * vdd, "fall", wordline, f"wl0 of decoder {index}")
+        opening.append(wordline - rwl)
+        closing.append(close - ended)
+    return np.array(opening), np.array(closing)
 
 
 def offset_deck(folder, window, events, differentials):
@@ -626,70 +674,87 @@ def offsets(point, window, events, c_bitline, folder, seed):
     return search.offsets()
 
 
+def nominal_and_samples(build, measure, count, point, folder, seeds, params):
+    """measure() of a deck with one instance and no mismatch, and of a deck with count instances at each seed."""
+    deck = build(folder / "nominal", 1)
+    spice.run(deck, point, deck.parent, params=params)
+    runlog.check_log(deck.parent)
+    nominal = measure(read_table(deck.with_suffix(".dat")), 1)
+    found = []
+    for seed in seeds:
+        deck = build(folder / f"seed{seed}", count)
+        simulate(deck, point, seed, params)
+        found.append(measure(read_table(deck.with_suffix(".dat")), count))
+    return nominal, found
+
+
 def estimate(point):
     """Every simulation at one point, and its margin."""
     folder = OUT / point["name"]
     vdd = point["vdd"]
     replicas = check_replicas()
-    window, events, nominal_dv = nominal_read(point, folder / "window")
+    window, events, macro_dv = nominal_read(point, folder / "window")
     loads = shares(point, replicas, folder / "shares")
     sense = spice.run(budget.DECKS / "sense.sp", point, folder / "sense")
     noise = kt_c_noise(spice.one(sense, "c_node", f"budget/sense.sp at {point['name']}"), point["temp"])
+    drawn = spice.extracted_array().read_text()
     route_bl, route_rbl = budget.wire_load("bl0"), budget.wire_load("rbl")
 
-    # replica trip, nominal and then with mismatch
-    params = {"c_share": f"{loads['rbl']:.4g}", "c_route": f"{route_rbl:.4g}"}
-    deck = replica_deck(folder / "replica_nominal", window, events, 1, replicas)
-    spice.run(deck, point, deck.parent, params=params)
-    runlog.check_log(deck.parent)
-    trip_nominal = float(trip_times(read_table(deck.parent / "replica.dat"), 1, vdd)[0])
-    trips = []
-    for seed in SEEDS["replica"]:
-        deck = replica_deck(folder / f"replica{seed}", window, events, REPLICA_COLUMNS, replicas)
-        simulate(deck, point, seed, params)
-        trips.append(trip_times(read_table(deck.parent / "replica.dat"), REPLICA_COLUMNS, vdd))
-    trips = np.concatenate(trips)
+    # replica trip
+    trip_nominal, trips = nominal_and_samples(
+        lambda where, count: replica_deck(where, window, events, count, replicas),
+        lambda table, count: trip_times(table, count, vdd), REPLICA_COLUMNS, point, folder / "replica", SEEDS["replica"],
+        {"c_share": f"{loads['rbl']:.4g}", "c_route": f"{route_rbl:.4g}"})
+    trip = Spread.of(np.concatenate(trips) - trip_nominal[0], "trip shift")
 
-    # read cells, nominal and then with mismatch
-    params = {"c_share": f"{loads['bitline']:.4g}", "c_route": f"{route_bl:.4g}"}
-    deck = cell_deck(folder / "cells_nominal", window, events, 2)
-    spice.run(deck, point, deck.parent, params=params)
-    runlog.check_log(deck.parent)
-    cell_nominal = cell_figures(read_table(deck.parent / "cells.dat"), 2, vdd)
-    found = []
-    for seed in SEEDS["cells"]:
-        deck = cell_deck(folder / f"cells{seed}", window, events, CELL_COLUMNS)
-        simulate(deck, point, seed, params)
-        found.append(cell_figures(read_table(deck.parent / "cells.dat"), CELL_COLUMNS, vdd))
-    cells = {name: np.concatenate([part[name] for part in found]) for name in ("differential", "slope")}
-    cells["flipped"] = sum(part["flipped"] for part in found)
+    # wordline opening after rwl, and closing after wl_en
+    edges_nominal, edges = nominal_and_samples(
+        lambda where, count: decoder_deck(where, window, events, count, replicas),
+        lambda table, count: decoder_edges(table, count, vdd), DECODERS, point, folder / "decoder", SEEDS["decoder"],
+        {"c_wl": f"{wiring(drawn, 'wl0') + budget.wire_load('wl0'):.4g}", "c_rwl": f"{wiring(drawn, 'rwl') + budget.wire_load('rwl'):.4g}"})
+    opening = np.concatenate([found[0] for found in edges]) - edges_nominal[0][0]
+    closing = np.concatenate([found[1] for found in edges]) - edges_nominal[1][0]
+    decoder = Spread.of(closing - opening, "decoder's lengthening of the window")
+
+    # read cells
+    cell_nominal, found = nominal_and_samples(
+        lambda where, count: cell_deck(where, window, events, count),
+        lambda table, count: cell_figures(table, count, vdd), CELL_COLUMNS, point, folder / "cells", SEEDS["cells"],
+        {"c_share": f"{loads['bitline']:.4g}", "c_route": f"{route_bl:.4g}"})
+    differentials = np.concatenate([part["differential"] for part in found])
+    slope = float(np.mean(np.concatenate([part["slope"] for part in found])))
+    cell = Spread.of(differentials, "differential at sae")
 
     found_offsets = np.concatenate([offsets(point, window, events, loads["bitline"] + route_bl, folder / f"offset{seed}", seed)
                                     for seed in SEEDS["offset"]])
-
-    cell = Spread.of(cells["differential"], "differential at sae")
     offset = Spread.of(found_offsets, "offset")
-    trip = Spread.of(trips - trip_nominal, "trip shift")
-    slope = float(np.mean(cells["slope"]))
-    margin = read_margin(cell, offset, trip, slope, noise)
-    bound = margin_bound(cell, offset, trip, slope, noise)
-    np.savetxt(folder / "differential_mv.txt", cells["differential"] * 1e3, fmt="%.4f")
+
+    margin = read_margin(cell, offset, (trip, decoder), slope, noise)
+    bound = margin_bound(cell, offset, (trip, decoder), slope, noise)
+    np.savetxt(folder / "differential_mv.txt", differentials * 1e3, fmt="%.4f")
     np.savetxt(folder / "offset_mv.txt", found_offsets * 1e3, fmt="%.4f")
-    np.savetxt(folder / "trip_shift_ps.txt", (trips - trip_nominal) * 1e12, fmt="%.3f")
+    np.savetxt(folder / "trip_shift_ps.txt", (np.concatenate(trips) - trip_nominal[0]) * 1e12, fmt="%.3f")
+    np.savetxt(folder / "decoder_shift_ps.txt", np.column_stack([opening, closing]) * 1e12, fmt="%.3f",
+               header="opening after rwl, closing after wl_en, each less its nominal (ps)")
     return {"point": point["name"], "corner": point["process"], "vdd": vdd, "temp": point["temp"], "replicas": replicas,
             "bitline_share_ff": loads["bitline"] * 1e15, "bitline_largest_ff": loads["largest"] * 1e15,
             "rbl_share_ff": loads["rbl"] * 1e15, "route_ff": route_bl * 1e15,
             "window_ns": (events["wl_close"] - events["wl_on"]) / NS,
-            "trip_macro_ns": (events["trip"] - events["rwl_on"]) / NS, "trip_nominal_ns": trip_nominal / NS,
-            "macro_dv_mv": [value * 1e3 for value in nominal_dv],
-            "nominal_dv_mv": [float(value) * 1e3 for value in cell_nominal["differential"]],
+            "trip_macro_ns": (events["trip"] - events["rwl_on"]) / NS, "trip_nominal_ns": trip_nominal[0] / NS,
+            "opening_macro_ns": (events["wl_on"] - events["rwl_on"]) / NS, "opening_nominal_ns": edges_nominal[0][0] / NS,
+            "closing_macro_ns": (events["wl_close"] - events["wl_en_off"]) / NS, "closing_nominal_ns": edges_nominal[1][0] / NS,
+            "macro_dv_mv": [value * 1e3 for value in macro_dv],
+            "nominal_dv_mv": float(cell_nominal["differential"][0]) * 1e3,
             "cells": cell.count, "dv_mean_mv": cell.mean * 1e3, "dv_sigma_mv": cell.sigma * 1e3,
-            "dv_least_mv": float(cells["differential"].min()) * 1e3, "flipped": cells["flipped"],
+            "dv_least_mv": float(differentials.min()) * 1e3, "flipped": sum(part["flipped"] for part in found),
             "slope_mv_per_ns": slope * 1e3 * NS,
             "amplifiers": offset.count, "offset_mean_mv": offset.mean * 1e3, "offset_sigma_mv": offset.sigma * 1e3,
             "offset_largest_mv": float(np.max(np.abs(found_offsets))) * 1e3,
             "replica_columns": trip.count, "trip_shift_mean_ps": trip.mean * 1e12, "trip_sigma_ps": trip.sigma * 1e12,
-            "trip_sigma_mv": slope * trip.sigma * 1e3, "noise_mv": noise * 1e3,
+            "trip_sigma_mv": slope * trip.sigma * 1e3,
+            "decoders": decoder.count, "decoder_shift_mean_ps": decoder.mean * 1e12, "decoder_sigma_ps": decoder.sigma * 1e12,
+            "opening_sigma_ps": float(np.std(opening, ddof=1)) * 1e12, "closing_sigma_ps": float(np.std(closing, ddof=1)) * 1e12,
+            "decoder_sigma_mv": slope * decoder.sigma * 1e3, "noise_mv": noise * 1e3,
             "margin_sigma": margin, "margin_low_sigma": bound,
             "bit_failure_log10": tail_log10(margin), "bit_failure_high_log10": tail_log10(bound),
             "macro_failure_log10": macro_failure_log10(tail_log10(margin)),
@@ -715,27 +780,34 @@ def run_record():
 
 
 def table(found):
-    rows = ["| Point | dV mean (mV) | sigma | Offset mean (mV) | sigma | Trip sigma (ps) | as dV (mV) | Noise (mV) "
-            "| Margin (sigma) | 95 % lower bound | Bit failure | at the bound | Read yield of 128 bits | at the bound |",
-            "|" + "---|" * 14]
+    rows = ["| Point | dV mean (mV) | sigma | Offset mean (mV) | sigma | Trip sigma (ps) | Decoder sigma (ps) "
+            "| Timing as dV (mV) | Noise (mV) | Margin (sigma) | 95 % lower bound | Bit failure | at the bound "
+            "| Read yield of 128 bits | at the bound |",
+            "|" + "---|" * 15]
     for point in found:
+        timing = math.hypot(point["trip_sigma_mv"], point["decoder_sigma_mv"])
         rows.append(f"| {point['corner']}, {point['vdd']} V, {point['temp']} C | {point['dv_mean_mv']:.1f} | {point['dv_sigma_mv']:.2f} "
                     f"| {point['offset_mean_mv']:+.2f} | {point['offset_sigma_mv']:.2f} | {point['trip_sigma_ps']:.1f} "
-                    f"| {point['trip_sigma_mv']:.2f} | {point['noise_mv']:.2f} | {point['margin_sigma']:.1f} | {point['margin_low_sigma']:.1f} "
-                    f"| {probability(point['bit_failure_log10'])} | {probability(point['bit_failure_high_log10'])} "
-                    f"| 1 - {probability(point['macro_failure_log10'])} | 1 - {probability(point['macro_failure_high_log10'])} |")
+                    f"| {point['decoder_sigma_ps']:.1f} | {timing:.1f} | {point['noise_mv']:.2f} | {point['margin_sigma']:.1f} "
+                    f"| {point['margin_low_sigma']:.1f} | {probability(point['bit_failure_log10'])} "
+                    f"| {probability(point['bit_failure_high_log10'])} | 1 - {probability(point['macro_failure_log10'])} "
+                    f"| 1 - {probability(point['macro_failure_high_log10'])} |")
     return rows
 
 
 def checks(found):
-    rows = ["| Point | Replicas | Bitline share (fF) | rbl share (fF) | Window (ns) | Trip, macro (ns) | Trip, replica deck (ns) "
-            "| Slope (mV/ns) | dV, nominal deck (mV) | Least dV (mV) | Cells flipped | Largest offset (mV) | Macro dV with the column capacitor (mV) |",
-            "|" + "---|" * 13]
+    """The decks' nominal figures beside the whole-macro read they replay."""
+    rows = ["| Point | Replicas | Bitline share (fF) | rbl share (fF) | Window (ns) | Trip after rwl, read / deck (ns) "
+            "| Wordline after rwl, read / deck (ns) | Close after wl_en, read / deck (ns) | Slope (mV/ns) | dV nominal (mV) "
+            "| Least dV (mV) | Cells flipped | Largest offset (mV) | Read's dV with the column capacitor (mV) |",
+            "|" + "---|" * 14]
     for point in found:
         macro = point["macro_dv_mv"]
         rows.append(f"| {point['corner']}, {point['vdd']} V, {point['temp']} C | {point['replicas']} | {point['bitline_share_ff']:.2f} "
-                    f"| {point['rbl_share_ff']:.2f} | {point['window_ns']:.3f} | {point['trip_macro_ns']:.3f} | {point['trip_nominal_ns']:.3f} "
-                    f"| {point['slope_mv_per_ns']:.0f} | {min(point['nominal_dv_mv']):.1f} | {point['dv_least_mv']:.1f} | {point['flipped']} "
+                    f"| {point['rbl_share_ff']:.2f} | {point['window_ns']:.3f} | {point['trip_macro_ns']:.3f} / {point['trip_nominal_ns']:.3f} "
+                    f"| {point['opening_macro_ns']:.3f} / {point['opening_nominal_ns']:.3f} "
+                    f"| {point['closing_macro_ns']:.3f} / {point['closing_nominal_ns']:.3f} | {point['slope_mv_per_ns']:.0f} "
+                    f"| {point['nominal_dv_mv']:.1f} | {point['dv_least_mv']:.1f} | {point['flipped']} "
                     f"| {point['offset_largest_mv']:.1f} | {min(macro):.1f} to {max(macro):.1f} |")
     return rows
 
@@ -749,18 +821,19 @@ def main():
         found = list(pool.map(estimate, points()))
     record |= {"minutes": (time.monotonic() - started) / 60, "jobs": JOBS}
     samples = {"cells": CELL_COLUMNS * len(SEEDS["cells"]), "amplifiers": AMPLIFIERS * len(SEEDS["offset"]),
-               "replica_columns": REPLICA_COLUMNS * len(SEEDS["replica"])}
+               "replica_columns": REPLICA_COLUMNS * len(SEEDS["replica"]), "decoders": DECODERS * len(SEEDS["decoder"])}
     lines = [f"Read margin a bit from block statistics ({record['command']}, {record['date']}, commit {record['commit']}"
              f"{' with local changes' if record['modified'] else ''}, {record['minutes']:.1f} minutes with {JOBS} simulations at once)",
-             f"{samples['cells']} cells, {samples['amplifiers']} amplifiers and {samples['replica_columns']} replica columns a point, "
-             f"seeds {SEEDS}", "", *table(found), "", *checks(found), ""]
+             f"{samples['cells']} cells, {samples['amplifiers']} amplifiers, {samples['replica_columns']} replica columns and "
+             f"{samples['decoders']} decoders a point, seeds {SEEDS}", "", *table(found), "", *checks(found), ""]
     short = [point["point"] for point in found if point["margin_low_sigma"] < AIM_SIGMA]
     lines.append(f"The 95 % lower bound falls short of {AIM_SIGMA:g} sigma a bit at {', '.join(short)}." if short else
                  f"The 95 % lower bound is at least {AIM_SIGMA:g} sigma a bit at every point.")
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "yield.json").write_text(json.dumps({"run": record, "samples": samples, "points": found}, indent=1) + "\n")
-    (OUT / "table.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    (OUT / "table.md").write_text("\n".join(lines) + "\n")
+    (OUT / "yield.json").write_text(json.dumps({"run": record, "samples": samples, "points": found}, indent=1,
+                                               default=lambda value: value.item()) + "\n")
     return 0
 
 

@@ -79,18 +79,24 @@ SLOPE = 0.3e-3 / 1e-12
 
 def test_margin_of_known_spreads():
     # (100 - 2) / sqrt(6^2 + 8^2 + 3^2) mV
-    assert yieldest.read_margin(CELL, OFFSET, TRIP, SLOPE, 0.0) == pytest.approx(98 / math.sqrt(109))
-    assert yieldest.read_margin(CELL, OFFSET, TRIP, SLOPE, 0.004) == pytest.approx(98 / math.sqrt(125))
+    assert yieldest.read_margin(CELL, OFFSET, [TRIP], SLOPE, 0.0) == pytest.approx(98 / math.sqrt(109))
+    assert yieldest.read_margin(CELL, OFFSET, [TRIP], SLOPE, 0.004) == pytest.approx(98 / math.sqrt(125))
     # a later trip lengthens the window: +5 ps is +1.5 mV
     later = Spread(11, 5e-12, 10e-12)
-    assert yieldest.read_margin(CELL, OFFSET, later, SLOPE, 0.0) == pytest.approx(99.5 / math.sqrt(109))
+    assert yieldest.read_margin(CELL, OFFSET, [later], SLOPE, 0.0) == pytest.approx(99.5 / math.sqrt(109))
+    # a second timing, 20 ps of sigma opening 2 ps late on average: -0.6 mV and 6 mV
+    opening = Spread(11, -2e-12, 20e-12)
+    assert yieldest.read_margin(CELL, OFFSET, [TRIP, opening], SLOPE, 0.0) == pytest.approx(97.4 / math.sqrt(145))
 
 
 def test_margin_takes_either_offset_sign_and_any_order_of_sigmas():
     negative = Spread(11, -0.002, 0.008)
-    assert yieldest.read_margin(CELL, negative, TRIP, SLOPE, 0.0) == yieldest.read_margin(CELL, OFFSET, TRIP, SLOPE, 0.0)
-    swapped = yieldest.read_margin(Spread(11, 0.100, 0.008), Spread(11, 0.002, 0.006), TRIP, SLOPE, 0.0)
-    assert swapped == pytest.approx(yieldest.read_margin(CELL, OFFSET, TRIP, SLOPE, 0.0))
+    assert yieldest.read_margin(CELL, negative, [TRIP], SLOPE, 0.0) == yieldest.read_margin(CELL, OFFSET, [TRIP], SLOPE, 0.0)
+    swapped = yieldest.read_margin(Spread(11, 0.100, 0.008), Spread(11, 0.002, 0.006), [TRIP], SLOPE, 0.0)
+    assert swapped == pytest.approx(yieldest.read_margin(CELL, OFFSET, [TRIP], SLOPE, 0.0))
+    opening = Spread(11, -2e-12, 20e-12)
+    assert yieldest.read_margin(CELL, OFFSET, [opening, TRIP], SLOPE, 0.0) == pytest.approx(
+        yieldest.read_margin(CELL, OFFSET, [TRIP, opening], SLOPE, 0.0))
 
 
 def test_margin_bound_from_tabulated_quantiles():
@@ -100,14 +106,25 @@ def test_margin_bound_from_tabulated_quantiles():
     widen = math.sqrt(10 / 2.558)
     mean = 100 - 2.764 * 6 / root + 0.3 * (0 - 2.764 * 10 / root) - (2 + 3.169 * 8 / root)
     spread = math.sqrt((6 * widen) ** 2 + (8 * widen) ** 2 + (3 * widen) ** 2)
-    found = yieldest.margin_bound(CELL, OFFSET, TRIP, SLOPE, 0.0, level=0.94)
+    found = yieldest.margin_bound(CELL, OFFSET, [TRIP], SLOPE, 0.0, level=0.94)
     assert found == pytest.approx(mean / spread, rel=2e-3)
-    assert found < yieldest.read_margin(CELL, OFFSET, TRIP, SLOPE, 0.0)
+    assert found < yieldest.read_margin(CELL, OFFSET, [TRIP], SLOPE, 0.0)
+
+
+def test_margin_bound_counts_every_estimate():
+    # two timings make eight estimates: at 92 % each is bounded at 99 %, as above
+    root = math.sqrt(11)
+    widen = math.sqrt(10 / 2.558)
+    mean = 100 - 2.764 * 6 / root + 2 * 0.3 * (0 - 2.764 * 10 / root) - (2 + 3.169 * 8 / root)
+    spread = math.sqrt((6 * widen) ** 2 + (8 * widen) ** 2 + 2 * (3 * widen) ** 2)
+    found = yieldest.margin_bound(CELL, OFFSET, [TRIP, TRIP], SLOPE, 0.0, level=0.92)
+    assert found == pytest.approx(mean / spread, rel=2e-3)
 
 
 def test_margin_bound_approaches_the_margin_with_many_samples():
-    many = [Spread(10 ** 7, spread.mean, spread.sigma) for spread in (CELL, OFFSET, TRIP)]
-    assert yieldest.margin_bound(*many, SLOPE, 0.0) == pytest.approx(yieldest.read_margin(*many, SLOPE, 0.0), rel=2e-3)
+    cell, offset, trip = [Spread(10 ** 7, spread.mean, spread.sigma) for spread in (CELL, OFFSET, TRIP)]
+    assert yieldest.margin_bound(cell, offset, [trip], SLOPE, 0.0) == pytest.approx(
+        yieldest.read_margin(cell, offset, [trip], SLOPE, 0.0), rel=2e-3)
 
 
 def test_failure_probabilities():
@@ -127,6 +144,7 @@ def window_case(name, order=True):
     time = np.arange(0, 6.001, 0.05) * NS
     trip_ns = 2.6 if order else 1.2
     columns = {"time": time, "clk": VDD * edge(time, 0.9, 1.1), "xmacro.pre_b": VDD * edge(time, 1.2, 1.4),
+               "xmacro.wl_en": VDD * (edge(time, 1.4, 1.5) - edge(time, 2.7, 2.8)),
                "xmacro.rwl": VDD * (edge(time, 1.5, 1.7) - edge(time, 2.8, 3.0)),
                "xmacro.wl0": VDD * (edge(time, 1.8, 2.0) - edge(time, 3.0, 3.2)),
                "xmacro.xcontrol.trip": VDD * edge(time, trip_ns, trip_ns + 0.1), "xmacro.iso": VDD * edge(time, 3.4, 3.6),
@@ -136,8 +154,8 @@ def window_case(name, order=True):
 
 def test_window_events_of_a_known_read():
     events = yieldest.window_events(window_case("yield_window.dat"), VDD)
-    expected = {"clk": 1.0, "pre": 1.3, "rwl_on": 1.63, "wl_on": 1.93, "wl_full": 1.99, "trip": 2.65, "wl_fall": 3.01,
-                "wl_close": 3.07, "rwl_fall": 2.81, "iso": 3.5, "sae": 3.9}
+    expected = {"clk": 1.0, "pre": 1.3, "wl_en_on": 1.45, "rwl_on": 1.63, "wl_on": 1.93, "wl_full": 1.99, "trip": 2.65,
+                "wl_en_off": 2.75, "wl_fall": 3.01, "wl_close": 3.07, "rwl_fall": 2.81, "iso": 3.5, "sae": 3.9}
     assert {key: value / NS for key, value in events.items()} == pytest.approx(expected, abs=1e-6)
 
 
@@ -195,7 +213,7 @@ def test_cell_on_the_wrong_line_reads_negative():
 
 def test_flipped_cell_is_counted_and_midrail_fails():
     found = yieldest.cell_figures(cell_case("yield_cells_flipped.dat", [0.15 / NS, 0.12 / NS], end={1: 0}), 2, VDD)
-    assert found["flipped"] == 1
+    assert found["flipped"] == 1 and type(found["flipped"]) is int
     with pytest.raises(WaveformError, match="cell 0"):
         yieldest.cell_figures(cell_case("yield_cells_midrail.dat", [0.15 / NS, 0.12 / NS], end={0: 0.7}), 2, VDD)
 
@@ -397,3 +415,42 @@ Cw1 rbl rwl 4.8e-16
 """
     assert yieldest.drawn_replicas(text) == 2
     assert yieldest.drawn_replicas(text.replace("X2 net_2 rwl rbl", "X2 net_2 vss rbl")) == 1
+
+
+def decoder_case(name, opens_ns, closes_ns):
+    time = np.arange(0, 4.001, 0.05) * NS
+    columns = {"time": time}
+    for index, (opening, closing) in enumerate(zip(opens_ns, closes_ns)):
+        columns[f"v(xdecoder{index}.wl_en)"] = VDD * (edge(time, 0.5, 0.6) - edge(time, 2.0, 2.1))
+        columns[f"v(xdecoder{index}.rwl)"] = VDD * (edge(time, 1.0, 1.2) - edge(time, 2.2, 2.4))
+        columns[f"v(xdecoder{index}.wl0)"] = VDD * (edge(time, opening, opening + 0.2) - edge(time, closing, closing + 0.2))
+    return read_table(write_case(name, columns))
+
+
+def test_decoder_edges_of_known_lines():
+    # rwl passes 0.65 vdd at 1.13 ns and wl_en half rail at 2.05 ns; the wordline's 0.65 vdd is 0.13 ns into its
+    # rise and 0.07 ns into its fall
+    opening, closing = yieldest.decoder_edges(decoder_case("yield_decoder.dat", [1.5, 1.6], [2.5, 2.4]), 2, VDD)
+    assert opening / NS == pytest.approx([0.5, 0.6], abs=1e-6)
+    assert closing / NS == pytest.approx([0.52, 0.42], abs=1e-6)
+
+
+def test_decoder_that_never_opens_fails():
+    with pytest.raises(WaveformError, match="wl0 of decoder 1"):
+        yieldest.decoder_edges(decoder_case("yield_decoder_stuck.dat", [1.5, 9.0], [2.5, 9.5]), 2, VDD)
+
+
+def test_wiring_of_a_net():
+    text = "Cw1 wl0 bl0 1e-16\nCw2 vss wl0 2.5e-15\nCw3 wl1 bl0 7e-16\nX1 wl0 bl0 q vss nfet\n"
+    assert yieldest.wiring(text, "wl0") == pytest.approx(2.6e-15)
+    with pytest.raises(YieldError, match="rwl"):
+        yieldest.wiring(text, "rwl")
+
+
+def test_decoder_deck_loads_wl0_with_its_word(tmp_path):
+    window = window_case("yield_window.dat")
+    deck = yieldest.decoder_deck(tmp_path, window, yieldest.window_events(window, VDD), 2, 3).read_text()
+    assert deck.count("vdd vdd wl0 vdd vss bitcell\n") == 8 and deck.count("vdd vdd rwl vdd vss replica_cell\n") == 3
+    # word 0 of the checkerboard is 0x55: bit 0 holds 1, bit 1 holds 0
+    assert ".ic v(xdecoder1.xcell0.qb)=0 v(xdecoder1.xcell0.q)={vdd}" in deck
+    assert ".ic v(xdecoder1.xcell1.q)=0 v(xdecoder1.xcell1.qb)={vdd}" in deck
