@@ -391,15 +391,11 @@ def write_deck(template, folder, sections):
     return path
 
 
-def transient(table, saves, span, step="10p", linear=None):
-    """Save the vectors, run the transient over span seconds and write them to table. With linear, the table is
-    linearized to that step; the step cap stays at step."""
-    if linear:
-        lines = [f"tran {linear} {span / NS:.4f}n 0 {step}", "linearize"]
-    else:
-        lines = [f"tran {step} {span / NS:.4f}n"]
-    return [".save " + " ".join(saves), ".control", "set wr_singlescale", "set wr_vecnames", *lines,
-            f"wrdata {table} " + " ".join(saves), ".endc"]
+def transient(table, saves, span, linear, cap="10p"):
+    """Save the vectors, run the transient over span seconds with its step capped at cap, and write them to table
+    at the linear step."""
+    return [".save " + " ".join(saves), ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran {linear} {span / NS:.4f}n 0 {cap}", "linearize", f"wrdata {table} " + " ".join(saves), ".endc"]
 
 
 def cell_deck(folder, window, events, count):
