@@ -154,7 +154,7 @@ Replica trip early without the trip node's load
    The first replica deck of the yield estimate held the detector inverter alone on trip, and its nominal trip came 1.10 ns after rwl at ss, 1.5 V, 0 C, against 1.27 ns in the whole-macro read. Cause: rbl falls slowly through the detector's threshold, so the trip node rises slowly and its load sets much of the delay. Fix: trip carries a copy of every control device that it gates, with source and drain on the bulk. The deck then trips 1.25 ns after rwl, 1.7 % early.
 
 Undecided amplifiers in the offset search
-   The first offset search from rest read each decision from out and outb 1.6 ns after sae, and at ss, 1.5 V, 0 C three of 300 amplifiers had neither output above the other by half the supply at the first trial of 0 mV. Near balance both latch nodes settle near 0.65 V, where the minimum PMOS pair barely conducts, and split by only 10 to 50 mV in 1.3 ns. Fix: the decision is the sign of sn - snb, and only a latch whose nodes lie within 5 mV of each other is taken to sit at its offset.
+   The first offset search from rest read each decision from out and outb 1.6 ns after sae, and at ss, 1.5 V, 0 C three of 300 amplifiers had neither output above the other by half the supply at the first trial of 0 mV. Near balance both latch nodes settle near 0.65 V, where the minimum PMOS pair barely conducts, and split by only 20 to 60 mV in 1.3 ns. Fix: the decision is the sign of sn - snb, and only a latch whose nodes lie within 5 mV of each other is taken to sit at its offset.
 
 Wordline opening left out of the first yield estimate
    The first yield estimate took the spread of the wordline window from the replica's trip alone (sigma 9.5 ps at sf, 1.5 V, 0 C) and put the margin near 29 sigma there. Eight whole-macro reads with mismatch at that point (2026-12-26, circuits of commit ea47f7c) opened the wordline 603 to 740 ps after rwl, against 692 ps without mismatch, and their differentials at sae ran from 174 to 237 mV, the eight columns of a read within about 10 mV of each other. Cause: the row's path from wl_en to wl0 has four stages and rwl's two, and the row path's mismatch moves the opening far more than the replica's spread moves the trip. Fix: the estimate adds a deck of mismatched decoders, each with the row's cells on wl0 and the replica cells on rwl, that times the wordline's opening after rwl and its closing after wl_en. Without mismatch the deck opens the wordline within 2 ps of the whole-macro read.
