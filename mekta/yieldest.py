@@ -317,11 +317,10 @@ def blocks_on(nets, lines):
 
 def check_columns(lines=None):
     """The decks hold the data column's and the replica column's periphery by hand; fail when the top level puts
-    another block on a bitline or rbl. column_load is left out, because the column capacitor is leaving every
-    bitline."""
+    another block on a bitline or rbl."""
     lines = top_lines() if lines is None else lines
-    found = blocks_on(("bl0", "blb0"), lines) - {"array", "column_load"}
-    if found != {"precharge", "write_driver", "sense_amp"}:
+    found = blocks_on(("bl0", "blb0"), lines) - {"array"}
+    if found != {"precharge", "write_driver", "sense_amp", "detector_dummy"}:
         raise YieldError(f"spice/mekta.spice puts {', '.join(sorted(found))} on bl0 and blb0, which yield/cells.sp does not match")
     found = blocks_on(("rbl", "sn_r", "snb_r"), lines) - {"array", "control"}
     if found != {"precharge", "write_driver", "sense_latch", "sense_output_dummy"}:
@@ -795,7 +794,7 @@ def checks(found):
     """The decks' nominal figures beside the whole-macro read they replay."""
     rows = ["| Point | Replicas | Bitline share (fF) | rbl share (fF) | Window (ns) | Trip after rwl, read / deck (ns) "
             "| Wordline after rwl, read / deck (ns) | Close after wl_en, read / deck (ns) | Slope (mV/ns) | dV nominal (mV) "
-            "| Least dV (mV) | Cells flipped | Largest offset (mV) | Read's dV with the column capacitor (mV) |",
+            "| Least dV (mV) | Cells flipped | Largest offset (mV) | Read's dV (mV) |",
             "|" + "---|" * 14]
     for point in found:
         macro = point["macro_dv_mv"]

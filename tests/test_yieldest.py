@@ -344,7 +344,8 @@ def top(extra=""):
     text = """xpre0 bl0 blb0 pre_b vdd precharge
 xwd0 bl0 blb0 din0_q wen vdd vss write_driver
 xsa0 bl0 blb0 iso sae out0 outb0 vdd vss sense_amp
-xload0 bl0 blb0 vss column_load
+xdet0 bl0 vdd vss detector_dummy
+xdetb0 blb0 vdd vss detector_dummy
 xarray bl0 blb0 wl0 rwl rbl vdd vss array
 xcontrol clk rbl vdd vss control
 xpre_r rbl vdd pre_b vdd precharge
@@ -358,7 +359,8 @@ cbl0 bl0 vss 4f
 
 def test_columns_match_the_top_level():
     yieldest.check_columns(top())
-    yieldest.check_columns([words for words in top() if words[-1] != "column_load"])
+    with pytest.raises(YieldError, match="bl0"):
+        yieldest.check_columns([words for words in top() if words[-1] != "detector_dummy"])
     with pytest.raises(YieldError, match="keeper"):
         yieldest.check_columns(top("xkeep0 bl0 blb0 vdd keeper\n"))
     with pytest.raises(YieldError, match="rbl"):

@@ -7,6 +7,7 @@ mekta read of one mismatched data cell onto a data column, one column a cell
 .include ../spice/sense_latch.spice
 .include ../spice/sense_output.spice
 .include ../spice/sense_amp.spice
+.include ../spice/detector_dummy.spice
 
 * c_share is the extracted array's bitline less the read cell's own share, c_route the route to the periphery
 .param c_share=17f c_route=4f
@@ -16,7 +17,7 @@ mekta read of one mismatched data cell onto a data column, one column a cell
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* the column periphery of spice/mekta.spice without the column capacitor, which is leaving every bitline.
+* the column periphery of spice/mekta.spice
 * each line has its own 100 ohm from the replayed waveform, so a column sees it within a picosecond
 .subckt data_column pre_drive wl_drive iso_drive sae_drive vdd vss
 rpre pre_drive pre_b 100
@@ -31,6 +32,8 @@ croute_blb blb vss {c_route}
 xpre bl blb pre_b vdd precharge
 xwd bl blb vss vss vdd vss write_driver
 xsa bl blb iso sae out outb vdd vss sense_amp
+xdet_bl bl vdd vss detector_dummy
+xdet_blb blb vdd vss detector_dummy
 .ends
 
 * control waveforms
