@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plans for the drawn array and for the model against the sign-off tool (R15 to R19), and the self-test controller's bench against its fault (R20). Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plans for the drawn array and for the model against the sign-off tool (R15 to R19), and the self-test controller's bench against its fault (R20). The landed macro was then reviewed on its own technique and its concern, from its netlists, a clean sign-off run and operating points of single devices (R21 to R25, R31), and the plan of its repair was reviewed before the work (R32, R34 to R36). Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,53 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - The bench adds coupling faults between diagonal neighbours (the next word and the next bit), whose values are equal in every background. The planted logic fault runs both descending elements up, which two of those faults with the aggressor in the word below then expose. A single reversed element costs none of the bench's fault coverage and is not planted (Design failures, section Self-test controller).
      - Row bist (bist bench) and its fault march_direction.
+   * - R21
+     - The specification's block list names PMOS precharge and equalize, but the fourth energy attempt had taken the equalizer out, so a written column's two bitlines were restored apart, each through its own 0.42/0.15 um device.
+     - high
+     - The equalizer is back in spice/precharge.spice (XM3 between bl and blb, on with the precharge devices), and its gates on pre_b are in the budget's metered read.
+     - Project row restore_split (restore_split bench, every corner): the split left on every just-written column when the next read releases the precharge, with the clock low for the datasheet's 3.92 ns, at most 3 mV; ``tests/test_restore.py``.
+   * - R22
+     - rbl carried no column capacitor while every data bitline carried some 17.8 fF of MIM, so the replica bitline was not loaded like the real ones and the differential moved with the capacitor corner (196 to 201 mV at ss against 224 to 229 mV with low capacitors).
+     - high
+     - No MIM on any bitline. Both ways were priced at every corner before the change (the read energy record of the fifth attempt): the column capacitor on rbl too cost about 0.1 pJ more at the same replica count. The replica count went from 3 to 4 and the wordline drivers were resized so that the differential stays inside its window at every corner. The detector's gate load, which only rbl carried, is repeated on every data bitline by the leaf detector_dummy, and the replica column's output stage is the leaf sense_output_dummy, so rbl and a data bitline are built from the same leaves.
+     - Project row replica_load (replica_load bench, every corner): rbl's whole load in the macro within 3 % of the mean data bitline; ``tests/test_loads.py``; the read bench at the capacitor crossings (doc/crossings.rst).
+   * - R23
+     - The yield at low supply rested on 4 whole-macro samples a point, and with 3 degrees of freedom the 95 % upper bound of a sigma is about 2.9 times its estimate.
+     - high
+     - ``make yield`` estimates the read margin of a bit from block decks with hundreds of mismatched instances at ss and sf, 1.5 V, 0 and 85 C: cells read onto a data column's load in the macro's own window, sense latches deciding from rest, replica columns with their detector, and decoders with a row of cells. Each mean and sigma is bounded at 95 % jointly (t and chi-square quantiles), and the macro's read yield follows from the bound.
+     - ``make yield`` (figures in the README and the datasheet); ``tests/test_yieldest.py``; the whole-macro Monte Carlo rows mc_bit_errors, mc_differential, mc_differential_low and mc_differential_high.
+   * - R24
+     - The offset bench strobed the latch every 3 ns, so every strobe but the first started with the tail near 1.1 V left by the previous decision, while a read after idle starts from rest with the tail near 1.37 V at tt. The decision point of an unbalanced pair moved from about -42 mV to -59.7 mV between the two.
+     - medium
+     - The sense latch holds its tail at vdd through a pfet on iso while iso is low, so every decision starts from the same state. The offset bench reports for each sample the worse of the recycled ramp and a search from rest.
+     - Rows sa_offset and sa_offset_mean (sa_offset bench); faults sense_pair_length and sense_pair_length_038; ``tests/test_offset.py``.
+   * - R25
+     - Standby leakage was 3.08 uA at ff, 1.95 V, 85 C, almost all from L = 0.15 um pfets wider than about 0.6 um that sit off in standby (a 2/0.15 um pfet leaks 91 nA there, 2/0.18 um 1.1 nA). The 16 wordline-driver pfets alone gave about 1.46 uA.
+     - medium
+     - Every pfet of the control, decoder, input and output latches and write clock that is off in standby, or can be for some address or data, is drawn at L = 0.18 um and 1.2 times its width (the clk_int driver 1.8/0.18 um). The detector pfet stays at 2.5/0.15 um, since at 0.18 um it tripped later on the rbl ramp.
+     - Stretch row leakage (standby bench at ff); access at ss (read bench); project row control_sequence (control bench at ss).
+   * - R31
+     - With only the system's directories on PATH and an empty HOME, python3 was the distribution's, which refuses ``pip install`` (externally managed), so setup.sh stopped and ``make check`` failed at its first step.
+     - medium
+     - setup.sh makes a virtual environment under build/venv and installs NumPy and pytest there. The Makefile puts it first on PATH, so every make target and signoff's post scripts and command benches run in it.
+     - ``.ci/run`` in a clean clone with an empty HOME and only the system's directories on PATH.
+   * - R32
+     - Loading rbl like a data bitline raises the tracked part of the differential by about half, so three replica cells would put tt near 350 mV. A column capacitor on rbl with more replica cells adds some 70 fJ to a read that had 40 fJ to spare, and a fixed 1.85 pJ ceiling could not be met either way.
+     - high
+     - The budget's decks priced both ways with each replica count, the equalizer and the standby lengths at every corner before the sizes were frozen, and the read bench confirmed the chosen point. The ceiling is the specification's 2 pJ, with 1.85 pJ an aim, and the budget prints the likely addition of the drawn periphery.
+     - Row read_energy (read bench at tt); ``make budget``; the read energy record of the fifth attempt.
+   * - R34
+     - The residual-split row was to use the shortest clock low of timing/macro.toml at every corner, which holds only tt, ss and ff, and read as its 1.36 ns at ff the ss read returns the previous word because rbl is not yet restored, whatever the equalizer does.
+     - medium
+     - The row runs with the 3.92 ns clock low that the datasheet requires, at all five corners, and says so in its about line.
+     - Project row restore_split.
+   * - R35
+     - The standby lengths of the detector pfet and the rwl and wordline drivers set the trip level and the wordline's timing, from which the replica count is derived, and the long Monte Carlo would run on estimated loads that the drawn periphery then replaces.
+     - medium
+     - The standby lengths changed together with the replica load, before the sizes were frozen. The whole-macro ``make montecarlo`` is left for the drawn periphery, on the netlists it will simulate.
+     - ``make budget``; the read bench at every corner; ``make montecarlo`` on the drawn macro (not run here).
+   * - R36
+     - The replica column carried the sense latch without its output stage, whose inverters drew 92.8 fJ of crowbar current on the slow rbl ramp; drawing the data column's blocks would bring it back, and leaving the stage out leaves rbl short of the output stage's gate load.
+     - medium
+     - The output stage is its own leaf, sense_output, and the replica column carries sense_output_dummy, the same devices with no path between the supplies, beside sense_latch, precharge and write_driver. These are the leaves that the drawn periphery draws.
+     - Project row replica_load.

@@ -75,6 +75,15 @@ Write data lost at ss
 Budget differential three times the bench's
    After the fourth energy attempt the budget predicted 674 mV at tt where the read bench measured 228 to 233 mV. Cause: its untracked term was the cell current over the trip-to-sae delay (814 ps), while the bitlines now stop when the wordline closes, before iso rises. Fix: the budget's detector deck drives the decoder and discharges rbl through the replica cells themselves, and the untracked time is the wordline's close after the trip less its opening after rwl, taken where the wordline passes 0.65 vdd, near the middle of the access device's current ramp. Taken at half rail the budget read 24 % high at sf, and at 0.8 vdd 21 % low at ff; at 0.65 vdd it lies within 13 % of the bench at every corner (``make budget`` of 2026-12-25).
 
+Differential at sf with slower wordline drivers
+   With the row drivers' pfets at 2/0.18 um, chosen to shorten the wordline's untracked time, the read bench gave 140 to 149 mV at sf against 241 to 250 mV at tt (commit dd6e452), where the budget's decks predicted 207 mV at sf. Cause: at 1.5 V the L = 0.18 um pfets have little overdrive, so the wordline rose much later after rwl at ss and sf than at tt, and the data cells were open for less of the replica's discharge. Fix: the drivers are back at 2.4/0.18 um. A read at sf without mismatch then gives 201 to 208 mV and the read bench 290 to 299 mV at tt (commit 27cf4f0).
+
+Address latches open late after the standby lengths
+   With the clk_int driver at 1.51/0.18 um, the control bench at ss could time no wordline: a3_q stood at 1.42 V 1.4 ns after the clock edge, so the address latches had taken the next cycle's address, which the bench applies 1 ns after the edge (commit 27cf4f0). Cause: at ss, 1.5 V, 0 C the 1.51/0.18 um pfet gives 12 % less current than the 1.26/0.15 um one it replaced, and clk_int rose too slowly into the bench's 90 fF to shut the latches in time. Fix: the driver is 1.8/0.18 um, and the control bench passes at ss (commit 1abc199).
+
+Detector slower at L = 0.18 um
+   With the detector's pfet at 3/0.18 um, rbl stood lower when trip crossed half rail (0.58 V at tt with five replica cells against 0.64 V at 2.5/0.15 um with three), which the tracked term pays in replica cells. The pfet stays at 2.5/0.15 um and leaks about 0.11 uA of the 0.52 uA in standby at ff.
+
 Wrong reads with a short clock low
    At ss a read returns the previous read's word when the clock has been low for less than 3.92 ns before it (1.98 ns at tt, 1.36 ns at ff; ``make timing`` of 2026-12-26). On a read the precharge is released at the clock fall, and the trip, and with it iso, clears only once rbl is restored, 2.8 ns after the clock fall at ss. Until then the sense latches stay off the precharged bitlines, so a read that starts sooner senses on nodes that still hold the last decision. A read right after a write has a second hazard. The access latch holds the write until the trip clears, so at an early edge write is still asserted with clk_buf high, iso rises for about 1 ns and sae fires before the wordline has risen. Both were seen in a run of the clock sequence at ss with the clock high for 8 ns and low for 2.86 ns (2026-12-26, circuits of commit ff5bbae). Neither occurs at 50 MHz, where the clock is low for 10 ns, and the figure stands as the macro's minimum clock low time in timing/macro.toml.
 
@@ -87,14 +96,17 @@ Read energy over the limit
 Bitline undershoot at the wordline's fall
    rbl undershoots to -0.27 V at tt when rwl falls, and every data wordline's fall pulls both bitlines of each column down by about 50 mV. Cause: the channel charge of the long (L = 2 um) access devices is dumped onto the bitlines when the wordline turns off. Ending rwl sooner after the trip did not remove it. It is left as it is, since the precharge restores both lines before the next access. After the fourth energy attempt rbl stops at 0.14 V at tt and at -0.11 V at sf (metered read deck).
 
-Standby leakage (open, stretch)
-   The macro draws 3.08 uA at ff, 1.95 V, 85 C with the clock stopped, on the extracted array (sign-off run of 2026-12-25 on commit ec26b22; 4.30 uA on the schematic of commit 2961fef, 8.4 uA before the smaller periphery of the second energy attempt), against the 1 uA stretch row.
+Standby leakage over the stretch row
+   The macro drew 3.08 uA at ff, 1.95 V, 85 C with the clock stopped, on the extracted array (sign-off run of 2026-12-25 on commit ec26b22), against the 1 uA stretch row. An operating point of every periphery device in the standby state (2026-12-26, commit 7789ec6) put 1.6 uA in the seventeen 2/0.15 um row and rwl driver pfets and the pre_b driver, about 1 uA in the 0.84 um pfets of the latches and control, and 0.11 uA in the detector's 2.5/0.15 um pfet, each off with its gate at vdd. Cause: sky130's pfet at L = 0.15 um leaks about eighty times more than at 0.18 um at that corner. Fix: every pfet that is off in standby, or can be for some address or data, is drawn at L = 0.18 um and 1.2 times its width, except the detector's (see Control and decoder). The standby bench reads 0.52 uA (commit 27cf4f0).
 
 Restore residue read under the read's own signal
    The first restore_split bench took the split of each just-written column where the next read's selected wordline crosses half rail, and read 14.4 to 14.6 mV at tt and 8.0 to 9.6 mV at ss, where the split left by the write is 0.03 mV at tt and 0.68 mV at ss when pre_b releases the bitlines (2026-12-26). Cause: as the wordline rises, the access devices of the read cells form their channels and lift the read side of every column by about 20 mV at tt before the cell current pulls it down, and rbl's fall couples 0.4 to 0.7 mV into column 7, beside the replica column, before the wordline moves. Both belong to every read and are part of the differential that the read bench measures. Fix: the bench takes the split where the read's pre_b passes 0.9 vdd, and fails when the selected wordline is then above 0.1 vdd.
 
-Replica bitline load unlike a data bitline's (open)
-   The replica_load bench reads rbl's whole load 27.4 to 36.0 % below the mean data bitline over the five corners, because column_load puts about 17.8 fF of MIM on every data bitline and none on rbl. With the column_load instances removed from a copy of spice/mekta.spice, rbl reads 8.0 to 9.1 % above the mean instead (31.60 fF against 29.11 fF at tt). Cause: the replica detector's input inverter (XM73 and the 3/0.18 um XM74 of the control block) hangs 2.8 to 2.9 fF of gate on rbl at every corner, which no data bitline carries. With those two gates tied to vdd in the same copy, rbl reads -0.9 to -1.3 %, near the array share's -1.75 % at tt (bitline bench of signoff/array.toml). All runs 2026-12-26, commit f417630. The row needs either a matching gate load on every data bitline or a much smaller detector input.
+Replica bitline load unlike a data bitline's
+   The replica_load bench read rbl's whole load 27.4 to 36.0 % below the mean data bitline over the five corners, because column_load put about 17.8 fF of MIM on every data bitline and none on rbl. With the column_load instances removed from a copy of spice/mekta.spice, rbl read 8.0 to 9.1 % above the mean instead (31.60 fF against 29.11 fF at tt). Cause: the replica detector's input inverter (XM73 and XM74 of the control block) hangs 2.8 to 2.9 fF of gate on rbl at every corner, which no data bitline carried. With those two gates tied to vdd in the same copy, rbl read -0.9 to -1.3 %, near the array share's -1.75 % at tt (bitline bench of signoff/array.toml). All runs 2026-12-26, commit f417630. Fix: no MIM on any bitline, and the leaf detector_dummy, the detector's two devices with no path between the supplies, on every data bitline. The bench then reads -0.85 % at tt, -0.87 % at ss, +0.21 % at ff and -0.90 % at sf (commit 27cf4f0).
+
+Read energy with rbl loaded like a data bitline
+   With no MIM on any bitline and the detector's load on every data bitline, the tracked part of the differential rose by about half, and four or five replica cells were needed to bring it back, each adding about 24 fJ on rwl. With five cells the read bench drew up to 1.990 pJ at tt. With four cells the budget's metered read drew 1.944 pJ without any bitline capacitor and 2.049 pJ with the column capacitor on every bitline and on rbl (the fifth read energy record). Fix: four replica cells, and the sense pair at 2.0/0.3 um in place of 2.4/0.3 um, which saved 41 fJ. The read bench draws 1.906 to 1.972 pJ at tt with the equalizer, the standby lengths and the detector's dummies (commit 27cf4f0, before the latch's tail reset).
 
 Layout
 ------
@@ -123,6 +135,12 @@ First strobe decides from another tail voltage (open)
 Planted slip inside the mean-offset row (open)
    After the fourth energy attempt the planted fault with XM6 at L = 0.36 um moves the mean offset of 60 samples at tt to +28.7 mV, inside the row's 30 mV (`signoff sim signoff/mekta.toml sa_offset --corner tt` on the patched tree of commit e501c94, 2026-12-25). It was +33.2 mV with the gated output stage. The fault stays in and is listed in signoff/pending. A second fault with XM6 at L = 0.38 um moves the mean to +39.1 mV, with every sample inside the ramp (22.8 to 56.9 mV).
 
+Set-up
+------
+
+Set-up stopped on a system python
+   With only the system's directories on PATH and an empty HOME, python3 was the distribution's, which refuses ``pip install`` as externally managed, so setup.sh stopped and ``make check`` failed at its first step. Fix: setup.sh makes a virtual environment under build/venv and installs NumPy and pytest there, and the Makefile puts it first on PATH, so every target and signoff's scripts run in it.
+
 Self-test controller
 --------------------
 
@@ -137,6 +155,12 @@ Model
 
 Budget detector deck on its default loads
    The first model read 0.39 ns from the clock edge to the pre_b rise at tt, where the whole-macro read shows 0.25 ns. Cause: the budget passed its measured loads to the detector and wordline decks as ``.param`` lines placed ahead of the decks' own defaults, and ngspice keeps the last definition of a parameter, so the detector deck ran with its defaults (70 fF on pre_b, 50 fF on iso, 90 fF on clk_int) and the wordline deck with a 14 fF wire in place of 1 fF. Fix: the given values now follow the deck's defaults. At tt the trip level barely moved (0.7318 to 0.7323 V), t_W went from -23 to -29 ps, and the wordline capacitance from 68.9 to 55.9 fF. The budget's differentials in the README come from a run after the fix (commit d96eed4).
+
+Budget's bitline capacitance with the equalizer on
+   With the equalizer back, the budget's capacitance deck, which drives bl0 alone with the precharge on, read 35.5 fF where the line holds about 30 fF, because the equalizer tied blb0 to it. Driving both lines of the pair together read 28.2 fF, which leaves out the coupling between the two latch nodes that a read does see, so rbl read 14 % heavier than a data bitline. Fix: the budget takes the bitline and rbl loads from the replica_load bench, which holds the precharge off and each line in turn against the others.
+
+Budget differential at the supply extremes (open)
+   On the circuits of commit 27cf4f0 the budget's decks predict 247 mV at sf and 280 mV at ff with four replica cells, where the read bench gives 201 to 208 mV at sf and 327 to 335 mV at ff (tt 277 against 290 to 299 mV). The error follows the supply, so the formula's tracked term, taken with the swing at the trip output's half-rail crossing, misses how the detector's delay and the wordline's ramp scale with vdd. The replica count is set from the read bench, and the budget's figures are printed beside it.
 
 Rising outputs miscounted in Icarus
    The model's read energy counts the bits of dout that rise. Icarus 13 evaluated ``$countones(~from & to)`` at a wider width than the 8-bit operands and returned 11 for four rising bits. Fix: the rising bits are assigned to an 8-bit variable first. The model's known-answer test in ``tests/test_model.py`` holds the count.
