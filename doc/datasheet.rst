@@ -1,7 +1,7 @@
 Mekta 16 x 8 self-timed SRAM macro
 ==================================
 
-Mekta is a single-port static RAM of 16 words of 8 bits in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Every access starts on the rising edge of clk. A read is timed by a replica bitline: three replica cells, drawn like the data cells and loaded like a data column, discharge the replica bitline rbl, and its trip through a detector inverter ends the wordline and fires the sense amplifiers. The bitline differential at sensing therefore follows the cell current over process, supply and temperature. The macro has no trim, and every offset in this manual is untrimmed.
+Mekta is a single-port static RAM of 16 words of 8 bits in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Every access starts on the rising edge of clk. A read is timed by a replica bitline: four replica cells, drawn like the data cells, discharge the replica bitline rbl, which carries the same array share, periphery and route as a data bitline, and its trip through a detector inverter ends the wordline and fires the sense amplifiers. The bitline differential at sensing therefore follows the cell current over process, supply and temperature. The macro has no trim, and every offset in this manual is untrimmed.
 
 The macro runs from 1.5 to 1.95 V between 0 and 85 C with a 50 MHz clock. A read at 1.5 V takes at most 4.5 ns from the clock edge to dout on the extracted array, against the specification's 6 ns.
 
@@ -18,22 +18,26 @@ Block diagram
      +-> control --wl_en--> decoder --wl0-wl15--> array 16 x 8 --bl/blb x8--+--> sense_amp x8 --> output_latch x8 --> dout0-dout7
           ^  |                  \------rwl------>  replica column          |    precharge x9, write_driver x9
           |  +-- pre_b, wen, iso, sae                  |                   |
-          +------------ detector <------- rbl ---------+                   +--- column_load x8
+          +------------ detector <------- rbl ---------+                   +--- detector_dummy x16
 
-=================  ==========================================================================================
-Block              Function
-=================  ==========================================================================================
-input_latch        D latch, transparent while its clock is low; six hold ce, we and the address, eight hold din
-write_clock        opens the data latches in a pulse after the rising edge of a write, and shuts them within 0.9 ns
-control            clock buffer, access latches, replica detector, wordline enable, write extension, pre_b, wen, iso and sae drivers
-decoder            two 2-to-4 predecoders and seventeen NAND2 gates with static drivers (wl0 to wl15 and rwl)
-array              16 x 8 6T cells, a replica column of 16 replica cells with three on rwl, and a ring of dummy cells
-precharge          two PMOS pull-ups on each bitline pair, on while pre_b is low; one more, with a write driver and a sense latch held inactive, loads rbl as a data bitline is loaded
-write_driver       NMOS pull-down stacks, bl low for a 0 and blb low for a 1, while wen is high
-sense_amp          PMOS isolation devices, a cross-coupled latch with an NMOS pair and tail, and output inverters
-output_latch       set-reset latch that holds dout between reads
-column_load        a MIM capacitor on each bitline of the eight data columns
-=================  ==========================================================================================
+==================  ==========================================================================================
+Block               Function
+==================  ==========================================================================================
+input_latch         D latch, transparent while its clock is low; six hold ce, we and the address, eight hold din
+write_clock         opens the data latches in a pulse after the rising edge of a write, and shuts them within 0.9 ns
+control             clock buffer, access latches, replica detector, wordline enable, write extension, pre_b, wen, iso and sae drivers
+decoder             two 2-to-4 predecoders, sixteen NAND2 gates with static drivers (wl0 to wl15), and an nfet stack of three with a driver for rwl
+array               16 x 8 6T cells, a replica column of 16 replica cells with four on rwl, and a ring of dummy cells
+precharge           two PMOS pull-ups and an equalizer on each bitline pair, on while pre_b is low; one more on rbl, with its blb side at vdd
+write_driver        NMOS pull-down stacks, bl low for a 0 and blb low for a 1, while wen is high
+sense_latch         PMOS isolation devices and a cross-coupled latch with an NMOS pair and tail
+sense_output        the two output inverters of a sense amplifier (sense_amp is sense_latch and sense_output)
+output_latch        set-reset latch that holds dout between reads
+sense_output_dummy  the output inverters' devices with no path between the supplies, on the replica column's latch
+detector_dummy      the detector inverter's devices with no path between the supplies, on each of the 16 data bitlines
+==================  ==========================================================================================
+
+The replica column carries the data column's own periphery, held inactive: a precharge with its equalizer, a write driver and a sense latch with iso and sae at vss, so that the latch node stays on rbl as a data column's does until the trip, and the output stage as sense_output_dummy, which carries its gate load without drawing current as rbl ramps through the inverters' threshold. The detector inverter's gate load sits on rbl only, so every data bitline carries a detector_dummy. No bitline carries a capacitor, and rbl and the mean data bitline differ by less than 1 % in the macro (replica_load bench). rbl therefore tracks the data bitlines at every capacitor corner.
 
 The array is drawn by a klayout.db script. Every other block is a hand-written SPICE subcircuit, and the top level carries estimated loads of the routes outside the array.
 
@@ -58,7 +62,7 @@ Operation
 
 While clk is low, pre_b holds every bitline and rbl at vdd, the input latches follow ce, we and the address, and the decoder settles on the next word. The rising edge shuts the input latches. With ce high, pre_b rises and then wl_en, so the addressed wordline and rwl rise together.
 
-On a read (we low), the selected cells and the three replica cells discharge their bitlines. When rbl falls through the detector's threshold, wl_en and rwl fall, and iso rises once the wordline is down, so the sense latches are cut off the bitlines. sae follows iso, each latch resolves the differential held on its own nodes, and the output latches take the result. dout holds the word until the next read. pre_b falls when clk falls.
+On a read (we low), the selected cells and the four replica cells discharge their bitlines. When rbl falls through the detector's threshold, wl_en and rwl fall, and iso rises once the wordline is down, so the sense latches are cut off the bitlines. sae follows iso, each latch resolves the differential held on its own nodes, and the output latches take the result. dout holds the word until the next read. pre_b falls when clk falls.
 
 On a write (we high), the data latches open in a pulse from the clock edge and shut within 0.9 ns, so din must be held until then. wen pulls one bitline of each column low while the wordline is open, and the wordline is held past the trip by a write extension of about 1 ns at typical before it ends. iso stays high through the write, so no sense latch follows a written bitline, and dout keeps the last word read. pre_b falls once the wordline is down.
 

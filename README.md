@@ -1,6 +1,6 @@
 # Mekta
 
-Mekta is a 16-word by 8-bit single-port SRAM macro in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Reads are self-timed by a replica bitline: three replica cells, built like the data cells, discharge a replica bitline, and its trip ends the wordline and fires the sense amplifiers, so the bitline differential at sensing follows the cell current over process, supply and temperature. The supply range is 1.5 to 1.95 V and the temperature range 0 to 85 C, with a 50 MHz clock.
+Mekta is a 16-word by 8-bit single-port SRAM macro in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Reads are self-timed by a replica bitline: four replica cells, built like the data cells, discharge a replica bitline that is loaded exactly as a data bitline is, and its trip ends the wordline and fires the sense amplifiers, so the bitline differential at sensing follows the cell current over process, supply and temperature. The supply range is 1.5 to 1.95 V and the temperature range 0 to 85 C, with a 50 MHz clock.
 
 ```
  clk ce we a0-a3 din0-din7
@@ -132,7 +132,7 @@ The transistor access is the slowest dout of the two reads, the differential tha
 
 ## Layout
 
-The array is drawn by layout/array.py (`make layout`): 16 x 8 data cells, the replica column of 16 replica cells with three on rwl, and a ring of dummy cells, 11 x 18 cells of 4.96 x 4.54 um, 54.56 x 81.72 um in all. The replica column sits beside the data columns with the same cells, orientation, neighbours and bitline wiring. signoff/array.toml passes both rule decks, LVS and its two rows in the same run: each extracted data bitline holds 17.11 to 17.87 fF (limit 8.1 to 21.7 fF) and rbl sits 1.68 to 1.79 % below their mean (limit 3 %).
+The array is drawn by layout/array.py (`make layout`): 16 x 8 data cells, the replica column of 16 replica cells with four on rwl, and a ring of dummy cells, 11 x 18 cells of 4.96 x 4.54 um, 54.56 x 81.72 um in all. The replica column sits beside the data columns with the same cells, orientation, neighbours and bitline wiring. signoff/array.toml passes both rule decks, LVS and its two rows in the same run: each extracted data bitline holds 17.11 to 17.87 fF (limit 8.1 to 21.7 fF) and rbl sits 1.68 to 1.79 % below their mean (limit 3 %).
 
 ![array](doc/array.png)
 
@@ -170,7 +170,7 @@ Two logic faults are planted. march_direction joins the two terms that select th
 
 ## Use
 
-The project runs on a design machine with ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default), KLayout, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `./setup.sh` installs what a fresh machine lacks of the rest (ngspice, make, git and Icarus Verilog from the system's packages, NumPy and pytest from PyPI, and KLayout's Python module where `$PYTHON_EXE` has none), and fails plainly on a tool that it cannot install. `make sim` and `make check` run it first, so these two commands need nothing else:
+The project runs on a design machine with ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default), KLayout, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `./setup.sh` installs what a fresh machine lacks of the rest (ngspice, make, git, Icarus Verilog, python3 and its venv module from the system's packages, NumPy and pytest from PyPI into a virtual environment under build/venv, and KLayout's Python module there too where `$PYTHON_EXE` has none), and fails plainly on a tool that it cannot install. The Makefile puts build/venv first on PATH, so every target and signoff's post scripts run in it, also where the system's python3 refuses pip installs. `make sim` and `make check` run it first, so these two commands need nothing else:
 
 ```
 make sim      # the whole macro at tt: the pattern and read benches, with their figures printed
@@ -192,6 +192,7 @@ Only a last line of SIGNOFF PASS from `signoff` means that the macro is signed o
 | `make gates` | both controller benches on the routed netlist, outside CI |
 | `make model` | the model bench at one corner (`CORNER`), the model beside its transistor read |
 | `make crossings` | block benches, and the whole-macro read and pattern, at the crossings of the supply and temperature ranges, outside CI; writes doc/crossings.rst |
+| `make yield` | the per-bit read margin at ss and sf, 1.5 V, 0 and 85 C from mismatched block decks, with its 95 % lower bound and the macro's read yield, outside CI; writes build/yield (`YIELD_JOBS` simulations at once, 2 by default) |
 | `make timing` | setup and hold of every input, minimum clock high and low times and input capacitance at tt, ss and ff, outside CI; writes timing/macro.toml (`TIMING_JOBS` runs at once, 3 by default) |
 
 `CORNER=ss make sim` runs another corner.
