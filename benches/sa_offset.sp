@@ -1,23 +1,30 @@
-sense amplifier input offset, one strobed differential ramp
+sense amplifier input offset, a strobed differential ramp and a search from rest
 .include spice/precharge.spice
+.include spice/write_driver.spice
 .include spice/sense_latch.spice
 .include spice/sense_output.spice
 .include spice/sense_amp.spice
 .include spice/output_latch.spice
 
+.csparam supply={vdd}
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
+* the periphery of a data bitline, with the write driver off
 Xpre bl blb pre_b vdd precharge
+Xwrite bl blb vss vss vdd vss write_driver
 Xsa bl blb iso sae out outb vdd vss sense_amp
 Xlatch out outb dout vdd vss output_latch
-XCbl bl vss sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
-XCblb blb vss sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+
+* a data bitline's array share (17.5 fF) and route (4 fF): 2 fF/um2 on (w + 0.15 um)^2
+XCbl bl vss sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+XCblb blb vss sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
 XCdout dout vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
-* bitlines 50 mV below vdd, differential ramped from -60 to +60 mV over 81 strobes
-Vbl bl_drive 0 pwl(0 {vdd-0.05-0.03} 243n {vdd-0.05+0.03})
-Vblb blb_drive 0 pwl(0 {vdd-0.05+0.03} 243n {vdd-0.05-0.03})
+* bitlines 50 mV below vdd, differential ramped from -100 to +100 mV over 101 strobes
+Vbl bl_drive 0 pwl(0 {vdd-0.05-0.05} 303n {vdd-0.05+0.05})
+Vblb blb_drive 0 pwl(0 {vdd-0.05+0.05} 303n {vdd-0.05-0.05})
 Rbl bl_drive bl 1k
 Rblb blb_drive blb 1k
 
@@ -31,10 +38,41 @@ Rsae sae_drive sae 1k
 
 .save v(bl) v(blb) v(iso) v(sae) v(dout)
 .control
-tran 10p 243n
+tran 10p 303n
 linearize
 set wr_singlescale
 set wr_vecnames
 wrdata strobes.dat v(bl) v(blb) v(iso) v(sae) v(dout)
+
+* from rest: one strobe from the operating point at a fixed differential, first at the ramp's bounds,
+* then bisected between them to 0.39 mV. every trial is written for the post script to judge.
+echo differential dout > rest.dat
+set low = -0.1
+set high = 0.1
+foreach differential $low $high
+  let level = supply - 0.05 + $differential / 2
+  let level_b = supply - 0.05 - $differential / 2
+  alter @vbl[pwl] = [ 0 $&level 1u $&level ]
+  alter @vblb[pwl] = [ 0 $&level_b 1u $&level_b ]
+  tran 10p 3n
+  let decision = v(dout)[length(v(dout)) - 1]
+  echo $differential $&decision >> rest.dat
+end
+repeat 9
+  let middle = ($low + $high) / 2
+  set differential = $&middle
+  let level = supply - 0.05 + $differential / 2
+  let level_b = supply - 0.05 - $differential / 2
+  alter @vbl[pwl] = [ 0 $&level 1u $&level ]
+  alter @vblb[pwl] = [ 0 $&level_b 1u $&level_b ]
+  tran 10p 3n
+  let decision = v(dout)[length(v(dout)) - 1]
+  echo $differential $&decision >> rest.dat
+  if decision > supply / 2
+    set high = $differential
+  else
+    set low = $differential
+  end
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Sense-amplifier input offset from a strobed differential ramp."""
+"""Sense-amplifier input offset from a strobed differential ramp and from single strobes at rest."""
 
 from pathlib import Path
 
@@ -8,8 +8,11 @@ from .waveform import WaveformError, crossings, read_table
 
 COLUMNS = ("v(bl)", "v(blb)", "v(iso)", "v(sae)", "v(dout)")
 
-# benches/sa_offset.sp strobes this many times; fewer means the run was cut short
-STROBES = 81
+# benches/sa_offset.sp strobes this many times along the ramp, then strobes from rest at the ramp's
+# two bounds and bisects nine times between them; fewer means the run was cut short
+STROBES = 101
+TRIALS = 11
+RESOLUTION = 0.5e-3
 
 
 def strobe_record(table):
@@ -71,9 +74,59 @@ def switching_point(differentials, decisions):
     return (differentials[index] + differentials[index + 1]) / 2
 
 
+def rest_point(table, supply):
+    """Differential at which single strobes from rest turn from 0 to 1, halfway between the closest pair that brackets it."""
+    differentials = table["differential"]
+    levels = table["dout"]
+    if len(differentials) < 3:
+        raise WaveformError(f"{table.path}: {len(differentials)} trials from rest, at least 3 needed")
+    half = supply / 2
+    for differential, level in zip(differentials, levels):
+        if abs(level - half) < 0.25 * supply:
+            raise WaveformError(f"{table.path}: dout is {level:.3g} V after the strobe from rest at {differential * 1e3:.4g} mV, no decision")
+    decisions = levels > half
+
+    # the first two trials are the bounds
+    low, high = sorted(differentials[:2])
+    if not low < high:
+        raise WaveformError(f"{table.path}: the bounds of the search from rest are equal")
+    if np.any(differentials < low) or np.any(differentials > high):
+        raise WaveformError(f"{table.path}: a trial from rest lies outside the bounds {low * 1e3:.4g} to {high * 1e3:.4g} mV")
+    at_low, at_high = decisions[differentials == low][0], decisions[differentials == high][0]
+    if at_low == at_high:
+        raise WaveformError(f"{table.path}: from rest the decision is {int(at_low)} at both {low * 1e3:.4g} and {high * 1e3:.4g} mV, so it never changes")
+    if at_low:
+        raise WaveformError(f"{table.path}: from rest the decision falls as bl - blb rises (out and outb swapped)")
+
+    ones = differentials[decisions]
+    zeros = differentials[~decisions]
+    below, above = zeros.max(), ones.min()
+    if below > above:
+        raise WaveformError(f"{table.path}: from rest a 0 at {below * 1e3:.4g} mV lies above a 1 at {above * 1e3:.4g} mV")
+    if above - below > RESOLUTION * (1 + 1e-6):
+        raise WaveformError(f"{table.path}: the search from rest ends {(above - below) * 1e3:.3g} mV wide, "
+                            f"at most {RESOLUTION * 1e3:.3g} mV wanted")
+    if below == low or above == high:
+        raise WaveformError(f"{table.path}: the search from rest ends at its bound, so the offset lies at or beyond it")
+    return (below + above) / 2
+
+
+def larger(first, second):
+    """The offset of larger magnitude, the first on a tie."""
+    return first if abs(first) >= abs(second) else second
+
+
 def post_sa_offset(folder):
+    """The ramp's and the rest's switching points, and the larger in magnitude as the sample's offset."""
     table = read_table(Path(folder) / "strobes.dat", COLUMNS)
     differentials, decisions = strobe_record(table)
     if len(decisions) != STROBES:
         raise WaveformError(f"{table.path}: {len(decisions)} strobes, {STROBES} expected")
-    return {"offset_mv": switching_point(differentials, decisions) * 1e3, "strobes": len(decisions)}
+    ramp = switching_point(differentials, decisions)
+
+    trials = read_table(Path(folder) / "rest.dat", ("differential", "dout"))
+    if len(trials.data) != TRIALS:
+        raise WaveformError(f"{trials.path}: {len(trials.data)} trials from rest, {TRIALS} expected")
+    rest = rest_point(trials, float(np.max(table["v(sae)"])))
+
+    return {"offset_mv": larger(ramp, rest) * 1e3, "offset_ramp_mv": ramp * 1e3, "offset_rest_mv": rest * 1e3, "strobes": len(decisions)}

@@ -3,12 +3,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mekta.offset import STROBES, post_sa_offset, strobe_record, switching_point
+from mekta.offset import STROBES, TRIALS, larger, post_sa_offset, rest_point, strobe_record, switching_point
 from mekta.waveform import WaveformError, read_table
 
 CASES = Path(__file__).parent / "cases"
 SUPPLY = 1.8
 PERIOD = 3e-9
+SPAN_MV = 100
+STEP_MV = 2 * SPAN_MV / (STROBES - 1)
 
 
 def pulse(time, start, width, edge=0.2e-9):
@@ -54,23 +56,51 @@ def ramp(start_mv, stop_mv, count=STROBES):
     return np.linspace(start_mv, stop_mv, count) * 1e-3
 
 
+def search(decide, low=-SPAN_MV * 1e-3, high=SPAN_MV * 1e-3, steps=TRIALS - 2, swap=False):
+    """Trials from rest as the bench's control block runs them: both bounds, then a bisection on dout."""
+    rows = []
+    for differential in (low, high):
+        rows.append([differential, SUPPLY if decide(differential) != swap else 0.0])
+    for _ in range(steps):
+        middle = (low + high) / 2
+        one = decide(middle) != swap
+        rows.append([middle, SUPPLY if one else 0.0])
+        if one:
+            high = middle
+        else:
+            low = middle
+    return np.array(rows)
+
+
+def write_rest(name, rows):
+    path = CASES / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["differential dout"] + [f"{row[0]:.6g} {row[1]:.6g}" for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def rest_of(path):
+    return rest_point(read_table(path), SUPPLY) * 1e3
+
+
 def offset_of(path):
     differentials, decisions = strobe_record(read_table(path))
     return switching_point(differentials, decisions) * 1e3
 
 
 def test_rising_ramp_recovers_a_positive_offset():
-    path = write("offset_rising.dat", record(ramp(-60, 60), lambda d: d > 7.3e-3))
-    assert offset_of(path) == pytest.approx(7.3, abs=0.75)
+    path = write("offset_rising.dat", record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > 7.3e-3))
+    assert offset_of(path) == pytest.approx(7.3, abs=STEP_MV / 2)
 
 
 def test_falling_ramp_recovers_a_negative_offset():
-    path = write("offset_falling.dat", record(ramp(60, -60), lambda d: d > -4.1e-3))
-    assert offset_of(path) == pytest.approx(-4.1, abs=0.75)
+    path = write("offset_falling.dat", record(ramp(SPAN_MV, -SPAN_MV), lambda d: d > -4.1e-3))
+    assert offset_of(path) == pytest.approx(-4.1, abs=STEP_MV / 2)
 
 
 def test_record_reads_every_strobe_in_order():
-    differentials = ramp(-60, 60)
+    differentials = ramp(-SPAN_MV, SPAN_MV)
     path = write("offset_order.dat", record(differentials, lambda d: d > 0.02))
     measured, decisions = strobe_record(read_table(path))
     assert len(measured) == STROBES
@@ -78,33 +108,128 @@ def test_record_reads_every_strobe_in_order():
     assert list(decisions) == [value > 0.02 for value in differentials]
 
 
-def test_post_prints_offset_and_strobes():
-    write("offset_post/strobes.dat", record(ramp(-60, 60), lambda d: d > -12.4e-3))
+def test_post_prints_both_offsets_and_strobes():
+    write("offset_post/strobes.dat", record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > -12.4e-3))
+    write_rest("offset_post/rest.dat", search(lambda d: d > -3.1e-3))
     figures = post_sa_offset(CASES / "offset_post")
-    assert figures["offset_mv"] == pytest.approx(-12.4, abs=0.75)
+    assert figures["offset_ramp_mv"] == pytest.approx(-12.4, abs=STEP_MV / 2)
+    assert figures["offset_rest_mv"] == pytest.approx(-3.1, abs=0.25)
+    assert figures["offset_mv"] == figures["offset_ramp_mv"]
     assert figures["strobes"] == STROBES
 
 
+def test_post_takes_the_rest_figure_when_it_is_larger():
+    write("offset_post_rest/strobes.dat", record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > 4.2e-3))
+    write_rest("offset_post_rest/rest.dat", search(lambda d: d > -9.7e-3))
+    figures = post_sa_offset(CASES / "offset_post_rest")
+    assert figures["offset_ramp_mv"] == pytest.approx(4.2, abs=STEP_MV / 2)
+    assert figures["offset_rest_mv"] == pytest.approx(-9.7, abs=0.25)
+    assert figures["offset_mv"] == figures["offset_rest_mv"]
+
+
+@pytest.mark.parametrize("first, second, expected", [(4.2, -9.7, -9.7), (-9.7, 4.2, -9.7), (9.7, -4.2, 9.7),
+                                                     (-4.2, 9.7, 9.7), (3.0, 8.0, 8.0), (-8.0, -3.0, -8.0)])
+def test_larger_takes_the_larger_magnitude_in_either_order(first, second, expected):
+    assert larger(first, second) == expected
+
+
+@pytest.mark.parametrize("threshold_mv", [27.3, -41.9, 0.2])
+def test_rest_search_recovers_the_threshold(threshold_mv):
+    path = write_rest("offset_rest.dat", search(lambda d: d > threshold_mv * 1e-3))
+    assert rest_of(path) == pytest.approx(threshold_mv, abs=0.25)
+
+
+def test_rest_search_in_any_order_gives_the_same_point():
+    rows = search(lambda d: d > 5.5e-3)
+    shuffled = np.vstack([rows[:2], rows[2:][::-1]])
+    assert rest_of(write_rest("offset_rest_shuffled.dat", shuffled)) == rest_of(write_rest("offset_rest.dat", rows))
+
+
+@pytest.mark.parametrize("decide", [lambda d: True, lambda d: False])
+def test_rest_search_without_a_change_fails(decide):
+    with pytest.raises(WaveformError, match="never changes"):
+        rest_of(write_rest("offset_rest_stuck.dat", search(decide)))
+
+
+@pytest.mark.parametrize("threshold_mv", [-SPAN_MV + 0.1, SPAN_MV - 0.1])
+def test_rest_search_at_either_bound_fails(threshold_mv):
+    with pytest.raises(WaveformError, match="at its bound"):
+        rest_of(write_rest("offset_rest_bound.dat", search(lambda d: d > threshold_mv * 1e-3)))
+
+
+def test_rest_search_with_swapped_outputs_fails():
+    with pytest.raises(WaveformError, match="swapped"):
+        rest_of(write_rest("offset_rest_swapped.dat", search(lambda d: d > 5e-3, swap=True)))
+
+
+def test_rest_search_with_a_one_below_a_zero_fails():
+    rows = search(lambda d: d > 5e-3)
+    rows = np.vstack([rows, [[-20e-3, SUPPLY]]])
+    with pytest.raises(WaveformError, match="lies above"):
+        rest_of(write_rest("offset_rest_disorder.dat", rows))
+
+
+def test_rest_search_too_short_fails():
+    with pytest.raises(WaveformError, match="wide"):
+        rest_of(write_rest("offset_rest_coarse.dat", search(lambda d: d > 5e-3, steps=TRIALS - 4)))
+
+
+def test_rest_trial_outside_the_bounds_fails():
+    rows = search(lambda d: d > 5e-3)
+    rows[5, 0] = (SPAN_MV + 30) * 1e-3
+    with pytest.raises(WaveformError, match="outside the bounds"):
+        rest_of(write_rest("offset_rest_outside.dat", rows))
+
+
+def test_undecided_trial_from_rest_fails():
+    rows = search(lambda d: d > 5e-3)
+    rows[4, 1] = SUPPLY / 2 + 0.1
+    with pytest.raises(WaveformError, match="no decision"):
+        rest_of(write_rest("offset_rest_undecided.dat", rows))
+
+
+def test_missing_rest_table_fails_in_post():
+    write("offset_no_rest/strobes.dat", record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > 0))
+    with pytest.raises(WaveformError, match="rest.dat: no such table"):
+        post_sa_offset(CASES / "offset_no_rest")
+
+
+def test_rest_table_cut_short_fails_in_post():
+    write("offset_rest_short/strobes.dat", record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > 0))
+    write_rest("offset_rest_short/rest.dat", search(lambda d: d > 3e-3)[:7])
+    with pytest.raises(WaveformError, match=f"7 trials from rest, {TRIALS} expected"):
+        post_sa_offset(CASES / "offset_rest_short")
+
+
+def test_garbled_rest_table_fails():
+    path = write_rest("offset_rest_garbled.dat", search(lambda d: d > 3e-3))
+    lines = path.read_text().split("\n")
+    lines[6] = lines[6].replace(" ", " x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(WaveformError, match="line 7"):
+        rest_of(path)
+
+
 def test_stuck_decision_fails():
-    path = write("offset_stuck.dat", record(ramp(-60, 60), lambda d: True))
+    path = write("offset_stuck.dat", record(ramp(-SPAN_MV, SPAN_MV), lambda d: True))
     with pytest.raises(WaveformError, match="never changes"):
         offset_of(path)
 
 
-@pytest.mark.parametrize("threshold_mv", [-59.5, 59.5])
+@pytest.mark.parametrize("threshold_mv", [-SPAN_MV + 0.5, SPAN_MV - 0.5])
 def test_change_at_either_bound_fails(threshold_mv):
-    path = write("offset_bound.dat", record(ramp(-60, 60), lambda d: d > threshold_mv * 1e-3))
+    path = write("offset_bound.dat", record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > threshold_mv * 1e-3))
     with pytest.raises(WaveformError, match="first or last"):
         offset_of(path)
 
 
 def test_several_changes_fail():
-    path = write("offset_dither.dat", record(ramp(-60, 60), lambda d: d > 0 or -6e-3 < d < -3e-3))
+    path = write("offset_dither.dat", record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > 0 or -6e-3 < d < -3e-3))
     with pytest.raises(WaveformError, match="changes 3 times"):
         offset_of(path)
 
 
-@pytest.mark.parametrize("differentials", [ramp(-60, 60), ramp(60, -60)])
+@pytest.mark.parametrize("differentials", [ramp(-SPAN_MV, SPAN_MV), ramp(SPAN_MV, -SPAN_MV)])
 def test_swapped_outputs_fail(differentials):
     path = write("offset_swapped.dat", record(differentials, lambda d: d > 5e-3, swap=True))
     with pytest.raises(WaveformError, match="swapped"):
@@ -112,28 +237,29 @@ def test_swapped_outputs_fail(differentials):
 
 
 def test_undecided_dout_fails():
-    rows = record(ramp(-60, 60), lambda d: d > 0)
+    rows = record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > 0)
     rows[:, 5] = SUPPLY / 2
     with pytest.raises(WaveformError, match="no decision"):
         offset_of(write("offset_undecided.dat", rows))
 
 
 def test_table_cut_inside_a_strobe_fails():
-    rows = record(ramp(-60, 60), lambda d: d > 0)
+    rows = record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > 0)
     cut = rows[rows[:, 0] < 40.6 * PERIOD]
     with pytest.raises(WaveformError, match="single sae pulse"):
         offset_of(write("offset_cut.dat", cut))
 
 
 def test_table_cut_between_strobes_fails_in_post():
-    rows = record(ramp(-60, 60), lambda d: d > 0)
+    rows = record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > 0)
     write("offset_short/strobes.dat", rows[rows[:, 0] <= 60 * PERIOD])
-    with pytest.raises(WaveformError, match="60 strobes, 81 expected"):
+    write_rest("offset_short/rest.dat", search(lambda d: d > 0.3e-3))
+    with pytest.raises(WaveformError, match=f"60 strobes, {STROBES} expected"):
         post_sa_offset(CASES / "offset_short")
 
 
 def test_table_cut_inside_a_line_fails():
-    rows = record(ramp(-60, 60), lambda d: d > 0)
+    rows = record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > 0)
     path = write("offset_torn.dat", rows)
     text = path.read_text()
     middle = text.index("\n", len(text) // 2) + 1
@@ -143,7 +269,7 @@ def test_table_cut_inside_a_line_fails():
 
 
 def test_garbled_table_fails():
-    path = write("offset_garbled.dat", record(ramp(-60, 60), lambda d: d > 0))
+    path = write("offset_garbled.dat", record(ramp(-SPAN_MV, SPAN_MV), lambda d: d > 0))
     lines = path.read_text().split("\n")
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines))
