@@ -1,6 +1,5 @@
 sense amplifier input offset, a strobed differential ramp and a search from rest
 .include spice/precharge.spice
-.include spice/write_driver.spice
 .include spice/sense_latch.spice
 .include spice/sense_output.spice
 .include spice/sense_amp.spice
@@ -11,15 +10,14 @@ sense amplifier input offset, a strobed differential ramp and a search from rest
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* the periphery of a data bitline, with the write driver off
 Xpre bl blb pre_b vdd precharge
-Xwrite bl blb vss vss vdd vss write_driver
 Xsa bl blb iso sae out outb vdd vss sense_amp
 Xlatch out outb dout vdd vss output_latch
 
-* a data bitline's array share (17.5 fF) and route (4 fF): 2 fF/um2 on (w + 0.15 um)^2
-XCbl bl vss sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
-XCblb blb vss sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+* a data bitline's array share (17.5 fF), route (4 fF) and idle write driver (0.64 fF at tt):
+* 22.2 fF, 2 fF/um2 over (w + 0.15 um)^2 in the kit's model
+XCbl bl vss sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
+XCblb blb vss sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 XCdout dout vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 * bitlines 50 mV below vdd, differential ramped from -100 to +100 mV over 101 strobes
