@@ -44,6 +44,10 @@ wrdata strobes.dat v(bl) v(blb) v(iso) v(sae) v(dout)
 
 * from rest: one strobe from the operating point at a fixed differential, first at the ramp's bounds,
 * then bisected between them to 0.39 mV. every trial is written for the post script to judge.
+* iso and sae stay up to the end of each trial, since a trial within a fraction of a millivolt of
+* the switching point can take more than the ramp's 1 ns of sae to resolve at ss and sf.
+alter @viso[pulse] = [ 0 $&supply 1.1n 0.2n 0.2n 10n 20n ]
+alter @vsae[pulse] = [ 0 $&supply 1.3n 0.2n 0.2n 10n 20n ]
 echo differential dout > rest.dat
 set low = -0.1
 set high = 0.1
@@ -52,7 +56,7 @@ foreach differential $low $high
   let level_b = supply - 0.05 - $differential / 2
   alter @vbl[pwl] = [ 0 $&level 1u $&level ]
   alter @vblb[pwl] = [ 0 $&level_b 1u $&level_b ]
-  tran 10p 3n
+  tran 10p 5n
   let decision = v(dout)[length(v(dout)) - 1]
   echo $differential $&decision >> rest.dat
 end
@@ -63,7 +67,7 @@ repeat 9
   let level_b = supply - 0.05 - $differential / 2
   alter @vbl[pwl] = [ 0 $&level 1u $&level ]
   alter @vblb[pwl] = [ 0 $&level_b 1u $&level_b ]
-  tran 10p 3n
+  tran 10p 5n
   let decision = v(dout)[length(v(dout)) - 1]
   echo $differential $&decision >> rest.dat
   if decision > supply / 2
