@@ -115,7 +115,7 @@ Offset bench on the column capacitor's load
    The offset bench loaded each bitline with 55 fF of MIM capacitor, the load of a data bitline that still carried the column capacitor. Without it a data bitline holds its 17.5 fF array share and a 4 fF route beside the periphery. Fix: the bench's capacitors are 3.18 um squares, 22.2 fF in the kit's model (2 fF/um2 over the drawn side plus 0.15 um), which also stand for the idle write driver (0.64 fF at tt). On the latch without the tail reset and over the same 60 samples at tt, the lighter load moved the ramp's sigma only from 7.04 to 7.13 mV. A write driver instance in the bench, tried first, changed every sample's draw, since the draws follow the netlist's order, and the sigma of 60 samples then read 8.59 mV, so a change of 1.5 mV in that figure can come from the draw alone.
 
 Strobe from rest undecided at sf
-   The first search from rest read each trial's dout 1.7 ns after sae rose, with sae held for 1 ns as on the ramp. At ss and sf (1.5 V, 0 C) a trial within a millivolt of the switching point left dout between 0.5 and 0.9 V, and the sample failed (2 of 2 samples at ss and sf, and 1 of 8 at sf with dout read 1 ns later). Fix: iso and sae stay up to the end of each 5 ns trial, and dout is read there. Every one of 8 samples at ss and at sf is then measured, and the 60 samples at tt are unchanged.
+   The first search from rest read each trial's dout 1.6 ns after sae rose, with sae held for 1 ns as on the ramp. At ss and sf (1.5 V, 0 C) a trial within a millivolt of the switching point left dout between 0.5 and 0.9 V, and the sample failed (2 of 2 samples at ss and sf, and 1 of 8 at sf with dout read 1 ns later). Fix: iso and sae stay up to the end of each 5 ns trial, and dout is read there. Every one of 8 samples at ss and at sf is then measured, and the 60 samples at tt are unchanged.
 
 Planted slip inside the mean-offset row
    After the fourth energy attempt the planted fault with XM6 at L = 0.36 um moved the mean offset of 60 samples at tt to +28.7 mV, inside the row's 30 mV (`signoff sim signoff/mekta.toml sa_offset --corner tt` on the patched tree of commit e501c94, 2026-12-25), and stayed in as a listed miss. Cause: the ramp measured the unbalanced pair from the recycled tail voltage, where its offset is smaller (first entry of this section). Fix: with the tail reset the slip moves the mean to +46.4 mV and the row fails. The second fault, XM6 at L = 0.38 um, moves it to +63.0 mV. The ramp and the search run from -100 to +100 mV, so every sample of both faults is measured (31.1 to 67.0 mV and 48.5 to 84.3 mV).
