@@ -112,7 +112,7 @@ First strobe decides from another tail voltage
    With XM5 of the sense pair drawn at L = 0.36 um (a trial of the planted fault, offset near -35 mV), 8 of 60 samples at tt gave no offset. The first strobe decided 1 at a differential of -59.7 mV, while the later strobes of the same sample switched near -42 mV. Cause: the tail floats while sae is low and charges up through the pair, so the first strobe starts from the operating point with the tail at 1.37 V, where every later strobe starts near 1.1 V after the previous decision, and the offset of an unbalanced pair depends on that voltage. In the macro the tail voltage at sae therefore followed the time since the last read. Fix: a pfet on iso (XM8, 0.42/0.18 um) holds the tail at vdd until iso rises, before every decision. The offset bench keeps its recycled ramp and adds a search from rest (single strobes from the operating point, bisected to 0.39 mV), and each sample's offset is the larger of the two in magnitude. With XM6 at L = 0.36 um, the ramp and the search from rest gave mean offsets of +28.0 and +44.7 mV over 60 samples at tt without the tail reset, 15.5 to 17.8 mV apart in every sample, and +46.3 and +46.1 mV with it, at most 1.5 mV apart (`signoff sim signoff/mekta.toml sa_offset --corner tt --samples 60 -j 2`, 2026-12-26, on the bench of commit e7b69b6, with the latch of commit ea47f7c for the figures without XM8). The reset costs sense time, since the tail now falls from vdd, and delays sae, since iso carries eight more gates. In the column bench the sense time (sae to out or outb at half rail) of the reads of 1 and 0 went from 0.165 and 0.172 ns to 0.188 and 0.186 ns at tt, and from 0.349 and 0.376 ns to 0.414 and 0.415 ns at ss. In the read bench the clock-to-sae delay grew by 27 ps at tt and 52 ps at ss, and access by 50 ps (now 2.53 to 2.63 ns) and 105 ps (now 4.80 to 5.00 ns). Read energy at tt grew by 62 fJ per read, from 1.98 to 2.04 pJ to 2.04 to 2.11 pJ against the 2 pJ limit, and 11 fJ of it is drawn on the replica column (below). Figures from ``signoff sim`` of the read and column benches at tt and ss, 2026-12-26, on the circuits of commit ea47f7c with and without XM8.
 
 Offset bench on the column capacitor's load
-   The offset bench loaded each bitline with 55 fF of MIM capacitor, the load of a data bitline that still carried the column capacitor. Without it a data bitline holds its 17.5 fF array share and a 4 fF route beside the periphery. Fix: the bench's capacitors are 3.18 um squares, 22.2 fF in the kit's model (2 fF/um2 over the drawn side plus 0.15 um), which also stand for the idle write driver (0.64 fF at tt). On the latch without the tail reset and over the same 60 samples at tt, the lighter load moved the ramp's sigma only from 7.04 to 7.13 mV. A write driver instance in the bench, tried first, changed every sample's draw, since the draws follow the netlist's order, and the sigma of 60 samples then read 8.59 mV, so a change of 1.5 mV in that figure can come from the draw alone. Runs as in the first entry of this section.
+   The offset bench loaded each bitline with 55 fF of MIM capacitor, the load of a data bitline that still carried the column capacitor. Without it a data bitline holds its 17.5 fF array share and a 4 fF route beside the periphery. Fix: the bench's capacitors are 3.18 um squares, 22.2 fF in the kit's model (2 fF/um2 over the drawn side plus 0.15 um), which also stand for the idle write driver (0.64 fF at tt). On the latch without the tail reset and over the same 60 samples at tt, the lighter load moved the ramp's sigma only from 7.04 to 7.13 mV (runs as in the first entry of this section). A write driver instance in the bench, tried first, changed every sample's draw, since the draws follow the netlist's order, and the ramp's sigma of the same 60 seeds then read 8.59 mV, so a change of 1.5 mV in that figure can come from the draw alone.
 
 Strobe from rest undecided at sf
    The first search from rest read each trial's dout 1.6 ns after sae rose, with sae held for 1 ns as on the ramp. At ss and sf (1.5 V, 0 C) a trial within a millivolt of the switching point left dout between 0.5 and 0.9 V, and the sample failed (2 of 2 samples at ss and sf, and 1 of 8 at sf with dout read 1 ns later). Fix: iso and sae stay up to the end of each 5 ns trial, and dout is read there. Every one of 8 samples at ss and at sf is then measured, and the 60 samples at tt are unchanged.
