@@ -9,9 +9,4 @@ XM4 snb sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XM5 sn snb tail vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.7 um2 pair sets the offset, light latch nodes
 XM6 snb sn tail vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xm5
 XM7 tail sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small tail keeps the nodes light
-
-* tail reset
-* the tail would otherwise float up through the pair, to a level set by the time since the last decision.
-* on the replica column iso is at vss, so xm8 stays on and feeds rbl through xm5 and xm1, about 2 uA once rbl is low.
-XM8 tail iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, l 0.18 against leakage while iso is high
 .ends
