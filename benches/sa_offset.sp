@@ -34,7 +34,7 @@ Rpre pre_drive pre_b 1k
 Riso iso_drive iso 1k
 Rsae sae_drive sae 1k
 
-.save v(bl) v(blb) v(iso) v(sae) v(dout)
+.save v(bl) v(blb) v(iso) v(sae) v(dout) v(out) v(outb)
 .control
 tran 10p 303n
 linearize
@@ -44,11 +44,12 @@ wrdata strobes.dat v(bl) v(blb) v(iso) v(sae) v(dout)
 
 * from rest: one strobe from the operating point at a fixed differential, first at the ramp's bounds,
 * then bisected between them to 0.39 mV. every trial is written for the post script to judge.
-* iso and sae stay up to the end of each trial, since a trial within a fraction of a millivolt of
-* the switching point can take more than the ramp's 1 ns of sae to resolve at ss and sf.
+* iso and sae stay up to the end of each trial, and the decision is read from out and outb there:
+* within a fraction of a millivolt of the switching point the latch can take more than the ramp's
+* 1 ns of sae to resolve at ss and sf, and while it does the output latch can sit between its states.
 alter @viso[pulse] = [ 0 $&supply 1.1n 0.2n 0.2n 10n 20n ]
 alter @vsae[pulse] = [ 0 $&supply 1.3n 0.2n 0.2n 10n 20n ]
-echo differential dout > rest.dat
+echo differential out outb > rest.dat
 set low = -0.1
 set high = 0.1
 foreach differential $low $high
@@ -57,8 +58,10 @@ foreach differential $low $high
   alter @vbl[pwl] = [ 0 $&level 1u $&level ]
   alter @vblb[pwl] = [ 0 $&level_b 1u $&level_b ]
   tran 10p 5n
-  let decision = v(dout)[length(v(dout)) - 1]
-  echo $differential $&decision >> rest.dat
+  let last = length(v(out)) - 1
+  let out_end = v(out)[last]
+  let outb_end = v(outb)[last]
+  echo $differential $&out_end $&outb_end >> rest.dat
 end
 repeat 9
   let middle = ($low + $high) / 2
@@ -68,9 +71,11 @@ repeat 9
   alter @vbl[pwl] = [ 0 $&level 1u $&level ]
   alter @vblb[pwl] = [ 0 $&level_b 1u $&level_b ]
   tran 10p 5n
-  let decision = v(dout)[length(v(dout)) - 1]
-  echo $differential $&decision >> rest.dat
-  if decision > supply / 2
+  let last = length(v(out)) - 1
+  let out_end = v(out)[last]
+  let outb_end = v(outb)[last]
+  echo $differential $&out_end $&outb_end >> rest.dat
+  if out_end > outb_end
     set high = $differential
   else
     set low = $differential

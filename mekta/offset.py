@@ -75,16 +75,18 @@ def switching_point(differentials, decisions):
 
 
 def rest_point(table, supply):
-    """Differential at which single strobes from rest turn from 0 to 1, halfway between the closest pair that brackets it."""
+    """Differential at which single strobes from rest turn from 0 to 1.
+
+    Halfway between the closest pair of trials that brackets it, or at the one trial that the latch
+    left unresolved, since a noiseless latch stays balanced for nanoseconds only that close to its
+    switching point. The decided trials must then fall on either side of it.
+    """
     differentials = table["differential"]
-    levels = table["dout"]
+    split = table["out"] - table["outb"]
     if len(differentials) < 3:
         raise WaveformError(f"{table.path}: {len(differentials)} trials from rest, at least 3 needed")
-    half = supply / 2
-    for differential, level in zip(differentials, levels):
-        if abs(level - half) < 0.25 * supply:
-            raise WaveformError(f"{table.path}: dout is {level:.3g} V after the strobe from rest at {differential * 1e3:.4g} mV, no decision")
-    decisions = levels > half
+    decided = np.abs(split) >= 0.5 * supply
+    decisions = split > 0
 
     # the first two trials are the bounds
     low, high = sorted(differentials[:2])
@@ -92,17 +94,27 @@ def rest_point(table, supply):
         raise WaveformError(f"{table.path}: the bounds of the search from rest are equal")
     if np.any(differentials < low) or np.any(differentials > high):
         raise WaveformError(f"{table.path}: a trial from rest lies outside the bounds {low * 1e3:.4g} to {high * 1e3:.4g} mV")
+    if not np.all(decided[:2]):
+        raise WaveformError(f"{table.path}: out - outb is {split[0]:.3g} and {split[1]:.3g} V at the bounds of the search from rest, no decision")
     at_low, at_high = decisions[differentials == low][0], decisions[differentials == high][0]
     if at_low == at_high:
         raise WaveformError(f"{table.path}: from rest the decision is {int(at_low)} at both {low * 1e3:.4g} and {high * 1e3:.4g} mV, so it never changes")
     if at_low:
         raise WaveformError(f"{table.path}: from rest the decision falls as bl - blb rises (out and outb swapped)")
+    if np.count_nonzero(~decided) > 1:
+        raise WaveformError(f"{table.path}: {np.count_nonzero(~decided)} strobes from rest left out - outb under half the supply, no decision")
 
-    ones = differentials[decisions]
-    zeros = differentials[~decisions]
+    ones = differentials[decided & decisions]
+    zeros = differentials[decided & ~decisions]
     below, above = zeros.max(), ones.min()
     if below > above:
         raise WaveformError(f"{table.path}: from rest a 0 at {below * 1e3:.4g} mV lies above a 1 at {above * 1e3:.4g} mV")
+    if not np.all(decided):
+        balanced = float(differentials[~decided][0])
+        if not below < balanced < above:
+            raise WaveformError(f"{table.path}: the strobe from rest at {balanced * 1e3:.4g} mV left no decision, "
+                                f"outside the bracket {below * 1e3:.4g} to {above * 1e3:.4g} mV")
+        return balanced
     if above - below > RESOLUTION * (1 + 1e-6):
         raise WaveformError(f"{table.path}: the search from rest ends {(above - below) * 1e3:.3g} mV wide, "
                             f"at most {RESOLUTION * 1e3:.3g} mV wanted")
@@ -124,7 +136,7 @@ def post_sa_offset(folder):
         raise WaveformError(f"{table.path}: {len(decisions)} strobes, {STROBES} expected")
     ramp = switching_point(differentials, decisions)
 
-    trials = read_table(Path(folder) / "rest.dat", ("differential", "dout"))
+    trials = read_table(Path(folder) / "rest.dat", ("differential", "out", "outb"))
     if len(trials.data) != TRIALS:
         raise WaveformError(f"{trials.path}: {len(trials.data)} trials from rest, {TRIALS} expected")
     rest = rest_point(trials, float(np.max(table["v(sae)"])))

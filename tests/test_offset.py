@@ -57,15 +57,26 @@ def ramp(start_mv, stop_mv, count=STROBES):
 
 
 def search(decide, low=-SPAN_MV * 1e-3, high=SPAN_MV * 1e-3, steps=TRIALS - 2, swap=False):
-    """Trials from rest as the bench's control block runs them: both bounds, then a bisection on dout."""
+    """Trials from rest as the bench's control block runs them: both bounds, then a bisection on out against outb.
+
+    decide may return None for a strobe that the latch leaves balanced, out and outb both near 0.88 V.
+    """
     rows = []
+
+    def trial(differential):
+        one = decide(differential)
+        if one is None:
+            rows.append([differential, 0.88, 0.88])
+            return False
+        one = one != swap
+        rows.append([differential, SUPPLY if one else 0.0, 0.0 if one else SUPPLY])
+        return one
+
     for differential in (low, high):
-        rows.append([differential, SUPPLY if decide(differential) != swap else 0.0])
+        trial(differential)
     for _ in range(steps):
         middle = (low + high) / 2
-        one = decide(middle) != swap
-        rows.append([middle, SUPPLY if one else 0.0])
-        if one:
+        if trial(middle):
             high = middle
         else:
             low = middle
@@ -75,7 +86,7 @@ def search(decide, low=-SPAN_MV * 1e-3, high=SPAN_MV * 1e-3, steps=TRIALS - 2, s
 def write_rest(name, rows):
     path = CASES / name
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["differential dout"] + [f"{row[0]:.6g} {row[1]:.6g}" for row in rows]
+    lines = ["differential out outb"] + [" ".join(f"{value:.6g}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -164,7 +175,7 @@ def test_rest_search_with_swapped_outputs_fails():
 
 def test_rest_search_with_a_one_below_a_zero_fails():
     rows = search(lambda d: d > 5e-3)
-    rows = np.vstack([rows, [[-20e-3, SUPPLY]]])
+    rows = np.vstack([rows, [[-20e-3, SUPPLY, 0.0]]])
     with pytest.raises(WaveformError, match="lies above"):
         rest_of(write_rest("offset_rest_disorder.dat", rows))
 
@@ -181,11 +192,43 @@ def test_rest_trial_outside_the_bounds_fails():
         rest_of(write_rest("offset_rest_outside.dat", rows))
 
 
-def test_undecided_trial_from_rest_fails():
+def balanced_at(point, threshold=None):
+    """A latch that switches at threshold and is left balanced by a strobe at exactly point."""
+    threshold = point if threshold is None else threshold
+    return lambda d: None if abs(d - point) < 1e-9 else d > threshold
+
+
+def test_balanced_trial_from_rest_is_the_switching_point():
+    rows = search(balanced_at(2.34375e-3))
+    assert rest_of(write_rest("offset_rest_balanced.dat", rows)) == pytest.approx(2.34375, abs=1e-6)
+
+
+@pytest.mark.parametrize("point", [-0.1, 0.1])
+def test_balanced_bound_fails(point):
+    rows = search(balanced_at(point, threshold=0.0))
+    with pytest.raises(WaveformError, match="at the bounds of the search from rest, no decision"):
+        rest_of(write_rest("offset_rest_balanced_bound.dat", rows))
+
+
+def test_two_balanced_trials_fail():
     rows = search(lambda d: d > 5e-3)
-    rows[4, 1] = SUPPLY / 2 + 0.1
-    with pytest.raises(WaveformError, match="no decision"):
+    rows[4, 1:] = rows[6, 1:] = 0.9, 0.8
+    with pytest.raises(WaveformError, match="2 strobes from rest left out - outb under half the supply"):
+        rest_of(write_rest("offset_rest_two_balanced.dat", rows))
+
+
+@pytest.mark.parametrize("out, outb", [(1.2, 0.5), (0.5, 1.2), (0.9, 0.9)])
+def test_balanced_trial_away_from_the_switching_point_fails(out, outb):
+    rows = search(lambda d: d > 5e-3)
+    rows[2, 1:] = out, outb
+    with pytest.raises(WaveformError, match="left no decision, outside the bracket"):
         rest_of(write_rest("offset_rest_undecided.dat", rows))
+
+
+def test_rest_trial_half_resolved_but_apart_counts():
+    rows = search(lambda d: d > 5e-3)
+    rows[-1, 1:] = (1.6, 0.5) if rows[-1, 1] > rows[-1, 2] else (0.5, 1.6)
+    assert rest_of(write_rest("offset_rest_apart.dat", rows)) == pytest.approx(5, abs=0.25)
 
 
 def test_missing_rest_table_fails_in_post():
