@@ -108,20 +108,20 @@ Read energy at the crossings
 Sense-amplifier offset bench
 ----------------------------
 
-First strobe decides from another tail voltage
-   With XM5 of the sense pair drawn at L = 0.36 um (a trial of the planted fault, offset near -35 mV), 8 of 60 samples at tt gave no offset. The first strobe decided 1 at a differential of -59.7 mV, while the later strobes of the same sample switched near -42 mV. Cause: the tail floats while sae is low and charges up through the pair, so the first strobe starts from the operating point with the tail at 1.37 V, where every later strobe starts near 1.1 V after the previous decision, and the offset of an unbalanced pair depends on that voltage. In the macro the tail voltage at sae therefore followed the time since the last read. Fix: a pfet on iso (XM8, 0.42/0.18 um) holds the tail at vdd until iso rises, before every decision. The offset bench keeps its recycled ramp and adds a search from rest (single strobes from the operating point, bisected to 0.39 mV), and each sample's offset is the larger of the two in magnitude. With XM6 at L = 0.36 um, the ramp and the search from rest gave mean offsets of +28.0 and +44.7 mV over 60 samples at tt without the tail reset, 15.5 to 17.8 mV apart in every sample, and +46.3 and +46.1 mV with it, at most 1.5 mV apart (`signoff sim signoff/mekta.toml sa_offset --corner tt --samples 60 -j 2`, 2026-12-26, on the bench of commit e7b69b6, with the latch of commit ea47f7c for the figures without XM8). The reset costs sense time, since the tail now falls from vdd, and delays sae, since iso carries eight more gates. In the column bench the sense time (sae to out or outb at half rail) of the reads of 1 and 0 went from 0.165 and 0.172 ns to 0.188 and 0.186 ns at tt, and from 0.349 and 0.376 ns to 0.414 and 0.415 ns at ss. In the read bench the clock-to-sae delay grew by 27 ps at tt and 52 ps at ss, and access by 50 ps (now 2.53 to 2.63 ns) and 105 ps (now 4.80 to 5.00 ns). Read energy at tt grew by 62 fJ per read, from 1.98 to 2.04 pJ to 2.04 to 2.11 pJ against the 2 pJ limit, and 11 fJ of it is drawn on the replica column (below). Figures from ``signoff sim`` of the read and column benches at tt and ss, 2026-12-26, on the circuits of commit ea47f7c with and without XM8.
+First strobe decides from another tail voltage (open)
+   With XM5 of the sense pair drawn at L = 0.36 um (a trial of the planted fault, offset near -35 mV), 8 of 60 samples at tt gave no offset. The first strobe decided 1 at a differential of -59.7 mV, while the later strobes of the same sample switched near -42 mV. Cause: the tail floats while sae is low and charges up through the pair, so the first strobe starts from the operating point with the tail at 1.37 V, where every later strobe starts near 1.1 V after the previous decision, and the offset of an unbalanced pair depends on that voltage. In the macro the tail voltage at sae therefore follows the time since the last read. Fix in the bench: the ramp stays, a search from rest is added (single strobes from the operating point, bisected to 0.39 mV), and each sample's offset is the larger of the two in magnitude, so the judged figure covers the first read after idle. Over 60 samples at tt the two lie within 1.4 mV of each other (means -0.73 and -0.70 mV). At ss and sf (1.5 V, 0 C, 8 samples) the ramp reads 2.3 to 5.0 mV and 4.3 to 8.2 mV above the search from rest, and with XM6 at L = 0.36 um at tt the means are +28.0 and +44.7 mV, 15.5 to 17.8 mV apart in every sample. The latch itself still depends on the idle time, since a reset of the tail inside it failed on the replica column (Tail reset on the replica column). Runs: ``signoff sim signoff/mekta.toml sa_offset --corner tt --samples 60 -j 2``, and ``--corner ss`` and ``--corner sf`` with ``--samples 8``, 2026-12-26, on commit 6c90a7e and its patched trees.
 
 Offset bench on the column capacitor's load
-   The offset bench loaded each bitline with 55 fF of MIM capacitor, the load of a data bitline that still carried the column capacitor. Without it a data bitline holds its 17.5 fF array share and a 4 fF route beside the periphery. Fix: the bench's capacitors are 3.18 um squares, 22.2 fF in the kit's model (2 fF/um2 over the drawn side plus 0.15 um), which also stand for the idle write driver (0.64 fF at tt). On the latch without the tail reset and over the same 60 samples at tt, the lighter load moved the ramp's sigma only from 7.04 to 7.13 mV (runs as in the first entry of this section). A write driver instance in the bench, tried first, changed every sample's draw, since the draws follow the netlist's order, and the ramp's sigma of the same 60 seeds then read 8.59 mV, so a change of 1.5 mV in that figure can come from the draw alone.
+   The offset bench loaded each bitline with 55 fF of MIM capacitor, the load of a data bitline that still carried the column capacitor. Without it a data bitline holds its 17.5 fF array share and a 4 fF route beside the periphery. Fix: the bench's capacitors are 3.18 um squares, 22.2 fF in the kit's model (2 fF/um2 over the drawn side plus 0.15 um), which also stand for the idle write driver (0.64 fF at tt). Over the same 60 samples at tt the lighter load moved the ramp's sigma only from 7.04 to 7.13 mV. A write driver instance in the bench, tried first, changed every sample's draw, since the draws follow the netlist's order, and the ramp's sigma of the same 60 seeds then read 8.59 mV, so a change of 1.5 mV in that figure can come from the draw alone.
 
-Strobe from rest undecided at sf
-   The first search from rest read each trial's dout 1.6 ns after sae rose, with sae held for 1 ns as on the ramp. At ss and sf (1.5 V, 0 C) a trial within a millivolt of the switching point left dout between 0.5 and 0.9 V, and the sample failed (2 of 2 samples at ss and sf, and 1 of 8 at sf with dout read 1 ns later). Fix: iso and sae stay up to the end of each 5 ns trial, and dout is read there. Every one of 8 samples at ss and at sf is then measured, and the 60 samples at tt are unchanged.
+Strobe from rest undecided at ss and sf
+   The first search from rest read dout 1.6 ns after sae rose, with sae held for 1 ns as on the ramp, and at ss and sf a strobe within a millivolt of the switching point left dout between 0.5 and 0.9 V (2 of 2 samples). With iso and sae held to the end of a 5 ns strobe, one sample of 8 at ss still left dout at 0.70 V, with out and outb 0.97 V apart, and one at sf left out and outb 22 mV apart after 3.5 ns of sae: that strobe fell so close to the switching point that the noiseless latch stayed balanced. Fix: iso and sae stay up to the end of each 5 ns strobe from rest, the decision is read from out against outb there, and a strobe that leaves them less than half the supply apart is taken as the switching point when the decided strobes below it are all 0 and those above all 1. Every one of 8 samples at ss and at sf is then measured.
 
 Planted slip inside the mean-offset row
-   After the fourth energy attempt the planted fault with XM6 at L = 0.36 um moved the mean offset of 60 samples at tt to +28.7 mV, inside the row's 30 mV (`signoff sim signoff/mekta.toml sa_offset --corner tt` on the patched tree of commit e501c94, 2026-12-25), and stayed in as a listed miss. Cause: the ramp measured the unbalanced pair from the recycled tail voltage, where its offset is smaller (first entry of this section). Fix: with the tail reset the slip moves the mean to +46.4 mV and the row fails. The second fault, XM6 at L = 0.38 um, moves it to +63.0 mV. The ramp and the search run from -100 to +100 mV, so every sample of both faults is measured (31.1 to 67.0 mV and 48.5 to 84.3 mV; runs as in the first entry of this section, on the patched trees).
+   After the fourth energy attempt the planted fault with XM6 at L = 0.36 um moved the mean offset of 60 samples at tt to +28.7 mV, inside the row's 30 mV (`signoff sim signoff/mekta.toml sa_offset --corner tt` on the patched tree of commit e501c94, 2026-12-25), and stayed in as a listed miss. Cause: the ramp measured the unbalanced pair only from the recycled tail voltage, where its offset is smaller (first entry of this section). Fix: the search from rest. The slip now moves the mean to +44.7 mV and the row fails, and the second fault, XM6 at L = 0.38 um, moves it to +61.0 mV (ramp alone +28.0 and +38.5 mV). The ramp and the search run from -100 to +100 mV, so every sample of both faults is measured (30.7 to 64.6 mV and 47.1 to 80.7 mV). Runs as in the first entry of this section.
 
-Tail reset conducting on the replica column (open)
-   The replica column carries a sense_latch with iso and sae at vss and blb at vdd, so its XM8 is always on and holds the tail at vdd. XM5, whose gate sits on snb at vdd, then passes current from the tail to sn, and XM1 passes it on to rbl once rbl falls below about 1.1 V: 0.5 uA with rbl at 1 V, 1.6 uA at 0.7 V and 2.2 uA at 0 V (dc sweep at tt). It flows while rbl is low, until rbl is restored after the clock fall, and costs 11 fJ per read at tt (read bench with and without XM8 on the replica column). Access moved by less than 1 ps and the differential by less than 0.1 mV. Two resets that draw nothing there were tried and are worse. A pfet from sn to the tail gave a systematic offset near -52 mV (9 samples), and separate tails for the two halves, each reset from its own node, left 8 of 12 samples beyond a ramp of plus or minus 60 mV. A load on the replica column without XM8 would remove the current.
+Tail reset on the replica column (open)
+   A pfet on iso (0.42/0.18 um) from vdd to the tail held the tail at vdd before every decision. The ramp and the search from rest then agreed within 1.5 mV at tt with XM6 at L = 0.36 um (means +46.3 and +46.1 mV over 60 samples) and within 2.3 mV on clean samples at ss and sf. It cost sense time and delayed sae through the eight gates that it added to iso: the column bench's sense time of the reads of 1 and 0 went from 0.165 and 0.172 ns to 0.188 and 0.186 ns at tt and from 0.349 and 0.376 ns to 0.414 and 0.415 ns at ss, and in the read bench access grew by 50 ps at tt and 105 ps at ss and read energy at tt by 62 fJ, from 1.98 to 2.04 pJ to 2.04 to 2.11 pJ. On the replica column, whose sense_latch has iso and sae at vss and blb at vdd, the pfet is always on, and XM5, with its gate on snb at vdd, passes its current to sn and XM1 on to rbl once rbl falls below about 1.1 V (0.5 uA at 1 V, 1.6 uA at 0.7 V and 2.2 uA at 0 V in a dc sweep at tt). At tt it cost 11 fJ of the 62 fJ. At fs (1.95 V, 85 C) it recharged rbl from 0.52 to 1.14 V in the 5 ns after rwl had closed, the trip cleared, and a second rwl, iso and sae pulse followed in the same clock-high phase, with the supply drawing 167 uA against 1.3 uA without the pfet (transistor read of the model bench, ``signoff sim signoff/mekta.toml model --corner fs``). The reset was removed. Resets that draw nothing on the replica column were worse: a pfet from sn to the tail gave a systematic offset near -52 mV (9 samples), a pfet from bl to the tail left the ramp and the search from rest 3.6 mV apart on average (12 samples), and separate tails for the two halves, each reset from its own node, left 8 of 12 samples beyond a ramp of plus or minus 60 mV. A defined tail state needs the replica column to carry a load without the reset. Figures from ``signoff sim`` of the read, column and model benches at tt, ss and fs, 2026-12-26, on the circuits of commit ea47f7c with and without the pfet.
 
 Self-test controller
 --------------------
