@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R15
      - The sa_offset row is the sigma of 60 samples about their mean, so a slip that adds a fixed offset leaves it near 6.9 mV and a fault aimed at it is never caught.
      - high
-     - Project row sa_offset_mean on the mean of the same 60 samples, within plus or minus 30 mV, the share that the read budget's needed differential leaves inside its 110 mV aim with the offset sigma at its limit. The planted faults draw one device of the sense pair at L = 0.36 um and at L = 0.38 um. Since the output stage lost its gating, the first moves the mean by only +28.7 mV and is listed as a miss in signoff/pending.
+     - Project row sa_offset_mean on the mean of the same 60 samples, within plus or minus 30 mV, the share that the read budget's needed differential leaves inside its 110 mV aim with the offset sigma at its limit. The planted faults draw one device of the sense pair at L = 0.36 um and at L = 0.38 um. Since the offset bench also searches from rest and judges the worse of that and its ramp (R24), both move the mean beyond the row (+46.5 and +63.5 mV, 60 samples at tt, 2026-12-26, commit 048e7bd with the 2.0/0.3 um pair).
      - Project row sa_offset_mean and its faults sense_pair_length and sense_pair_length_038 in the sign-off run.
    * - R16
      - The array's schematic held the 17 bitline and rbl MIM capacitors, so a drawn array of cells alone would fail LVS.
@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R24
      - The offset bench strobed the latch every 3 ns, so every strobe but the first started with the tail near 1.1 V left by the previous decision, while a read after idle starts from rest with the tail near 1.37 V at tt. The decision point of an unbalanced pair moved from about -42 mV to -59.7 mV between the two.
      - medium
-     - The sense latch holds its tail at vdd through a pfet on iso while iso is low, so every decision starts from the same state. The offset bench reports for each sample the worse of the recycled ramp and a search from rest.
+     - The offset bench reports for each sample the worse of the recycled ramp and a search from rest, a bisection of single strobes that each start from the operating point, and both offset rows judge that figure. A pfet on iso that held the tail at vdd before every decision was tried and dropped: on the replica column, where iso and sae sit at vss, its current reached rbl through the pair and the isolation device, refilled rbl after rwl closed and fired a second access at fs, and it cost 62 fJ a read at tt (Design failures, Sense-amplifier offset bench). The latch itself still depends on its last decision by 2 to 8 mV at ss and sf, which the search from rest covers.
      - Rows sa_offset and sa_offset_mean (sa_offset bench); faults sense_pair_length and sense_pair_length_038; ``tests/test_offset.py``.
    * - R25
      - Standby leakage was 3.08 uA at ff, 1.95 V, 85 C, almost all from L = 0.15 um pfets wider than about 0.6 um that sit off in standby (a 2/0.15 um pfet leaks 91 nA there, 2/0.18 um 1.1 nA). The 16 wordline-driver pfets alone gave about 1.46 uA.
