@@ -35,6 +35,8 @@ JOBS = int(os.environ.get("YIELD_JOBS", "2"))
 
 BITS = 128
 LEVEL = 0.95
+# the share of its own peak at which a line counts as fully on
+NEAR_PEAK = 0.95
 AIM_SIGMA = 6.0
 # the whole-macro read bench's step
 READ_STEP_NS = 0.02
@@ -235,6 +237,14 @@ WINDOW_NETS = ["clk", "xmacro.pre_b", "xmacro.wl_en", "xmacro.rwl", "xmacro.wl0"
 WINDOW_WORD = 0
 
 
+def peak(time, wave, after):
+    """The highest level of a line after a time."""
+    inside = time >= after
+    if not inside.any():
+        raise WaveformError(f"no samples after {after:.4g} s")
+    return float(np.max(wave[inside]))
+
+
 def window_events(table, vdd):
     """Times of the nominal read: the clock edge, pre_b, rwl and the wordline at 0.65 vdd, the trip, iso and sae."""
     time = table.scale
@@ -245,11 +255,12 @@ def window_events(table, vdd):
     events["wl_en_on"] = first_crossing(time, table["xmacro.wl_en"], vdd / 2, "rise", clock, "wl_en")
     events["rwl_on"] = first_crossing(time, rwl, 0.65 * vdd, "rise", clock, "rwl")
     events["wl_on"] = first_crossing(time, wordline, 0.65 * vdd, "rise", clock, "wl0")
-    events["wl_full"] = first_crossing(time, wordline, 0.95 * vdd, "rise", clock, "wl0")
+    # at 1.5 V the trip can end the wordline before it reaches the rail, so "full" is near its own peak
+    events["wl_full"] = first_crossing(time, wordline, NEAR_PEAK * peak(time, wordline, clock), "rise", clock, "wl0")
     events["trip"] = first_crossing(time, trip, vdd / 2, "rise", events["rwl_on"], "trip")
-    events["wl_fall"] = first_crossing(time, wordline, 0.95 * vdd, "fall", events["wl_full"], "wl0")
+    events["wl_fall"] = first_crossing(time, wordline, NEAR_PEAK * peak(time, wordline, clock), "fall", events["wl_full"], "wl0")
     events["wl_close"] = first_crossing(time, wordline, 0.65 * vdd, "fall", events["wl_on"], "wl0")
-    events["rwl_fall"] = first_crossing(time, rwl, 0.95 * vdd, "fall", events["rwl_on"], "rwl")
+    events["rwl_fall"] = first_crossing(time, rwl, NEAR_PEAK * peak(time, rwl, clock), "fall", events["rwl_on"], "rwl")
     events["wl_en_off"] = first_crossing(time, table["xmacro.wl_en"], vdd / 2, "fall", events["trip"], "wl_en")
     events["iso"] = first_crossing(time, table["xmacro.iso"], vdd / 2, "rise", events["wl_on"], "iso")
     events["sae"] = first_crossing(time, table["xmacro.sae"], vdd / 2, "rise", events["iso"], "sae")
@@ -415,15 +426,16 @@ def cell_deck(folder, window, events, count):
 
 def cell_figures(table, count, vdd):
     """Each column's differential at sae, in the direction its cell pulls, and its rate while the wordline is
-    above 0.95 vdd, over at most the last 0.2 ns before it falls. A cell that ends flipped is counted; one near
+    above 0.95 of its peak, over at most the last 0.2 ns before it falls. A cell that ends flipped is counted; one near
     mid-rail fails the run."""
     time = table.scale
     sense = first_crossing(time, table["v(xcolumn0.sae)"], vdd / 2, "rise", name="sae")
-    full = first_crossing(time, table["v(xcolumn0.wl)"], 0.95 * vdd, "rise", name="wordline")
-    fall = first_crossing(time, table["v(xcolumn0.wl)"], 0.95 * vdd, "fall", full, "wordline")
+    top = NEAR_PEAK * peak(time, table["v(xcolumn0.wl)"], time[0])
+    full = first_crossing(time, table["v(xcolumn0.wl)"], top, "rise", name="wordline")
+    fall = first_crossing(time, table["v(xcolumn0.wl)"], top, "fall", full, "wordline")
     before = max(full, fall - 0.2 * NS)
     if fall - before < 0.05 * NS:
-        raise WaveformError(f"{table.path}: the wordline is above 0.95 vdd for {(fall - full) / NS:.3f} ns, too short for its rate")
+        raise WaveformError(f"{table.path}: the wordline is near its peak for {(fall - full) / NS:.3f} ns, too short for its rate")
     differentials, slopes, flipped = [], [], 0
     for index in range(count):
         stored = index % 2

@@ -456,3 +456,12 @@ def test_decoder_deck_loads_wl0_with_its_word(tmp_path):
     # word 0 of the checkerboard is 0x55: bit 0 holds 1, bit 1 holds 0
     assert ".ic v(xdecoder1.xcell0.qb)=0 v(xdecoder1.xcell0.q)={vdd}" in deck
     assert ".ic v(xdecoder1.xcell1.q)=0 v(xdecoder1.xcell1.qb)={vdd}" in deck
+
+
+def test_peak_after_a_time():
+    time = np.linspace(0, 4e-9, 401)
+    wave = 1.2 * np.exp(-((time - 2e-9) / 0.5e-9) ** 2) + 0.3 * (time > 3.5e-9)
+    assert yieldest.peak(time, wave, 0.0) == pytest.approx(1.2, rel=1e-3)
+    assert yieldest.peak(time, wave, 3.6e-9) == pytest.approx(0.3, abs=0.01)
+    with pytest.raises(WaveformError):
+        yieldest.peak(time, wave, 5e-9)
