@@ -5,7 +5,7 @@ The five corners of the specification pair slow devices with low supply and cold
 
 Every row is held to its limit at each crossing. Some rows bind only at one point of the ranges (read_snm, write_trip and write_at_speed at 1.5 V, read_energy and pattern_tt at tt), and a figure outside such a limit at a crossing is listed apart, as a finding. The whole-macro benches simulate the extracted array, and the blocks are schematics with estimated wire loads.
 
-This file is written by crossings/run.py (``make crossings``). The run started on 2026-12-25 22:03 on commit 26e2baf, with 6 ngspice runs at a time, and took 14 minutes of wall time.
+This file is written by crossings/run.py (``make crossings``). The run started on 2026-12-26 10:36 on commit b1674b0, with 3 ngspice runs at a time, and took 43 minutes of wall time.
 
 Crossing points
 ---------------
@@ -71,153 +71,153 @@ The bitcell rows draw 2 samples of 100 cells each and the offset rows 8 samples,
      - Exit
    * - ss_1v95_0c
      - snm write_trip
-     - 2026-12-25 22:16
-     - 30
-     - 0
-   * - ss_1v95_0c
-     - pattern
-     - 2026-12-25 22:03
-     - 771
-     - 0
-   * - ss_1v95_0c
-     - column control write_clock
-     - 2026-12-25 22:10
-     - 33
-     - 0
-   * - ss_1v95_0c
-     - read
-     - 2026-12-25 22:03
-     - 406
-     - 1
-   * - ss_1v95_0c
-     - sa_offset
-     - 2026-12-25 22:13
-     - 27
-     - 0
-   * - ff_1v5_85c
-     - snm write_trip
-     - 2026-12-25 22:16
-     - 28
-     - 0
-   * - ff_1v5_85c
-     - pattern
-     - 2026-12-25 22:03
-     - 758
-     - 0
-   * - ff_1v5_85c
-     - column control write_clock
-     - 2026-12-25 22:10
-     - 31
-     - 0
-   * - ff_1v5_85c
-     - read
-     - 2026-12-25 22:03
-     - 392
-     - 0
-   * - ff_1v5_85c
-     - sa_offset
-     - 2026-12-25 22:14
-     - 27
-     - 0
-   * - ss_1v5_85c
-     - snm write_trip
-     - 2026-12-25 22:16
-     - 27
-     - 0
-   * - ss_1v5_85c
-     - column control write_clock
-     - 2026-12-25 22:11
-     - 31
-     - 0
-   * - ss_1v5_85c
-     - read
-     - 2026-12-25 22:03
-     - 413
-     - 0
-   * - ss_1v5_85c
-     - sa_offset
-     - 2026-12-25 22:14
-     - 28
-     - 0
-   * - sf_1v95_85c
-     - snm write_trip
-     - 2026-12-25 22:16
-     - 30
-     - 0
-   * - sf_1v95_85c
-     - column control write_clock
-     - 2026-12-25 22:11
-     - 31
-     - 0
-   * - sf_1v95_85c
-     - read
-     - 2026-12-25 22:03
-     - 386
-     - 1
-   * - sf_1v95_85c
-     - sa_offset
-     - 2026-12-25 22:15
-     - 27
-     - 0
-   * - fs_1v5_0c
-     - snm write_trip
-     - 2026-12-25 22:16
-     - 27
-     - 0
-   * - fs_1v5_0c
-     - column control write_clock
-     - 2026-12-25 22:12
-     - 31
-     - 0
-   * - fs_1v5_0c
-     - read
-     - 2026-12-25 22:09
-     - 388
-     - 0
-   * - fs_1v5_0c
-     - sa_offset
-     - 2026-12-25 22:15
-     - 27
-     - 0
-   * - ff_cap_high
-     - snm write_trip
-     - 2026-12-25 22:16
-     - 30
-     - 0
-   * - ff_cap_high
-     - column control write_clock
-     - 2026-12-25 22:12
-     - 31
-     - 0
-   * - ff_cap_high
-     - read
-     - 2026-12-25 22:09
-     - 392
-     - 1
-   * - ff_cap_high
-     - sa_offset
-     - 2026-12-25 22:15
-     - 27
-     - 0
-   * - ss_cap_low
-     - snm write_trip
-     - 2026-12-25 22:16
-     - 28
-     - 0
-   * - ss_cap_low
-     - column control write_clock
-     - 2026-12-25 22:13
+     - 2026-12-26 11:17
      - 32
      - 0
+   * - ss_1v95_0c
+     - pattern
+     - 2026-12-26 10:36
+     - 1323
+     - 0
+   * - ss_1v95_0c
+     - column control write_clock
+     - 2026-12-26 11:09
+     - 41
+     - 0
+   * - ss_1v95_0c
+     - read
+     - 2026-12-26 10:36
+     - 766
+     - 1
+   * - ss_1v95_0c
+     - sa_offset
+     - 2026-12-26 11:13
+     - 45
+     - 0
+   * - ff_1v5_85c
+     - snm write_trip
+     - 2026-12-26 11:18
+     - 29
+     - 0
+   * - ff_1v5_85c
+     - pattern
+     - 2026-12-26 10:36
+     - 1281
+     - 0
+   * - ff_1v5_85c
+     - column control write_clock
+     - 2026-12-26 11:09
+     - 37
+     - 0
+   * - ff_1v5_85c
+     - read
+     - 2026-12-26 10:49
+     - 635
+     - 0
+   * - ff_1v5_85c
+     - sa_offset
+     - 2026-12-26 11:14
+     - 50
+     - 0
+   * - ss_1v5_85c
+     - snm write_trip
+     - 2026-12-26 11:18
+     - 29
+     - 0
+   * - ss_1v5_85c
+     - column control write_clock
+     - 2026-12-26 11:10
+     - 37
+     - 0
+   * - ss_1v5_85c
+     - read
+     - 2026-12-26 10:58
+     - 623
+     - 0
+   * - ss_1v5_85c
+     - sa_offset
+     - 2026-12-26 11:15
+     - 52
+     - 0
+   * - sf_1v95_85c
+     - snm write_trip
+     - 2026-12-26 11:18
+     - 32
+     - 0
+   * - sf_1v95_85c
+     - column control write_clock
+     - 2026-12-26 11:11
+     - 35
+     - 0
+   * - sf_1v95_85c
+     - read
+     - 2026-12-26 10:58
+     - 572
+     - 1
+   * - sf_1v95_85c
+     - sa_offset
+     - 2026-12-26 11:15
+     - 49
+     - 0
+   * - fs_1v5_0c
+     - snm write_trip
+     - 2026-12-26 11:18
+     - 29
+     - 0
+   * - fs_1v5_0c
+     - column control write_clock
+     - 2026-12-26 11:11
+     - 35
+     - 0
+   * - fs_1v5_0c
+     - read
+     - 2026-12-26 11:00
+     - 540
+     - 0
+   * - fs_1v5_0c
+     - sa_offset
+     - 2026-12-26 11:16
+     - 48
+     - 0
+   * - ff_cap_high
+     - snm write_trip
+     - 2026-12-26 11:18
+     - 31
+     - 0
+   * - ff_cap_high
+     - column control write_clock
+     - 2026-12-26 11:12
+     - 38
+     - 0
+   * - ff_cap_high
+     - read
+     - 2026-12-26 11:08
+     - 571
+     - 1
+   * - ff_cap_high
+     - sa_offset
+     - 2026-12-26 11:17
+     - 40
+     - 0
+   * - ss_cap_low
+     - snm write_trip
+     - 2026-12-26 11:19
+     - 30
+     - 0
+   * - ss_cap_low
+     - column control write_clock
+     - 2026-12-26 11:12
+     - 40
+     - 0
    * - ss_cap_low
      - read
-     - 2026-12-25 22:09
-     - 378
+     - 2026-12-26 11:08
+     - 560
      - 0
    * - ss_cap_low
      - sa_offset
-     - 2026-12-25 22:15
-     - 28
+     - 2026-12-26 11:17
+     - 41
      - 0
 
 Results
@@ -273,7 +273,7 @@ Results
      - write_clock_close
      - write_clock
      - at most 0.9
-     - 0.45883 ns
+     - 0.4486 ns
      - met on the schematic
    * - ss_1v95_0c
      - control_sequence
@@ -291,19 +291,19 @@ Results
      - access
      - read
      - at most 6
-     - 2.4693 (2.3613 to 2.4693) ns
+     - 2.4755 (2.3569 to 2.4755) ns
      - met on the schematic
    * - ss_1v95_0c
      - differential
      - read
      - at least 90, at most 350
-     - 239.66 (234.03 to 239.66) mV
+     - 324.46 (314.62 to 324.46) mV
      - met on the schematic
    * - ss_1v95_0c
      - read_energy
      - read
      - at most 2
-     - 2.3046 (2.2281 to 2.3046) pJ
+     - 2.3173 (2.2406 to 2.3173) pJ
      - missed on the schematic
    * - ss_1v95_0c
      - read_order
@@ -315,13 +315,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 7.094 mV
+     - 5.2916 mV
      - met on the schematic
    * - ss_1v95_0c
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - -0.5677 mV
+     - 0.5859 mV
      - met on the schematic
    * - ff_1v5_85c
      - read_snm
@@ -363,7 +363,7 @@ Results
      - write_clock_close
      - write_clock
      - at most 0.9
-     - 0.53239 ns
+     - 0.53276 ns
      - met on the schematic
    * - ff_1v5_85c
      - control_sequence
@@ -381,19 +381,19 @@ Results
      - access
      - read
      - at most 6
-     - 2.809 (2.7013 to 2.809) ns
+     - 2.881 (2.7792 to 2.881) ns
      - met on the schematic
    * - ff_1v5_85c
      - differential
      - read
      - at least 90, at most 350
-     - 195.96 (195.96 to 200.44) mV
+     - 247.62 (240.58 to 247.62) mV
      - met on the schematic
    * - ff_1v5_85c
      - read_energy
      - read
      - at most 2
-     - 1.3988 (1.3543 to 1.3988) pJ
+     - 1.3803 (1.3352 to 1.3803) pJ
      - met on the schematic
    * - ff_1v5_85c
      - read_order
@@ -405,13 +405,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 6.5196 mV
+     - 4.6834 mV
      - met on the schematic
    * - ff_1v5_85c
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - -0.73737 mV
+     - 0.45139 mV
      - met on the schematic
    * - ss_1v5_85c
      - read_snm
@@ -441,7 +441,7 @@ Results
      - write_clock_close
      - write_clock
      - at most 0.9
-     - 0.76659 ns
+     - 0.76695 ns
      - met on the schematic
    * - ss_1v5_85c
      - control_sequence
@@ -459,19 +459,19 @@ Results
      - access
      - read
      - at most 6
-     - 4.3323 (4.1122 to 4.3323) ns
+     - 4.4023 (4.1778 to 4.4023) ns
      - met on the schematic
    * - ss_1v5_85c
      - differential
      - read
      - at least 90, at most 350
-     - 196.33 (196.33 to 200.32) mV
+     - 261.45 (254.28 to 261.45) mV
      - met on the schematic
    * - ss_1v5_85c
      - read_energy
      - read
      - at most 2
-     - 1.3723 (1.3323 to 1.3723) pJ
+     - 1.3746 (1.335 to 1.3746) pJ
      - met on the schematic
    * - ss_1v5_85c
      - read_order
@@ -483,13 +483,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 7.1355 mV
+     - 4.5368 mV
      - met on the schematic
    * - ss_1v5_85c
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - 0.81596 mV
+     - 0.62532 mV
      - met on the schematic
    * - sf_1v95_85c
      - read_snm
@@ -519,7 +519,7 @@ Results
      - write_clock_close
      - write_clock
      - at most 0.9
-     - 0.41284 ns
+     - 0.4132 ns
      - met on the schematic
    * - sf_1v95_85c
      - control_sequence
@@ -537,19 +537,19 @@ Results
      - access
      - read
      - at most 6
-     - 2.182 (2.1035 to 2.182) ns
+     - 2.2196 (2.1358 to 2.2196) ns
      - met on the schematic
    * - sf_1v95_85c
      - differential
      - read
      - at least 90, at most 350
-     - 253.58 (247.88 to 253.58) mV
+     - 342.27 (332.84 to 342.27) mV
      - met on the schematic
    * - sf_1v95_85c
      - read_energy
      - read
      - at most 2
-     - 2.3523 (2.2706 to 2.3523) pJ
+     - 2.361 (2.279 to 2.361) pJ
      - missed on the schematic
    * - sf_1v95_85c
      - read_order
@@ -561,13 +561,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 6.7642 mV
+     - 5.2224 mV
      - met on the schematic
    * - sf_1v95_85c
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - -1.1158 mV
+     - 0.13138 mV
      - met on the schematic
    * - fs_1v5_0c
      - read_snm
@@ -597,7 +597,7 @@ Results
      - write_clock_close
      - write_clock
      - at most 0.9
-     - 0.62584 ns
+     - 0.63846 ns
      - met on the schematic
    * - fs_1v5_0c
      - control_sequence
@@ -615,19 +615,19 @@ Results
      - access
      - read
      - at most 6
-     - 3.5078 (3.3297 to 3.5078) ns
+     - 3.5876 (3.4189 to 3.5876) ns
      - met on the schematic
    * - fs_1v5_0c
      - differential
      - read
      - at least 90, at most 350
-     - 209.29 (209.29 to 213.55) mV
+     - 247.74 (240.3 to 247.74) mV
      - met on the schematic
    * - fs_1v5_0c
      - read_energy
      - read
      - at most 2
-     - 1.3576 (1.3148 to 1.3576) pJ
+     - 1.3577 (1.3142 to 1.3577) pJ
      - met on the schematic
    * - fs_1v5_0c
      - read_order
@@ -639,13 +639,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 7.121 mV
+     - 5.0904 mV
      - met on the schematic
    * - fs_1v5_0c
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - -0.74586 mV
+     - 0.15935 mV
      - met on the schematic
    * - ff_cap_high
      - read_snm
@@ -675,7 +675,7 @@ Results
      - write_clock_close
      - write_clock
      - at most 0.9
-     - 0.35037 ns
+     - 0.35067 ns
      - met on the schematic
    * - ff_cap_high
      - control_sequence
@@ -693,19 +693,19 @@ Results
      - access
      - read
      - at most 6
-     - 1.8539 (1.7849 to 1.8539) ns
+     - 1.8461 (1.7751 to 1.8461) ns
      - met on the schematic
    * - ff_cap_high
      - differential
      - read
      - at least 90, at most 350
-     - 225 (220.21 to 225) mV
+     - 335.37 (326.81 to 335.37) mV
      - met on the schematic
    * - ff_cap_high
      - read_energy
      - read
      - at most 2
-     - 2.5473 (2.4665 to 2.5473) pJ
+     - 2.4435 (2.3613 to 2.4435) pJ
      - missed on the schematic
    * - ff_cap_high
      - read_order
@@ -717,13 +717,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 7.0409 mV
+     - 4.8974 mV
      - met on the schematic
    * - ff_cap_high
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - -1.2992 mV
+     - 0.33853 mV
      - met on the schematic
    * - ss_cap_low
      - read_snm
@@ -753,7 +753,7 @@ Results
      - write_clock_close
      - write_clock
      - at most 0.9
-     - 0.81288 ns
+     - 0.82564 ns
      - met on the schematic
    * - ss_cap_low
      - control_sequence
@@ -771,19 +771,19 @@ Results
      - access
      - read
      - at most 6
-     - 4.454 (4.2437 to 4.454) ns
+     - 4.5976 (4.3905 to 4.5976) ns
      - met on the schematic
    * - ss_cap_low
      - differential
      - read
      - at least 90, at most 350
-     - 229.08 (223.63 to 229.08) mV
+     - 241.67 (233.17 to 241.67) mV
      - met on the schematic
    * - ss_cap_low
      - read_energy
      - read
      - at most 2
-     - 1.3387 (1.2993 to 1.3387) pJ
+     - 1.3348 (1.2955 to 1.3348) pJ
      - met on the schematic
    * - ss_cap_low
      - read_order
@@ -795,13 +795,13 @@ Results
      - sa_offset
      - sa_offset
      - at most 12
-     - 7.018 mV
+     - 5.0661 mV
      - met on the schematic
    * - ss_cap_low
      - sa_offset_mean
      - sa_offset
      - at least -30, at most 30
-     - 3.0666 mV
+     - 1.6485 mV
      - met on the schematic
 
 Failures
@@ -811,6 +811,6 @@ Every row was met at every crossing where it binds.
 
 Figures outside the limit of a row that binds elsewhere:
 
-- ss_1v95_0c (binds at tt only): ``row read_energy, missed on the schematic: 2.30458 pJ (at most 2) at ss_1v95_0c temp=0.0 vdd=1.95; 3 values from 2.2281 to 2.3046, 3 outside``
-- sf_1v95_85c (binds at tt only): ``row read_energy, missed on the schematic: 2.35234 pJ (at most 2) at sf_1v95_85c temp=85.0 vdd=1.95; 3 values from 2.2706 to 2.3523, 3 outside``
-- ff_cap_high (binds at tt only): ``row read_energy, missed on the schematic: 2.54731 pJ (at most 2) at ff_cap_high temp=85.0 vdd=1.95; 3 values from 2.4665 to 2.5473, 3 outside``
+- ss_1v95_0c (binds at tt only): ``row read_energy, missed on the schematic: 2.31733 pJ (at most 2) at ss_1v95_0c temp=0.0 vdd=1.95; 3 values from 2.2406 to 2.3173, 3 outside``
+- sf_1v95_85c (binds at tt only): ``row read_energy, missed on the schematic: 2.361 pJ (at most 2) at sf_1v95_85c temp=85.0 vdd=1.95; 3 values from 2.279 to 2.361, 3 outside``
+- ff_cap_high (binds at tt only): ``row read_energy, missed on the schematic: 2.4435 pJ (at most 2) at ff_cap_high temp=85.0 vdd=1.95; 3 values from 2.3613 to 2.4435, 3 outside``
