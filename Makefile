@@ -27,7 +27,7 @@ test:
 
 # generated netlists and decks must match their generators
 generated: decks
-	git diff --exit-code -- spice/array.spice benches/read.sp benches/read_mc.sp benches/model_read.sp benches/pattern.sp benches/standby.sp
+	git diff --exit-code -- spice/array.spice benches/read.sp benches/read_mc.sp benches/model_read.sp benches/pattern.sp benches/standby.sp benches/restore_split.sp
 
 # every configuration in signoff/, each to its own verdict
 signoff: generated layout
