@@ -3,7 +3,7 @@ Mekta 16 x 8 self-timed SRAM macro
 
 Mekta is a single-port static RAM of 16 words of 8 bits in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Every access starts on the rising edge of clk. A read is timed by a replica bitline: four replica cells, drawn like the data cells, discharge the replica bitline rbl, which carries the same array share, periphery and route as a data bitline, and its trip through a detector inverter ends the wordline and fires the sense amplifiers. The bitline differential at sensing therefore follows the cell current over process, supply and temperature. The macro has no trim, and every offset in this manual is untrimmed.
 
-The macro runs from 1.5 to 1.95 V between 0 and 85 C with a 50 MHz clock. A read at 1.5 V takes at most 4.5 ns from the clock edge to dout on the extracted array, against the specification's 6 ns.
+The macro runs from 1.5 to 1.95 V between 0 and 85 C with a 50 MHz clock. A read at 1.5 V takes at most 4.6 ns from the clock edge to dout on the extracted array, against the specification's 6 ns.
 
 Block diagram
 -------------
@@ -89,7 +89,7 @@ The address, ce and we must be stable from the setup time before each rising edg
 Timing for the user
 -------------------
 
-The figures below were found by ``make timing`` (2026-12-26, commit 4e20731, on the circuits that the sign-off run below simulates) in short whole-macro runs on the transistors with the extracted array, at tt, ss and ff. Each figure was bisected to 20 ps and judged by what the macro did: the word read, the word written and read back, and dout at the end of every cycle. Times are taken between the midpoints of 0.2 ns source edges, ahead of the 1 kOhm source resistance of the benches. A setup time is counted before the rising edge of clk and a hold time after it, so a negative setup time means that the input may settle after the edge. The skewed corners sf and fs were not searched.
+The figures below were found by ``make timing`` (2026-12-26, commit 4e20731, on the circuits before the replica load, the equalizer and the standby lengths of the present macro, and not searched again on them) in short whole-macro runs on the transistors with the extracted array, at tt, ss and ff. Each figure was bisected to 20 ps and judged by what the macro did: the word read, the word written and read back, and dout at the end of every cycle. Times are taken between the midpoints of 0.2 ns source edges, ahead of the 1 kOhm source resistance of the benches. A setup time is counted before the rising edge of clk and a hold time after it, so a negative setup time means that the input may settle after the edge. The skewed corners sf and fs were not searched.
 
 =========================  ======  ======  ======  ==========================================
 Figure                     tt      ss      ff      Requirement over the three corners
@@ -112,9 +112,9 @@ Each address pin was searched on its own, and all four gave the same figures. Th
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone of commit 293b397 on 2026-12-26 (``signoff run signoff/mekta.toml``, from its spec/values.csv), except where a row names another run. The minimum and maximum are taken over the five corners and every read, bit or sample of each corner, and the typical value at tt. The corners are tt (1.8 V, 27 C), ss (1.5 V, 0 C, high resistors and capacitors), ff (1.95 V, 85 C, low resistors and capacitors), sf (1.5 V, 0 C) and fs (1.95 V, 85 C). The whole-macro benches simulate the drawn array as extracted (capacitance only) with the other blocks as schematics and estimated loads of the routes outside the array; the source column says "extracted array" for them. sign-off's own table labels every row of this configuration "on the schematic", since it is of kind models.
+Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone of commit 2fa4f73 on 2026-12-26 (``signoff run signoff/mekta.toml``, from its spec/values.csv), except where a row names another run. The minimum and maximum are taken over the five corners and every read, bit or sample of each corner, and the typical value at tt. The corners are tt (1.8 V, 27 C), ss (1.5 V, 0 C, high resistors and capacitors), ff (1.95 V, 85 C, low resistors and capacitors), sf (1.5 V, 0 C) and fs (1.95 V, 85 C). The whole-macro benches simulate the drawn array as extracted (capacitance only) with the other blocks as schematics and estimated loads of the routes outside the array; the source column says "extracted array" for them. sign-off's own table labels every row of this configuration "on the schematic", since it is of kind models.
 
-The budget column is the bound that ``make budget`` sets for the figure, from the run of 2026-12-26 on commit d96eed4 (BUDGET_SAMPLES=0, on the same circuits), or from the full run of 2026-12-25 (commit ec26b22, the same circuits) where the row says so.
+The budget column is the bound that ``make budget`` sets for the figure, from the run of 2026-12-26 on commit f3e9ba0 (BUDGET_SAMPLES=0, on the same circuits).
 
 .. list-table::
    :header-rows: 1
@@ -129,43 +129,43 @@ The budget column is the bound that ``make budget`` sets for the figure, from th
      - Source
    * - Read access, clock edge to dout at half rail (ns)
      - 1.78 (ff)
-     - 2.29 to 2.39
-     - 4.46 (ss)
+     - 2.32 to 2.42
+     - 4.60 (ss)
      - at most 6
-     - none; the model's chain gives 1.67 to 4.54
+     - none
      - extracted array
    * - Bitline differential at sense enable (mV)
-     - 175.2 (sf)
-     - 227.7 to 233.1
-     - 257.8 (ff)
+     - 200.4 (sf)
+     - 290.0 to 299.0
+     - 335.4 (ff)
      - 90 to 350
-     - 198 (sf) to 218 (ff); needed 58.0 at tt
+     - 247 (sf) to 280 (ff); needed 49.1 at tt
      - extracted array
    * - Read energy per access, tt (pJ)
-     - 1.90
-     - 1.96
+     - 1.91
+     - 1.97
      -
      - at most 2
-     - 1.959, every net of the metered read
+     - 1.972, every net of the metered read; the drawn periphery likely adds 0.13
      - extracted array
-   * - Sense-amplifier offset sigma, 60 samples, tt (mV)
+   * - Sense-amplifier offset sigma, 60 samples, tt, worse of ramp and decision from rest (mV)
      -
-     - 8.17
+     - 8.26
      -
      - at most 12
-     - 7.93 (24 seeds), 6 sigma of it in the needed differential
+     - 6.18 (24 seeds), 6 sigma of it in the needed differential
      - schematic
    * - Sense-amplifier mean offset, tt (mV)
      -
-     - -0.06
+     - -0.83
      -
      - -30 to 30 (project row)
-     - -0.36
+     - +0.04
      - schematic
    * - Sense time, C/gm ln(VDD/dV) (ps)
-     - 33 (ff)
-     - 56
-     - 498 (sf)
+     - 29 (ff)
+     - 48
+     - 423 (sf)
      - none
      - budget figure only
      - schematic
@@ -193,59 +193,110 @@ The budget column is the bound that ``make budget`` sets for the figure, from th
    * - Data latches shut after a write's clock edge (ns)
      - 0.35 (ff)
      - 0.45
-     - 0.81 (ss)
+     - 0.83 (ss)
      - at most 0.9 (project row)
      - none
      - schematic
+   * - Split of a just-written column at the next read, clock low 3.92 ns (mV)
+     - 0.001
+     - 0.001 to 0.057
+     - 0.068 (ff)
+     - at most 3 (project row)
+     - a sixteenth of the needed differential
+     - extracted array
+   * - rbl's whole load against the mean data bitline (%)
+     - -0.90 (sf)
+     - -0.85
+     - +0.21 (ff)
+     - -3 to 3 (project row)
+     - none
+     - extracted array
    * - Standby leakage, ff, 1.95 V, 85 C (uA)
      -
      -
-     - 3.08
-     - at most 1 (stretch, missed)
+     - 0.52
+     - at most 1 (stretch)
      - none
      - extracted array
 
 Yield at low supply
 -------------------
 
-The whole-macro read was simulated under mismatch at ss and sf, 1.5 V, 0 and 85 C, with 4 fixed-seed samples at each point, two reads of unlike words a sample, on the extracted array.
+The whole-macro read was simulated under mismatch at ss and sf, 1.5 V, 0 and 85 C, with 4 fixed-seed samples at each point, two reads of unlike words a sample, on the extracted array, in the same sign-off run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 16 18 18 24
+   :widths: 14 10 18 20 20
 
    * - Point
      - Bit errors
      - Smallest differential (mV)
      - Smallest, mean minus 3 sigma (mV)
      - Largest, mean plus 3 sigma (mV)
-     - Budget margin (sigma), needed differential (mV)
    * - ss, 0 C
      - 0
-     - 170.4
-     - 135.6
-     - 253.0
-     - 11.1, 30.9
+     - 204.5
+     - 191.9
+     - 277.0
    * - ss, 85 C
      - 0
-     - 179.7
-     - 157.9
-     - 228.5
-     - 18.0, 30.4
+     - 234.5
+     - 227.6
+     - 285.4
    * - sf, 0 C
      - 0
-     - 146.8
-     - 102.7
-     - 248.3
-     - 7.4, 57.6
+     - 169.4
+     - 154.6
+     - 249.7
    * - sf, 85 C
      - 0
-     - 177.3
-     - 152.7
-     - 226.6
-     - 16.6, 30.3
+     - 226.8
+     - 218.3
+     - 275.9
 
-The limits are 0 bit errors and 90 to 350 mV. The budget's margin is the mean of each sample's smallest differential less the magnitude of the mean offset, over the root sum of squares of their sigmas, with the sense-amplifier offset run at the same point and seeds (full ``make budget`` of 2026-12-25). The needed differential there is 6 sigma and the mean of that offset and 3 sigma of kT/C noise. With four samples a point, these figures show the spread, not a yield in parts per million. The 50-sample run (``make montecarlo``) was last made on the schematic before the array was drawn.
+The limits are 0 bit errors and 90 to 350 mV. Four samples a point show the spread, not a yield. The read margin of one bit comes from ``make yield`` (2026-12-26, commit 958b9f0), which draws mismatch in hundreds of cells, sense amplifiers deciding from rest, replica columns and decoders at each point, replays the macro's own read window, and bounds every mean and sigma at 95 % at once:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Point
+     - Differential, mean and sigma (mV)
+     - Offset, mean and sigma (mV)
+     - Timing as differential (mV)
+     - Margin (sigma)
+     - 95 % lower bound (sigma)
+     - Read yield of 128 bits at the bound
+   * - ss, 0 C
+     - 238.6, 4.40
+     - -0.53, 9.50
+     - 12.6
+     - 14.6
+     - 11.4
+     - 1 - 3.1e-28
+   * - ss, 85 C
+     - 259.6, 4.10
+     - -0.51, 9.55
+     - 8.5
+     - 19.3
+     - 15.7
+     - 1 - 6.2e-54
+   * - sf, 0 C
+     - 204.7, 3.99
+     - -0.48, 9.34
+     - 14.7
+     - 11.5
+     - 8.8
+     - 1 - 1.0e-16
+   * - sf, 85 C
+     - 249.3, 3.94
+     - -0.45, 9.41
+     - 9.8
+     - 17.6
+     - 14.1
+     - 1 - 1.8e-43
+
+The worst bit margin is 8.8 sigma at its 95 % lower bound, at sf, 1.5 V, 0 C. Past about 7 sigma the probabilities are Gaussian extrapolations. The timing term is mostly the spread of the wordline's opening after rwl in the decoder (22 to 31 ps), where the replica's trip spreads 6.5 to 8.8 ps. The 50-sample whole-macro run (``make montecarlo``) has not been made on the present circuits.
 
 Model
 -----

@@ -27,27 +27,29 @@ The address, ce and we pass input latches that are transparent while clk is low 
 
 ## Results
 
-The figures below come from spec/table.md and spec/values.csv of the sign-off run of 2026-12-26 on commit 293b397, run by `.ci/run` in a clean clone with an empty HOME (signoff/mekta.toml SIGNOFF OPEN, signoff/array.toml SIGNOFF PASS). The datasheet sets the same figures beside their budget bounds. The whole-macro benches (pattern, read, read_mc, standby) simulate the extracted array (Magic, capacitance only) with the other blocks as schematics and the estimated loads of the routes outside the array; the block benches are schematics. signoff's status column reads "on the schematic" for every row of signoff/mekta.toml, a configuration of kind models, although the array in the whole-macro benches is the extraction (each run's cells.spice holds it). Corners: tt 1.8 V 27 C; ss 1.5 V 0 C; ff 1.95 V 85 C; sf 1.5 V 0 C; fs 1.95 V 85 C. Where a row has several values at a corner (one a read, bit or sample), the range is given.
+The figures below come from spec/table.md and spec/values.csv of the sign-off run of 2026-12-26 on commit 2fa4f73, run by `.ci/run` in a clean clone with an empty HOME and only the system's directories on PATH (signoff/array.toml SIGNOFF PASS, signoff/mekta.toml SIGNOFF PASS). The datasheet sets the same figures beside their budget bounds. The whole-macro benches (pattern, read, read_mc, standby, restore_split, replica_load) simulate the extracted array (Magic, capacitance only) with the other blocks as schematics and the estimated loads of the routes outside the array; the block benches are schematics. signoff's status column reads "on the schematic" for every row of signoff/mekta.toml, a configuration of kind models, although the array in the whole-macro benches is the extraction (each run's cells.spice holds it). Corners: tt 1.8 V 27 C; ss 1.5 V 0 C; ff 1.95 V 85 C; sf 1.5 V 0 C; fs 1.95 V 85 C. Where a row has several values at a corner (one a read, bit or sample), the range is given.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|---|
 | pattern_tt: checkerboard and inverse at 50 MHz (bits) | 0 | extracted array | 0 | | | | | met |
 | pattern: all 16 words, read back at 50 MHz (bits) | 0 | extracted array | 0 | 0 | 0 | 0 | 0 | met |
-| access: clock edge to dout at half rail (ns) | at most 6 | extracted array | 2.29 to 2.39 | 4.25 to 4.46 | 1.78 to 1.85 | 3.57 to 3.72 | 2.11 to 2.22 | met |
-| differential at sense enable (mV) | 90 to 350 | extracted array | 227.7 to 233.1 | 195.8 to 200.6 | 252.4 to 257.8 | 175.2 to 181.0 | 240.4 to 244.8 | met |
-| read_energy per access (pJ) | at most 2 | extracted array | 1.90 to 1.96 | | | | | met |
-| sa_offset sigma, 60 samples (mV) | at most 12 | schematic | 8.17 | | | | | met |
+| access: clock edge to dout at half rail (ns) | at most 6 | extracted array | 2.32 to 2.42 | 4.39 to 4.60 | 1.78 to 1.85 | 3.83 to 3.96 | 2.11 to 2.22 | met |
+| differential at sense enable (mV) | 90 to 350 | extracted array | 290.0 to 299.0 | 233.2 to 241.7 | 326.8 to 335.4 | 200.4 to 209.4 | 309.1 to 316.8 | met |
+| read_energy per access (pJ) | at most 2 | extracted array | 1.91 to 1.97 | | | | | met |
+| sa_offset sigma, 60 samples, worse of ramp and rest (mV) | at most 12 | schematic | 8.26 | | | | | met |
 | read_snm at 1.5 V, 0 and 85 C, mean minus 4 sigma (mV) | at least 50 | schematic | 341.8 to 364.0 | 357.4 to 375.3 | 327.0 to 352.7 | 303.8 to 325.9 | 375.5 to 396.5 | met |
 | write_trip at 1.5 V, 0 and 85 C, mean minus 4 sigma (mV) | at least 150 | schematic | 389.7 to 405.5 | 353.7 to 372.4 | 421.2 to 436.2 | 434.9 to 452.1 | 341.1 to 356.7 | met |
-| leakage, standby at 1.95 V, 85 C (uA) | at most 1 (stretch) | extracted array | | | 3.08 | | | missed (stretch, gates nothing) |
+| leakage, standby at 1.95 V, 85 C (uA) | at most 1 (stretch) | extracted array | | | 0.52 | | | met (stretch) |
 | write_at_speed: mismatched cells not written by a short pulse (cells) | 0 | schematic | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | write_capture: data latches that miss a write's data or open on a read (errors) | 0 | schematic | 0 | 0 | 0 | 0 | 0 | met (project row) |
-| write_clock_close: data latches shut after the clock edge (ns) | at most 0.9 | schematic | 0.45 | 0.81 | 0.35 | 0.76 | 0.40 | met (project row) |
+| write_clock_close: data latches shut after the clock edge (ns) | at most 0.9 | schematic | 0.45 | 0.83 | 0.35 | 0.76 | 0.40 | met (project row) |
 | control_sequence: control order errors (errors) | 0 | schematic | 0 | 0 | 0 | 0 | 0 | met (project row) |
 | read_order: read events out of order (events) | 0 | extracted array | 0 | 0 | 0 | 0 | 0 | met (project row) |
-| sa_offset_mean, 60 samples (mV) | -30 to 30 | schematic | -0.06 | | | | | met (project row) |
-| model_access: model read access against transistors (%) | at most 15 | model, extracted array | 9.0 | 1.2 | 11.4 | 4.8 | 12.0 | met |
-| model_swing: model differential at sense enable (mV) | 90 to 350 | model | 216.3 | 209.5 | 218.2 | 197.8 | 208.5 | met (project row) |
+| sa_offset_mean, 60 samples (mV) | -30 to 30 | schematic | -0.83 | | | | | met (project row) |
+| restore_split: split of a just-written column as the next read releases the precharge, clock low 3.92 ns (mV) | at most 3 | extracted array | 0.001 to 0.057 | 0.007 to 0.052 | 0.001 to 0.068 | 0.005 to 0.050 | 0.001 to 0.066 | met (project row) |
+| replica_load: rbl's whole load against the mean data bitline (%) | -3 to 3 | extracted array | -0.85 | -0.87 | +0.21 | -0.90 | -0.58 | met (project row) |
+| model_access: model read access against transistors (%) | at most 15 | model, extracted array | 8.4 | 0.2 | 10.9 | 3.9 | 11.9 | met |
+| model_swing: model differential at sense enable (mV) | 90 to 350 | model | 277.2 | 261.4 | 280.4 | 246.5 | 264.9 | met (project row) |
 | bist: wrong verdicts of the self-checking testbench (failures) | 0 | model, RTL | 0 | | | | | met |
 | bist_reset: controller outputs unknown after reset | 0 | RTL | 0 | | | | | met |
 | flow_setup: controller setup slack, slow and fast Liberty corners (ns) | at least 0 | routed controller | 2.09 | | | | | met |
@@ -56,37 +58,48 @@ The figures below come from spec/table.md and spec/values.csv of the sign-off ru
 
 The whole-macro read under mismatch (project rows, read_mc bench on the extracted array, 4 samples a point at 1.5 V, fixed seeds) in the same run:
 
-| Point | Bit errors | Smallest differential (mV) | Smallest, mean minus 3 sigma (mV) | Largest, mean plus 3 sigma (mV) |
-|---|---|---|---|---|
-| ss, 0 C | 0 | 170.4 | 135.6 | 253.0 |
-| ss, 85 C | 0 | 179.7 | 157.9 | 228.5 |
-| sf, 0 C | 0 | 146.8 | 102.7 | 248.3 |
-| sf, 85 C | 0 | 177.3 | 152.7 | 226.6 |
+| Point | Bit errors | Smallest differential (mV) | Smallest, mean minus 3 sigma (mV) | Largest differential (mV) | Largest, mean plus 3 sigma (mV) |
+|---|---|---|---|---|---|
+| ss, 0 C | 0 | 204.5 | 191.9 | 262.8 | 277.0 |
+| ss, 85 C | 0 | 234.5 | 227.6 | 275.3 | 285.4 |
+| sf, 0 C | 0 | 169.4 | 154.6 | 233.5 | 249.7 |
+| sf, 85 C | 0 | 226.8 | 218.3 | 266.1 | 275.9 |
 
-The limits are 0 bits and 90 to 350 mV. `make montecarlo` (50 samples a point) was last run on the schematic of commit cb6abc6, before the array was drawn and before the fourth energy attempt: 0 bit errors, every differential 139.5 to 258.6 mV, mean minus 3 sigma of the smallest 175.6, 139.5, 213.2 and 166.1 mV and mean plus 3 sigma of the largest 214.2, 166.2, 261.8 and 198.3 mV (ss 0 C, ss 85 C, sf 0 C, sf 85 C), in 115 minutes. It has not been rerun on the present circuits.
+The limits are 0 bits and 90 to 350 mV. The whole-macro `make montecarlo` (50 samples a point) has not been run on the present circuits; it is left for the drawn column periphery and decoder, whose extractions it will simulate.
 
-The planted faults were run in the same sign-off: the layout fault of signoff/array.toml (the via from the blb-side access gate to the wordline left out of the bitcell) fails LVS, the sense-pair slip at L = 0.38 um fails sa_offset_mean, the stack that ends wl_en at the trip drawn at L = 1.5 um (wordline_end_length) takes the model's swing out of its window and fails model_swing, the March elements that run up where two must run down (march_direction) fail bist, and ce left out of the controller's reset (reset_ce) fails bist_reset. The slip at L = 0.36 um moves the mean offset to +28.7 mV, inside the row, and stays in signoff/pending as a listed miss (Design failures, Sense-amplifier offset bench). Every other open row is listed with its reason in signoff/pending. The whole `make check` took 1735 s of wall time on 8 cores (the sign-off spec check of signoff/mekta.toml 1466 s of it, its faults 226 s).
+### Read yield at low supply
 
-The read budget (`make budget`, 2026-12-26, with BUDGET_SAMPLES=0, on commit d96eed4, whose circuits are those of the sign-off run) beside the read bench of the sign-off run:
+`make yield` (2026-12-26, commit 958b9f0, 21.3 minutes with 3 simulations at once) estimates the read margin of one bit from block decks with mismatch at ss and sf, 1.5 V, 0 and 85 C: 260 cells read onto a data column's load in the macro's own window, 300 sense amplifiers each deciding from rest, 160 replica columns with their detector, and 48 decoders with a row of cells on wl0. The window is replayed from a nominal whole-macro read on the extracted array at the same point. The margin is the mean differential less the magnitude of the mean offset, over the root sum of squares of the cells', offsets', timing (replica trip and wordline opening, turned into differential by the discharge rate) and kT/C sigmas. Its 95 % lower bound takes every mean and sigma at its own bound at once (t and chi-square quantiles, Bonferroni over the eight). The read yield of the macro is 1 - (1 - p)^128 over its 128 bits.
+
+| Point | dV mean (mV) | sigma | Offset mean (mV) | sigma | Trip sigma (ps) | Wordline opening sigma (ps) | Timing as dV (mV) | Margin (sigma) | 95 % lower bound (sigma) | Bit failure at the bound | Read yield at the bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.5 V, 0 C | 238.6 | 4.40 | -0.53 | 9.50 | 8.3 | 31.0 | 12.6 | 14.6 | 11.4 | 2.4e-30 | 1 - 3.1e-28 |
+| ss, 1.5 V, 85 C | 259.6 | 4.10 | -0.51 | 9.55 | 8.8 | 25.2 | 8.5 | 19.3 | 15.7 | 4.9e-56 | 1 - 6.2e-54 |
+| sf, 1.5 V, 0 C | 204.7 | 3.99 | -0.48 | 9.34 | 6.5 | 30.7 | 14.7 | 11.5 | 8.8 | 8.1e-19 | 1 - 1.0e-16 |
+| sf, 1.5 V, 85 C | 249.3 | 3.94 | -0.45 | 9.41 | 7.8 | 22.5 | 9.8 | 17.6 | 14.1 | 1.4e-45 | 1 - 1.8e-43 |
+
+The lower bound is 8.8 sigma a bit at sf, 1.5 V, 0 C, the worst point, above the 6-sigma aim at every point. Past about 7 sigma the probabilities are Gaussian extrapolations, and the margin and its bound are the result. No cell flipped in any read. The decks' nominal figures sit within 2 % of the whole-macro read they replay (trip 0.752 against 0.762 ns after rwl at sf, 0 C, and 204.3 against 201.0 to 205.3 mV). The wordline's opening after rwl, which passes four stages of the decoder against rwl's two, spreads 22 to 31 ps and gives most of the timing term, where the replica's trip spreads 6.5 to 8.8 ps; tighter row gates would buy more margin than more replica cells.
+
+The planted faults were run in the same sign-off: the layout fault of signoff/array.toml (the via from the blb-side access gate to the wordline left out of the bitcell) fails LVS, the sense-pair slips at L = 0.36 um and 0.38 um fail sa_offset_mean, the stack that ends wl_en at the trip drawn at L = 1.5 um (wordline_end_length) takes the model's swing out of its window and fails model_swing, the March elements that run up where two must run down (march_direction) fail bist, and ce left out of the controller's reset (reset_ce) fails bist_reset. signoff/pending holds one open item, the user timing, which has not been searched again on the present circuits. The whole `make check` took CI_TOTAL s of wall time on 8 cores (the sign-off spec check of signoff/mekta.toml 1815 s of it, its faults CI_FAULTS s).
+
+### The replica bitline and the budget
+
+rbl carries exactly what a data bitline carries: its array share, a precharge with its equalizer, a write driver and a sense latch held inactive, the sense output stage's gate load (sense_output_dummy) and the 4 fF route. The detector inverter's gate sits on rbl alone, so every data bitline carries its twin, detector_dummy. No bitline carries a capacitor. The differential therefore does not move with the kit's capacitor corner: 233.2 to 241.7 mV at ss against 233.2 to 241.7 mV at ss with low capacitors, and 326.8 to 335.4 mV at ff against 326.8 to 335.4 mV at ff with high capacitors (crossings, doc/crossings.rst). Loading rbl like a data bitline raised the tracked term, so four replica cells now discharge it where three did. The column capacitor on every bitline and on rbl was priced beside this at every corner and cost 0.105 pJ more a read (Read energy, attempt 5, in signoff/attempts).
+
+The read budget (`make budget`, 2026-12-26, with BUDGET_SAMPLES=0, on commit f3e9ba0, whose circuits are those of the sign-off run) beside the read bench of the sign-off run:
 
 | Figure | Budget | Read bench | Budget against bench |
 |---|---|---|---|
-| differential at tt (mV) | 216 | 227.7 to 233.1 | -5 to -7 % |
-| differential at ss (mV) | 209 | 195.8 to 200.6 | +4 to +7 % |
-| differential at ff (mV) | 218 | 252.4 to 257.8 | -14 to -15 % |
-| differential at sf (mV) | 198 | 175.2 to 181.0 | +9 to +13 % |
-| differential at fs (mV) | 208 | 240.4 to 244.8 | -13 to -15 % |
-| read energy at tt (pJ) | 1.959 (every net of the metered read) | 1.895 to 1.961 | -0.1 % of the worst read |
-| needed differential at tt (mV) | 58.0 (6 sigma of a 24-seed offset of 7.93 mV, mean offset, kT/C noise, weakest of 128 cells) | smallest 175.2 (sf) | |
+| differential at tt (mV) | 277 | 290.0 to 299.0 | -4 to -7 % |
+| differential at ss (mV) | 261 | 233.2 to 241.7 | +8 to +12 % |
+| differential at ff (mV) | 280 | 326.8 to 335.4 | -14 to -17 % |
+| differential at sf (mV) | 247 | 200.4 to 209.4 | +18 to +23 % |
+| differential at fs (mV) | 265 | 309.1 to 316.8 | -14 to -16 % |
+| read energy at tt (pJ) | 1.972 (every net of the metered read) | 1.91 to 1.97 | within 0.1 % of the worst read |
+| likely addition of the drawn periphery (pJ) | 0.130 (40 nets of the column slices and the decoder switch in a read, each about 1 fF of local metal1 at the pitch) | | |
+| needed differential at tt (mV) | 49.1 (6 sigma of a 24-seed offset of 6.18 mV, mean offset, kT/C noise, weakest of 128 cells) | smallest 200.4 (sf) | |
 
-The budget's differential is V_SW C_RBL / (N C_BL) plus I_CELL t_W / C_BL, where t_W is the wordline's close after the trip less its opening after rwl, both taken where the wordline passes 0.65 vdd. Its centred replica count is 4; the array has 3. The read margin under mismatch, from the full `make budget` run of 2026-12-25 on the same circuits (its Monte Carlo part, 4 samples a point, the same seeds as the sign-off rows):
-
-| Point | dV mean (mV) | sigma | Offset mean (mV) | sigma | Needed (mV) | Margin (sigma) | Bit errors |
-|---|---|---|---|---|---|---|---|
-| ss, 1.5 V, 0 C | 182.9 | 15.8 | +1.49 | 4.29 | 30.9 | 11.1 | 0 |
-| ss, 1.5 V, 85 C | 186.0 | 9.4 | -1.05 | 4.19 | 30.4 | 18.0 | 0 |
-| sf, 1.5 V, 0 C | 161.6 | 19.6 | +4.81 | 8.18 | 57.6 | 7.4 | 0 |
-| sf, 1.5 V, 85 C | 183.1 | 10.1 | -1.02 | 4.19 | 30.3 | 16.6 | 0 |
+The budget's differential is V_SW C_RBL / (N C_BL) plus I_CELL t_W / C_BL, where t_W is the wordline's close after the trip less its opening after rwl, both taken where the wordline passes 0.65 vdd, and C_BL and C_RBL come from the replica_load deck. Its error follows the supply (high at 1.5 V, low at 1.95 V), so the replica count was set from the read bench (Design failures, Budget differential at the supply extremes). The read energy is 28 fJ under the specification's 2 pJ at tt, not at the 1.85 pJ aimed at, and the drawn periphery is likely to add about 0.13 pJ, so the drawing will need that much taken from the read first.
 
 The tt read waveform (doc/read_tt.png, drawn by doc/plots.py from the read tables of the same sign-off run) shows pre_b up, wl_en, rwl and then the wordline up, rbl falling to the trip, wl_en, rwl and the wordline down, then iso and sae, and dout. pre_b falls at the clock fall. The wordline rises about 0.3 ns after rwl, so the data bitlines stop near the sensed differential.
 
@@ -118,21 +131,21 @@ The swing is the budget's differential, dv = V_SW C_RBL / (N C_BL) + I_CELL t_W 
 
 The model_blocks bench carries the swing row and its planted fault, so that the fault's reruns at every corner hold no transistor read. The fault (tests/faults/wordline_end_length.patch) draws the stack that ends wl_en at the trip at L = 1.5 um.
 
-Figures of the model and model_blocks benches in the sign-off run above. Model figures come from the model with block-deck parameters, transistor figures from benches/model_read.sp with the extracted array:
+Figures of the model and model_blocks benches in the sign-off run above (commit 2fa4f73). Model figures come from the model with block-deck parameters, transistor figures from benches/model_read.sp with the extracted array:
 
 | Corner | Model access (ns) | Transistor access (ns) | Error | Model swing (mV) | Transistor differential (mV) | Model energy (pJ) | Transistor energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.189 | 2.405 | 9.0 % | 216.3 | 235.8 to 239.0 | 1.368 | 2.107 |
-| ss, 1.5 V, 0 C | 4.539 | 4.486 | 1.2 % | 209.5 | 198.8 to 202.2 | 0.989 | 1.432 |
-| ff, 1.95 V, 85 C | 1.666 | 1.881 | 11.4 % | 218.2 | 254.6 to 258.0 | 1.571 | 2.747 |
-| sf, 1.5 V, 0 C | 3.937 | 3.755 | 4.8 % | 197.8 | 176.5 to 181.0 | 0.955 | 1.378 |
-| fs, 1.95 V, 85 C | 1.971 | 2.240 | 12.0 % | 208.5 | 244.2 to 246.7 | 1.602 | 2.673 |
+| tt, 1.8 V, 27 C | 2.238 | 2.442 | 8.4 % | 277.2 | 295.5 to 302.9 | 1.247 | 2.117 |
+| ss, 1.5 V, 0 C | 4.636 | 4.626 | 0.2 % | 261.4 | 234.0 to 241.6 | 0.880 | 1.425 |
+| ff, 1.95 V, 85 C | 1.669 | 1.873 | 10.9 % | 280.4 | 325.7 to 334.5 | 1.457 | 2.655 |
+| sf, 1.5 V, 0 C | 4.136 | 3.982 | 3.9 % | 246.5 | 199.2 to 208.5 | 0.867 | 1.377 |
+| fs, 1.95 V, 85 C | 1.987 | 2.256 | 11.9 % | 264.9 | 315.3 to 320.0 | 1.449 | 2.631 |
 
 The transistor access is the slowest dout of the two reads, the differential that of every column at sae, and the energy that of the costlier read's cycle. The two-read deck runs at the pattern bench's 0.05 ns step, where the read bench takes 0.02 ns, which moved its access by 14 ps at tt and 18 ps at fs and its differential by about 3 % (2026-12-26, `signoff sim signoff/mekta.toml model` at both steps). Both benches run one simulation at a time, and model_blocks takes 33 to 46 s a corner. With the fault applied (sign-off's fault run of the same commit), model_blocks gives a model swing of 409.4 mV at tt, 363.9 mV at ss, 444.8 mV at ff, 403.2 mV at sf and 385.8 mV at fs, so model_swing fails at every corner. The differential grows because the wordline now closes 0.3 to 0.5 ns later after the trip, and because the tenfold gate of XM79 on the trip node lets rbl fall further before the trip (0.64 V in place of 0.73 V at tt).
 
 ## Layout
 
-The array is drawn by layout/array.py (`make layout`): 16 x 8 data cells, the replica column of 16 replica cells with four on rwl, and a ring of dummy cells, 11 x 18 cells of 4.96 x 4.54 um, 54.56 x 81.72 um in all. The replica column sits beside the data columns with the same cells, orientation, neighbours and bitline wiring. signoff/array.toml passes both rule decks, LVS and its two rows in the same run: each extracted data bitline holds 17.11 to 17.87 fF (limit 8.1 to 21.7 fF) and rbl sits 1.68 to 1.79 % below their mean (limit 3 %).
+The array is drawn by layout/array.py (`make layout`): 16 x 8 data cells, the replica column of 16 replica cells with four on rwl, and a ring of dummy cells, 11 x 18 cells of 4.96 x 4.54 um, 54.56 x 81.72 um in all. The replica column sits beside the data columns with the same cells, orientation, neighbours and bitline wiring. signoff/array.toml passes both rule decks, LVS and its two rows in the same run: each extracted data bitline holds 17.11 to 17.87 fF (limit 8.1 to 21.7 fF) and rbl sits 1.51 to 1.62 % below their mean (limit 3 %), in the sign-off run of commit 2fa4f73. The replica_load row then holds rbl's whole load in the macro, with its periphery, within 3 % of a data bitline's.
 
 ![array](doc/array.png)
 
