@@ -101,7 +101,7 @@ The read budget (`make budget`, 2026-12-26, with BUDGET_SAMPLES=0, on commit f3e
 
 The budget's differential is V_SW C_RBL / (N C_BL) plus I_CELL t_W / C_BL, where t_W is the wordline's close after the trip less its opening after rwl, both taken where the wordline passes 0.65 vdd, and C_BL and C_RBL come from the replica_load deck. Its error follows the supply (high at 1.5 V, low at 1.95 V), so the replica count was set from the read bench (Design failures, Budget differential at the supply extremes). The read energy is 28 fJ under the specification's 2 pJ at tt, not at the 1.85 pJ aimed at, and the drawn periphery is likely to add about 0.13 pJ, so the drawing will need that much taken from the read first.
 
-The tt read waveform (doc/read_tt.png, drawn by doc/plots.py from the read tables of the same sign-off run) shows pre_b up, wl_en, rwl and then the wordline up, rbl falling to the trip, wl_en, rwl and the wordline down, then iso and sae, and dout. pre_b falls at the clock fall. The wordline rises about 0.3 ns after rwl, so the data bitlines stop near the sensed differential.
+The tt read waveform (doc/read_tt.png, drawn by doc/plots.py from the read tables of the same sign-off run) shows pre_b up, wl_en, rwl and then the wordline up, rbl falling to the trip, wl_en, rwl and the wordline down, then iso and sae, and dout. pre_b falls at the clock fall. The wordline rises about 0.2 ns after rwl and falls with it, so the data bitlines stop near the sensed differential.
 
 ![tt read](doc/read_tt.png)
 
