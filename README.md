@@ -80,7 +80,7 @@ The limits are 0 bits and 90 to 350 mV. The whole-macro `make montecarlo` (50 sa
 
 The lower bound is 8.8 sigma a bit at sf, 1.5 V, 0 C, the worst point, above the 6-sigma aim at every point. Past about 7 sigma the probabilities are Gaussian extrapolations, and the margin and its bound are the result. No cell flipped in any read. The decks' nominal figures sit within 2 % of the whole-macro read they replay (trip 0.752 against 0.762 ns after rwl at sf, 0 C, and 204.3 against 201.0 to 205.3 mV). The wordline's opening after rwl, which passes four stages of the decoder against rwl's two, spreads 22 to 31 ps and gives most of the timing term, where the replica's trip spreads 6.5 to 8.8 ps; tighter row gates would buy more margin than more replica cells.
 
-The planted faults were run in the same sign-off: the layout fault of signoff/array.toml (the via from the blb-side access gate to the wordline left out of the bitcell) fails LVS, the sense-pair slips at L = 0.36 um and 0.38 um fail sa_offset_mean, the stack that ends wl_en at the trip drawn at L = 1.5 um (wordline_end_length) takes the model's swing out of its window and fails model_swing, the March elements that run up where two must run down (march_direction) fail bist, and ce left out of the controller's reset (reset_ce) fails bist_reset. signoff/pending holds one open item, the user timing, which has not been searched again on the present circuits. The whole `make check` took CI_TOTAL s of wall time on 8 cores (the sign-off spec check of signoff/mekta.toml 1815 s of it, its faults CI_FAULTS s).
+The planted faults were run in the same sign-off: the layout fault of signoff/array.toml (the via from the blb-side access gate to the wordline left out of the bitcell) fails LVS, the sense-pair slips at L = 0.36 um and 0.38 um fail sa_offset_mean, the stack that ends wl_en at the trip drawn at L = 1.5 um (wordline_end_length) takes the model's swing out of its window and fails model_swing, the March elements that run up where two must run down (march_direction) fail bist, and ce left out of the controller's reset (reset_ce) fails bist_reset. signoff/pending holds one open item, the user timing, which has not been searched again on the present circuits. The whole `make check` took 2222 s of wall time on 8 cores (the sign-off spec check of signoff/mekta.toml 1815 s of it, its faults 364 s), over the 30 minutes that CI aims at and 487 s more than the run before this work. The new restore_split and replica_load benches add about 600 core-seconds over the five corners, the model benches now run the replica_load deck for their bitline loads, and the offset bench, with its wider ramp and its search from rest, costs about 1.5 times as much a sample in the two sense-pair faults. The drawn periphery therefore starts with no room in CI's time, and will need the configurations side by side or shorter decks before it adds any.
 
 ### The replica bitline and the budget
 
@@ -141,7 +141,7 @@ Figures of the model and model_blocks benches in the sign-off run above (commit 
 | sf, 1.5 V, 0 C | 4.136 | 3.982 | 3.9 % | 246.5 | 199.2 to 208.5 | 0.867 | 1.377 |
 | fs, 1.95 V, 85 C | 1.987 | 2.256 | 11.9 % | 264.9 | 315.3 to 320.0 | 1.449 | 2.631 |
 
-The transistor access is the slowest dout of the two reads, the differential that of every column at sae, and the energy that of the costlier read's cycle. The two-read deck runs at the pattern bench's 0.05 ns step, where the read bench takes 0.02 ns, which moved its access by 14 ps at tt and 18 ps at fs and its differential by about 3 % (2026-12-26, `signoff sim signoff/mekta.toml model` at both steps). Both benches run one simulation at a time, and model_blocks takes 33 to 46 s a corner. With the fault applied (sign-off's fault run of the same commit), model_blocks gives a model swing of 409.4 mV at tt, 363.9 mV at ss, 444.8 mV at ff, 403.2 mV at sf and 385.8 mV at fs, so model_swing fails at every corner. The differential grows because the wordline now closes 0.3 to 0.5 ns later after the trip, and because the tenfold gate of XM79 on the trip node lets rbl fall further before the trip (0.64 V in place of 0.73 V at tt).
+The transistor access is the slowest dout of the two reads, the differential that of every column at sae, and the energy that of the costlier read's cycle. The two-read deck runs at the pattern bench's 0.05 ns step, where the read bench takes 0.02 ns, which moved its access by 14 ps at tt and 18 ps at fs and its differential by about 3 % (2026-12-26, `signoff sim signoff/mekta.toml model` at both steps). Both benches run one simulation at a time, and model_blocks takes 33 to 46 s a corner. With the fault applied (sign-off's fault run of the same commit), model_blocks gives a model swing of 511.9 to 606.6 mV over the five corners (606.6 mV at ff), so model_swing fails at every corner. The differential grows because the wordline now closes 0.3 to 0.5 ns later after the trip, and because the tenfold gate of XM79 on the trip node lets rbl fall further before the trip (0.64 V in place of 0.73 V at tt).
 
 ## Layout
 
