@@ -307,7 +307,7 @@ model/mekta.sv is a real-number SystemVerilog model of the macro with the pins a
 
    t_{access} = t_{pre} + t_{wl} + \frac{C_{RBL}(V_{DD} - V_{TRIP})}{N\,I_{CELL}} + t_{sae} + \frac{C}{g_m}\ln\frac{V_{DD}}{\Delta V} + t_{out}
 
-The swing is the budget's differential, :math:`\Delta V = V_{SW} C_{RBL}/(N C_{BL}) + I_{CELL} t_W / C_{BL}`, computed by the same function that ``make budget`` uses. The model's read energy counts the bitlines, rbl and the control lines that a read charges, and leaves out the clock buffers, the input latches, the decoder's inner nodes and crowbar current, so it reads 31 to 43 % below the transistors.
+The swing is the budget's differential, :math:`\Delta V = V_{SW} C_{RBL}/(N C_{BL}) + I_{CELL} t_W / C_{BL}`, computed by the same function that ``make budget`` uses. The model's read energy counts the bitlines, rbl and the control lines that a read charges, and leaves out the clock buffers, the input latches, the decoder's inner nodes and crowbar current, so it reads 37 to 45 % below the transistors.
 
 The model bench (every corner in sign-off) runs the block decks, the model and a two-read transistor deck on the extracted array, and compares the model's access with the slowest dout of the transistor read. From the sign-off run above:
 

@@ -120,7 +120,7 @@ The access time is the sum of the read chain's terms, each taken from a block si
 | sense time | sense_time, c_node / gm ln(vdd / dv) | budget/sense.sp (c_node, gm) |
 | falling latch node to dout at half rail, the slower polarity | t_out | budget/output.sp |
 
-The swing is the budget's differential, dv = V_SW C_RBL / (N C_BL) + I_CELL t_W / C_BL. The read energy is vdd (8 bl dv + rbl (vdd - v_trip)) + vdd^2 (wl + rwl + pre_b + iso + sae + wl_en + clk_int + 8 sense + dout for each rising output), with the capacitances of budget/capacitance.sp and budget/wordline.sp. It leaves out the clock buffers, the input latches, the decoder's inner nodes and crowbar current, so it reads 31 to 43 % below the transistors. No term is fitted to the whole-macro read.
+The swing is the budget's differential, dv = V_SW C_RBL / (N C_BL) + I_CELL t_W / C_BL. The read energy is vdd (8 bl dv + rbl (vdd - v_trip)) + vdd^2 (wl + rwl + pre_b + iso + sae + wl_en + clk_int + 8 sense + dout for each rising output), with the capacitances of budget/capacitance.sp and budget/wordline.sp. It leaves out the clock buffers, the input latches, the decoder's inner nodes and crowbar current, so it reads 37 to 45 % below the transistors. No term is fitted to the whole-macro read.
 
 `python3 -m mekta.model` runs the block decks through signoff's header and netlist, computes dv and the sense time with the budget's own functions, and writes every parameter as a `name = value` line in SI units. The model reads that file from `+parameters=FILE` and stops with an error on a missing parameter, an unknown name or a line it cannot parse. Without the plusarg it runs with typical values, for example `iverilog -g2012 model/mekta.sv tb/model_tb.sv && vvp a.out`. tb/model_tb.sv writes words 0 and 15 and reads them back in turn, so every bit of dout changes, and prints the access, swing and energy of each read.
 
@@ -141,7 +141,7 @@ Figures of the model and model_blocks benches in the sign-off run above (commit 
 | sf, 1.5 V, 0 C | 4.136 | 3.982 | 3.9 % | 246.5 | 199.2 to 208.5 | 0.867 | 1.377 |
 | fs, 1.95 V, 85 C | 1.987 | 2.256 | 11.9 % | 264.9 | 315.3 to 320.0 | 1.449 | 2.631 |
 
-The transistor access is the slowest dout of the two reads, the differential that of every column at sae, and the energy that of the costlier read's cycle. The two-read deck runs at the pattern bench's 0.05 ns step, where the read bench takes 0.02 ns, which moved its access by 14 ps at tt and 18 ps at fs and its differential by about 3 % (2026-12-26, `signoff sim signoff/mekta.toml model` at both steps). Both benches run one simulation at a time, and model_blocks takes 33 to 46 s a corner. With the fault applied (sign-off's fault run of the same commit), model_blocks gives a model swing of 511.9 to 606.6 mV over the five corners (606.6 mV at ff), so model_swing fails at every corner. The differential grows because the wordline now closes 0.3 to 0.5 ns later after the trip, and because the tenfold gate of XM79 on the trip node lets rbl fall further before the trip (0.64 V in place of 0.73 V at tt).
+The transistor access is the slowest dout of the two reads, the differential that of every column at sae, and the energy that of the costlier read's cycle. The two-read deck runs at the pattern bench's 0.05 ns step, where the read bench takes 0.02 ns, which moved its access by 14 ps at tt and 18 ps at fs and its differential by about 3 % (2026-12-26, `signoff sim signoff/mekta.toml model` at both steps). Both benches run one simulation at a time, and model_blocks takes 33 to 46 s a corner. With the fault applied (sign-off's fault run of the same commit), model_blocks gives a model swing of 511.9 to 606.6 mV over the five corners (606.6 mV at ff), so model_swing fails at every corner. The differential grows because the wordline now closes 0.3 to 0.5 ns later after the trip, and because the tenfold gate of XM79 on the trip node lets rbl fall further before the trip.
 
 ## Layout
 
