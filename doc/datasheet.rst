@@ -37,7 +37,7 @@ sense_output_dummy  the output inverters' devices with no path between the suppl
 detector_dummy      the detector inverter's devices with no path between the supplies, on each of the 16 data bitlines
 ==================  ==========================================================================================
 
-The replica column carries the data column's own periphery, held inactive: a precharge with its equalizer, a write driver and a sense latch with iso and sae at vss, so that the latch node stays on rbl as a data column's does until the trip, and the output stage as sense_output_dummy, which carries its gate load without drawing current as rbl ramps through the inverters' threshold. The detector inverter's gate load sits on rbl only, so every data bitline carries a detector_dummy. No bitline carries a capacitor, and rbl and the mean data bitline differ by less than 1 % in the macro (replica_load bench). rbl therefore tracks the data bitlines at every capacitor corner.
+The replica column carries the data column's own periphery, held inactive: a precharge with its equalizer, a write driver and a sense latch with iso and sae at vss, so that the latch node stays on rbl as a data column's does until the trip, and the output stage as sense_output_dummy, which carries its gate load without drawing current as rbl ramps through the inverters' threshold. The detector inverter's gate load sits on rbl only, so every data bitline carries a detector_dummy. No bitline carries a capacitor, and rbl and the mean data bitline differ by at most 0.90 % in the macro (replica_load bench, sign-off run of 2026-12-26 on commit 2fa4f73). rbl therefore tracks the data bitlines at every capacitor corner.
 
 The array is drawn by a klayout.db script. Every other block is a hand-written SPICE subcircuit, and the top level carries estimated loads of the routes outside the array.
 
