@@ -30,7 +30,7 @@ ENERGY_LINES = 24
 # drawn periphery: about 5 um of metal1 at 0.2 fF/um on each net local to a column slice (4.96 um pitch) or a
 # decoder row (4.54 um pitch), counted on the nets that the metered read switches
 DRAWN_NET_F = 1e-15
-DRAWN_BLOCKS = ("xsa", "xol", "xpre", "xwd", "xdet", "xdecoder.", "out", "outb")
+DRAWN_BLOCKS = ("xsa", "xol", "xpre", "xwd", "xdet", "xdecoder.", "out")
 SWITCHED_J = 1e-15
 
 
@@ -98,6 +98,11 @@ def differential(corner, figures, count):
     tracked = swing * figures["rbl"] / (count * figures["bl"])
     untracked = figures["i_cell"] * figures["t_w"] / figures["bl"]
     return tracked + untracked, tracked, untracked
+
+
+def kt_c_noise(c_node, temp):
+    """rms kT/C noise of the differential on the two latch nodes, in V."""
+    return math.sqrt(2 * BOLTZMANN * (273.15 + temp) / c_node)
 
 
 def sense_time(c_node, gm, vdd, dv):
@@ -219,7 +224,7 @@ def main():
           f"{DIFFERENTIAL_AIM_MV[0]} to {DIFFERENTIAL_AIM_MV[1]} mV ({', '.join(f'{n} {v:.0f}' for n, v in by_count.items())})")
 
     tt = result["corners"]["tt"]
-    noise = math.sqrt(2 * BOLTZMANN * (273.15 + corners["tt"]["temp"]) / tt["c_node"])
+    noise = kt_c_noise(tt["c_node"], corners["tt"]["temp"])
     weakest = WEAKEST_SIGMA * cell_sigma * tt["dv"]
     needed = 6 * sigma_offset * 1e-3 + abs(mean_offset) * 1e-3 + 3 * noise + weakest
     print("\nNeeded differential at tt (mV)")
@@ -273,7 +278,7 @@ def main():
     result["montecarlo"] = {}
     for point in points:
         found = monte_carlo(point, seeds)
-        point_noise = math.sqrt(2 * BOLTZMANN * (273.15 + point["temp"]) / tt["c_node"])
+        point_noise = kt_c_noise(tt["c_node"], point["temp"])
         need = needed_mv(found["offset_sigma_mv"], found["offset_mean_mv"], point_noise * 1e3)
         found |= {"needed_mv": need, "margin_sigma": read_margin(found)}
         result["montecarlo"][point["name"]] = found

@@ -21,7 +21,6 @@ from .waveform import WaveformError, first_crossing, read_table, value_at
 ROOT = spice.ROOT
 DECKS = ROOT / "yield"
 OUT = ROOT / "build" / "yield"
-BOLTZMANN = 1.380649e-23
 NS = 1e-9
 
 # instances a deck, and one deck a seed. each mismatched device takes about 0.8 MB in ngspice, so a deck is
@@ -224,10 +223,6 @@ def macro_failure_log10(bit_log10, bits=BITS):
         return bit_log10 + math.log10(bits)
     return math.log10(-math.expm1(bits * math.log1p(-bit)))
 
-
-def kt_c_noise(c_node, temp):
-    """Sigma of the differential kT/C noise sampled on both latch nodes."""
-    return math.sqrt(2 * BOLTZMANN * (273.15 + temp) / c_node)
 
 
 # waveforms of the nominal read
@@ -703,7 +698,7 @@ def estimate(point):
     window, events, macro_dv = nominal_read(point, folder / "window")
     loads = shares(point, replicas, folder / "shares")
     sense = spice.run(budget.DECKS / "sense.sp", point, folder / "sense")
-    noise = kt_c_noise(spice.one(sense, "c_node", f"budget/sense.sp at {point['name']}"), point["temp"])
+    noise = budget.kt_c_noise(spice.one(sense, "c_node", f"budget/sense.sp at {point['name']}"), point["temp"])
     drawn = spice.extracted_array().read_text()
     route_bl, route_rbl = budget.wire_load("bl0"), budget.wire_load("rbl")
 

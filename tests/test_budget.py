@@ -14,3 +14,8 @@ def test_read_margin_of_known_spreads():
 
 def test_needed_differential():
     assert budget.needed_mv(5.0, -2.0, 1.0) == pytest.approx(30 + 2 + 3)
+
+
+def test_kt_c_noise_of_both_latch_nodes():
+    assert budget.kt_c_noise(5e-15, 27) == pytest.approx(1.287e-3, rel=1e-3)
+    assert budget.kt_c_noise(10e-15, 27) == pytest.approx(1.287e-3 / 2 ** 0.5, rel=1e-3)
