@@ -84,7 +84,7 @@ The planted faults were run in the same sign-off: the layout fault of signoff/ar
 
 ### The replica bitline and the budget
 
-rbl carries exactly what a data bitline carries: its array share, a precharge with its equalizer, a write driver and a sense latch held inactive, the sense output stage's gate load (sense_output_dummy) and the 4 fF route. The detector inverter's gate sits on rbl alone, so every data bitline carries its twin, detector_dummy. No bitline carries a capacitor. The differential therefore does not move with the kit's capacitor corner: 233.2 to 241.7 mV at ss against 233.2 to 241.7 mV at ss with low capacitors, and 326.8 to 335.4 mV at ff against 326.8 to 335.4 mV at ff with high capacitors (crossings, doc/crossings.rst). Loading rbl like a data bitline raised the tracked term, so four replica cells now discharge it where three did. The column capacitor on every bitline and on rbl was priced beside this at every corner and cost 0.105 pJ more a read (Read energy, attempt 5, in signoff/attempts).
+rbl carries exactly what a data bitline carries: its array share, a precharge with its equalizer, a write driver and a sense latch held inactive, the sense output stage's gate load (sense_output_dummy) and the 4 fF route. The detector inverter's gate sits on rbl alone, so every data bitline carries its twin, detector_dummy. No bitline carries a capacitor. The differential therefore does not move with the kit's capacitor corner: the read bench on the extracted array gives 233.2 to 241.7 mV at ss and 326.8 to 335.4 mV at ff in the sign-off run above, and 233.2 to 241.7 mV at ss with low capacitors and 326.8 to 335.4 mV at ff with high capacitors in `make crossings` of 2026-12-26 on commit b1674b0, whose circuits are the same (doc/crossings.rst). Loading rbl like a data bitline raised the tracked term, so four replica cells now discharge it where three did. The column capacitor on every bitline and on rbl was priced beside this at every corner and cost 0.105 pJ more a read (Read energy, attempt 5, in signoff/attempts).
 
 The read budget (`make budget`, 2026-12-26, with BUDGET_SAMPLES=0, on commit f3e9ba0, whose circuits are those of the sign-off run) beside the read bench of the sign-off run:
 
