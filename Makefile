@@ -52,9 +52,10 @@ model: decks extract
 budget: extract
 	$(PYTHON) -m mekta.budget
 
-# needs a python with the klayout module
+# every drawing script in layout/, which need a python with the klayout module
+LAYOUT_SCRIPTS := $(filter-out layout/drawing.py,$(wildcard layout/*.py))
 layout:
-	$(KLAYOUT_PYTHON) layout/array.py
+	@for script in $(LAYOUT_SCRIPTS); do echo "$(KLAYOUT_PYTHON) $$script"; $(KLAYOUT_PYTHON) $$script || exit 1; done
 
 # the drawn array's netlist as signoff extracts it, for the budget
 extract: layout

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from drawing import Drawing
+
 ROWS = 16
 COLUMNS = 8
 REPLICAS = 4
@@ -12,52 +14,11 @@ WIDTH = 4.96
 HEIGHT = 4.54
 CENTRE = WIDTH / 2
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-
 # bitline contacts, wordline contacts and the wordline track in met2
 BITLINE_X = 0.625
 WORDLINE_X = 1.11
 WORDLINE_Y = 1.08
-
-
-class Drawing:
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
-
-    def pair(self, layer, x0, y0, x1, y1):
-        """A box and its mirror image about the cell's vertical centre line."""
-        self.box(layer, x0, y0, x1, y1)
-        self.box(layer, WIDTH - x1, y0, WIDTH - x0, y1)
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def licon(self, x, y, poly=False):
-        self.square("licon", x, y, 0.17)
-        if poly:
-            self.square("npc", x, y, 0.37)
-
-    def mcon(self, x, y):
-        self.square("mcon", x, y, 0.17)
-
-    def via(self, x, y):
-        self.square("via", x, y, 0.15)
-
-    def place(self, child, x, y, mirrored=False):
-        transform = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, y))
-        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), transform))
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+FOOT = -2.0
 
 
 def core(layout):
@@ -66,7 +27,7 @@ def core(layout):
     Rows are mirrored about their top and bottom edges, so the bitline, vdd and vss contacts on
     those edges are shared with the next row; each cell draws them whole.
     """
-    cell = Drawing(layout, "cell_core")
+    cell = Drawing(layout, "cell_core", WIDTH)
     h = HEIGHT
 
     # wells and implants
@@ -143,7 +104,7 @@ def core(layout):
 
 
 def bitcell(layout, base):
-    cell = Drawing(layout, "bitcell")
+    cell = Drawing(layout, "bitcell", WIDTH)
     cell.place(base, 0, 0)
     for x in (WORDLINE_X, WIDTH - WORDLINE_X):
         cell.via(x, WORDLINE_Y)
@@ -156,7 +117,7 @@ def replica(layout, base, name, on_wordline):
 
     With on_wordline the bl-side gate is brought up to met2 for rwl; otherwise it goes to vss.
     """
-    cell = Drawing(layout, name)
+    cell = Drawing(layout, name, WIDTH)
     cell.place(base, 0, 0)
 
     # qb to the vdd rail
@@ -238,12 +199,16 @@ def array(layout):
         for y0, y1 in straps["vss"]:
             top.via(x, (y0 + y1) / 2)
 
-    # bitline labels at the foot of each column
+    # bitlines run on down past the straps to the column periphery, which starts at FOOT
+    bitlines = {}
     for column in range(COLUMNS):
         x = (column + 1) * WIDTH
-        top.label("met1", f"bl{column}", x + BITLINE_X, -0.1)
-        top.label("met1", f"blb{column}", x + WIDTH - BITLINE_X, -0.1)
-    top.label("met1", "rbl", replica_column * WIDTH + BITLINE_X, -0.1)
+        bitlines[f"bl{column}"] = x + BITLINE_X
+        bitlines[f"blb{column}"] = x + WIDTH - BITLINE_X
+    bitlines["rbl"] = replica_column * WIDTH + BITLINE_X
+    for name, x in bitlines.items():
+        top.box("met1", x - 0.115, FOOT, x + 0.115, -0.2)
+        top.label("met1", name, x, FOOT + 0.1)
     return top
 
 
