@@ -29,11 +29,16 @@ test:
 generated: decks
 	git diff --exit-code -- spice/array.spice benches/read.sp benches/read_mc.sp benches/model_read.sp benches/pattern.sp benches/standby.sp benches/restore_split.sp
 
-# every configuration in signoff/, each to its own verdict
+# every configuration in signoff/, side by side, each to its own verdict; the drawn blocks' configurations
+# take a minute or two each, and run while the macro's takes half an hour
 signoff: generated layout
 	@echo "open items (signoff/pending):"
 	@sed -e '/^\s*$$/d' -e 's/^/  /' signoff/pending
-	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@rm -rf build/logs; mkdir -p build/logs
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & done; wait
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "signoff run $$config"; \
+	  cat build/logs/$$name.log; [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; done; exit $$status
 
 sim: setup
 	$(MAKE) sim-corner
