@@ -36,7 +36,8 @@ def detector_dummy(layout):
     cell.box("met1", 0, top - RAIL, WIDTH, top)
     cell.box("met1", 0.16, top - RAIL - 0.1, 2.33, top - RAIL)
 
-    # pfet, two fingers of 1.25, every contact on vdd
+    # The pfet is two fingers of 1.25 um, the form that the control's detector must take too, so that
+    # rbl and the data bitlines carry the same gate load. Every contact is on vdd.
     cell.box("diff", 0.18, 0.27, 1.29, 1.52)
     for x in SOURCE_X:
         for y in (0.415, 0.755, 1.095):
@@ -51,7 +52,7 @@ def detector_dummy(layout):
         cell.box("li", x - 0.085, 2.085, x + 0.085, top - 0.14)
         cell.mcon(x, top - 0.225)
 
-    # gates: the first finger runs on up through the nfet
+    # gates, the first finger running on through the nfet
     cell.box("poly", FINGER_X[0] - 0.075, 0.14, FINGER_X[0] + 0.075, 2.59)
     cell.box("poly", FINGER_X[1] - 0.075, 0.14, FINGER_X[1] + 0.075, 1.795)
     cell.box("poly", FINGER_X[0] - 0.075, 1.645, 1.4, 1.795)
