@@ -104,52 +104,25 @@ xsa_r rbl vdd vss vss sn_r snb_r vdd vss sense_latch
 xso_r sn_r snb_r vdd vss sense_output_dummy
 
 * wire loads
-* Routes outside the drawn array, whose own wiring its extraction holds, at 0.2 fF/um on the drawn
-* pitch (4.96 um a column, 4.54 um a row). The column periphery stands in a 25 um slice below each
-* column, and the decoder and control stand beside the replica column: bitlines and rbl 20 um through
-* the slice, wordlines 5 um and rwl 10 um from their drivers, the column controls 50 um across nine
-* slices, clk_int 30 um to the address and access latches, dclk 50 um along the data latches, a
-* latch's output 5 to 15 um to its load.
-cbl0 bl0 vss 4f
-cbl1 bl1 vss 4f
-cbl2 bl2 vss 4f
-cbl3 bl3 vss 4f
-cbl4 bl4 vss 4f
-cbl5 bl5 vss 4f
-cbl6 bl6 vss 4f
-cbl7 bl7 vss 4f
-cblb0 blb0 vss 4f
-cblb1 blb1 vss 4f
-cblb2 blb2 vss 4f
-cblb3 blb3 vss 4f
-cblb4 blb4 vss 4f
-cblb5 blb5 vss 4f
-cblb6 blb6 vss 4f
-cblb7 blb7 vss 4f
-crbl rbl vss 4f
-cwl0 wl0 vss 1f
-cwl1 wl1 vss 1f
-cwl2 wl2 vss 1f
-cwl3 wl3 vss 1f
-cwl4 wl4 vss 1f
-cwl5 wl5 vss 1f
-cwl6 wl6 vss 1f
-cwl7 wl7 vss 1f
-cwl8 wl8 vss 1f
-cwl9 wl9 vss 1f
-cwl10 wl10 vss 1f
-cwl11 wl11 vss 1f
-cwl12 wl12 vss 1f
-cwl13 wl13 vss 1f
-cwl14 wl14 vss 1f
-cwl15 wl15 vss 1f
-crwl rwl vss 2f
-cpre_b pre_b vss 10f
-cwl_en wl_en vss 3f
-cwen wen vss 10f
-ciso iso vss 10f
-csae sae vss 10f
-cclk_int clk_int vss 6f
+* The array, the column periphery and the decoder are drawn, and their extractions hold their own wiring:
+* the bitlines and column controls through every slice, the latch and output nodes between the leaves,
+* and the wordlines from their drivers. What follows are the routes between blocks that are not drawn
+* yet, at 0.2 fF/um on the floorplan's distances. The decoder stands left of the array, and the control,
+* the write clock and the ce and we latches stand right of the replica column's periphery, so that rbl
+* reaches the detector in about 5 um, as a data bitline's track crosses its detector dummy. The address
+* latches sit below the decoder, the data latches below the output latches. From that: rwl 50 um from
+* the decoder's foot to the replica column; wl_en 55 um and clk_int 50 um across to the decoder side;
+* pre_b, wen, iso and sae 5 um from the control to the first slice; each data latch's output 15 um up
+* its column to the write driver; dclk 50 um along the data latches; an input pin 20 um to its latch, an
+* address latch's output 15 um to the predecoder, ce_q and we_q 10 um, and dout 20 um to its pin.
+crbl rbl vss 1f
+crwl rwl vss 10f
+cpre_b pre_b vss 1f
+cwl_en wl_en vss 11f
+cwen wen vss 1f
+ciso iso vss 1f
+csae sae vss 1f
+cclk_int clk_int vss 10f
 cdclk dclk vss 10f
 cclk clk vss 6f
 cce ce vss 4f
@@ -172,30 +145,14 @@ cdin4 din4 vss 4f
 cdin5 din5 vss 4f
 cdin6 din6 vss 4f
 cdin7 din7 vss 4f
-cdin0_q din0_q vss 1f
-cdin1_q din1_q vss 1f
-cdin2_q din2_q vss 1f
-cdin3_q din3_q vss 1f
-cdin4_q din4_q vss 1f
-cdin5_q din5_q vss 1f
-cdin6_q din6_q vss 1f
-cdin7_q din7_q vss 1f
-cout0 out0 vss 1f
-cout1 out1 vss 1f
-cout2 out2 vss 1f
-cout3 out3 vss 1f
-cout4 out4 vss 1f
-cout5 out5 vss 1f
-cout6 out6 vss 1f
-cout7 out7 vss 1f
-coutb0 outb0 vss 1f
-coutb1 outb1 vss 1f
-coutb2 outb2 vss 1f
-coutb3 outb3 vss 1f
-coutb4 outb4 vss 1f
-coutb5 outb5 vss 1f
-coutb6 outb6 vss 1f
-coutb7 outb7 vss 1f
+cdin0_q din0_q vss 3f
+cdin1_q din1_q vss 3f
+cdin2_q din2_q vss 3f
+cdin3_q din3_q vss 3f
+cdin4_q din4_q vss 3f
+cdin5_q din5_q vss 3f
+cdin6_q din6_q vss 3f
+cdin7_q din7_q vss 3f
 cdout0 dout0 vss 4f
 cdout1 dout1 vss 4f
 cdout2 dout2 vss 4f
