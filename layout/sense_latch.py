@@ -14,7 +14,8 @@ BL_X = 0.625
 SN_X = 1.80
 SNB_X = 3.16
 
-# sense pair xm5, xm6 and its end dummies: one orientation, tail left of the gate, at a 1.14 pitch
+# sense pair xm5, xm6 and its end dummies at one pitch, all with the tail (or vss) left of the gate;
+# the dummies give both pair devices the same neighbours, and LVS drops them as shorted devices
 PAIR = (1.69, 3.69)
 PITCH = 1.16
 PAIR_GATES = (CENTRE - 1.5 * PITCH, CENTRE - PITCH / 2, CENTRE + PITCH / 2, CENTRE + 1.5 * PITCH)
@@ -23,6 +24,11 @@ GATE_JOG = 0.50
 GATE_Y = 1.415
 SN_TURN_Y = 2.40
 DRAIN_Y = 2.80
+
+# sn runs on over xm5 as far as it does past xm6, and snb runs on under the left dummy, so that both
+# nodes carry the same wire load (within 1 % extracted)
+SN_RUN_X = 1.30
+SNB_RUN_X = 0.90
 
 # tail device xm7 on the centre line, its gate brought out to the left
 TAIL_DIFF = (0.315, 1.12)
@@ -134,9 +140,9 @@ def latch(layout):
     cell.pair("tap", PAIR_GATES[0] - 0.415, 0.315, PAIR_GATES[0] + 0.415, 0.735)
 
     # cross-coupling: snb along the gate row to xm5's gate; sn over the pair and down to xm6's gate
-    cell.box("met1", snb_gate_x - 0.115, GATE_Y - 0.16, SNB_X + 0.13, GATE_Y + 0.16)
+    cell.box("met1", SNB_RUN_X, GATE_Y - 0.16, SNB_X + 0.13, GATE_Y + 0.16)
     track_via(cell, SNB_X, GATE_Y)
-    cell.box("met1", SN_X - 0.16, SN_TURN_Y - 0.13, sn_gate_x + 0.115, SN_TURN_Y + 0.13)
+    cell.box("met1", SN_RUN_X, SN_TURN_Y - 0.13, sn_gate_x + 0.115, SN_TURN_Y + 0.13)
     cell.box("met1", sn_gate_x - 0.115, GATE_Y - 0.145, sn_gate_x + 0.115, SN_TURN_Y)
     track_via(cell, SN_X, SN_TURN_Y)
     drains = [gate + 0.29 for gate in PAIR_GATES[1:3]]

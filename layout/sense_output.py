@@ -23,6 +23,9 @@ GATE_CONTACT = (0.985, 1.01)
 RAIL_CONTACT_X = 0.90
 SN_TURN_Y = 1.41
 
+# snb runs on past its gate to carry the same wire load as sn, which turns down to the far gate
+SNB_RUN_X = 0.30
+
 
 def stage(layout, name, dummy=False):
     """Both inverters; the dummy ties every drain to its own supply and leaves out and outb out."""
@@ -99,7 +102,7 @@ def stage(layout, name, dummy=False):
     cell.box("met2", SNB_X - 0.1, gate_y, SNB_X + 0.1, top)
     cell.box("met2", SNB_X - 0.13, gate_y - 0.16, SNB_X + 0.13, gate_y + 0.16)
     cell.via(SNB_X, gate_y)
-    cell.box("met1", x - 0.115, gate_y - 0.13, SNB_X + 0.16, gate_y + 0.13)
+    cell.box("met1", SNB_RUN_X, gate_y - 0.13, SNB_X + 0.16, gate_y + 0.13)
 
     right = WIDTH - x
     cell.box("met2", SN_X - 0.1, SN_TURN_Y, SN_X + 0.1, top)
