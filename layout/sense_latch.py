@@ -86,8 +86,7 @@ def latch(layout):
         for x in (gate - 0.29, gate + 0.29):
             for y in PAIR_CONTACTS:
                 cell.licon(x, y)
-            bottom = PAIR_CONTACTS[0] - 0.165
-            cell.box("li", x - 0.085, bottom, x + 0.085, PAIR_CONTACTS[-1] + 0.165)
+            cell.box("li", x - 0.085, PAIR_CONTACTS[0] - 0.165, x + 0.085, PAIR_CONTACTS[-1] + 0.165)
 
     # dummies: gate, source and drain to the substrate taps below them
     for gate in (PAIR_GATES[0], PAIR_GATES[3]):
