@@ -57,8 +57,9 @@ model: decks extract
 budget: extract
 	$(PYTHON) -m mekta.budget
 
-# every drawing script in layout/, which need a python with the klayout module
-LAYOUT_SCRIPTS := $(filter-out layout/drawing.py,$(wildcard layout/*.py))
+# every drawing script in layout/, then the floorplan that places their blocks; they need a python with
+# the klayout module
+LAYOUT_SCRIPTS := $(filter-out layout/drawing.py layout/floorplan.py,$(wildcard layout/*.py)) layout/floorplan.py
 layout:
 	@for script in $(LAYOUT_SCRIPTS); do echo "$(KLAYOUT_PYTHON) $$script"; $(KLAYOUT_PYTHON) $$script || exit 1; done
 

@@ -71,10 +71,11 @@ def latch(layout):
     cell.box("met1", 0, 0, WIDTH, 0.24)
     cell.box("met1", 0, top - 0.24, WIDTH, top)
 
-    # wells and implants; the well tap's column stays n down to the pair
+    # wells and implants; the well tap's column stays n down to the pair. The top implants reach the
+    # edge, where they meet the detector row's, whose implants reach its own edge
     cell.box("nwell", 0, PMOS[0] - 0.18, WIDTH, top)
-    cell.pair("psdm", BL_X - 0.25, PMOS[0] - 0.125, WELL_TAP[0], PMOS[1] + 0.125)
-    cell.box("nsdm", WELL_TAP[0], PAIR[1], WELL_TAP[1], PMOS[1] + 0.125)
+    cell.pair("psdm", BL_X - 0.25, PMOS[0] - 0.125, WELL_TAP[0], top)
+    cell.box("nsdm", WELL_TAP[0], PAIR[1], WELL_TAP[1], top)
     cell.box("nsdm", 0.2, PAIR[0] - 0.125, WIDTH - 0.2, PAIR[1] + 0.125)
     cell.box("nsdm", CENTRE - 0.335, 0.19, CENTRE + 0.335, PAIR[0])
     cell.pair("psdm", 0.2, 0.19, PAIR_GATES[0] + 0.54, 0.86)
@@ -133,7 +134,8 @@ def latch(layout):
     cell.via(CENTRE, SAE_Y)
     cell.square("via2", CENTRE, SAE_Y, 0.2)
     cell.box("met2", CENTRE - 0.14, SAE_Y - 0.185, CENTRE + 0.14, SAE_Y + 0.185)
-    cell.box("met3", 0, SAE_Y - 0.175, WIDTH, SAE_Y + 0.175)
+    # iso and sae stop short of both edges, as wen does in the write driver
+    cell.box("met3", 0.15, SAE_Y - 0.175, WIDTH - 0.15, SAE_Y + 0.175)
 
     # substrate taps under the dummies
     cell.pair("tap", PAIR_GATES[0] - 0.415, 0.315, PAIR_GATES[0] + 0.415, 0.735)
@@ -174,7 +176,7 @@ def latch(layout):
     for side in (x, WIDTH - x):
         cell.licon(side, y, poly=True)
         stack(cell, side, y)
-    cell.box("met3", 0, y - 0.175, WIDTH, y + 0.175)
+    cell.box("met3", 0.15, y - 0.175, WIDTH - 0.15, y + 0.175)
 
     # pfet drains onto the sn and snb tracks
     cell.pair("li", ISO_SN_X - 0.085, p_y - 0.165, LATCH_SN_X + 0.085, p_y + 0.165)

@@ -92,7 +92,9 @@ def write_driver(layout):
         cell.via(x, PAD_Y)
         cell.square("via2", x, wen, 0.2)
     cell.pair("met2", WEN_VIA_X - 0.14, 1.385, WEN_VIA_X + 0.14, wen + 0.185)
-    cell.box("met3", 0, WEN_Y[0], WIDTH, WEN_Y[1])
+    # wen stops short of both edges: the floorplan bridges it between data columns and leaves the
+    # replica column's, which is held at vss, on its own
+    cell.box("met3", 0.15, WEN_Y[0], WIDTH - 0.15, WEN_Y[1])
 
     # substrate tap under the inverter
     cell.box("tap", 1.83, 0.14, WIDTH - 1.83, 0.43)
