@@ -19,6 +19,9 @@ BITLINE_X = 0.625
 WORDLINE_X = 1.11
 WORDLINE_Y = 1.08
 FOOT = -2.0
+RWL_VIA_Y = 2.42
+REPLICA_COLUMN = 1
+FIRST_DATA = 2
 
 
 def core(layout):
@@ -128,19 +131,25 @@ def replica(layout, base, name, on_wordline):
     cell.box("li", WIDTH - 1.21, WORDLINE_Y - 0.085, WIDTH + 0.165, WORDLINE_Y + 0.085)
     cell.mcon(WIDTH, WORDLINE_Y)
     if on_wordline:
-        cell.via(WORDLINE_X, WORDLINE_Y)
-        cell.box("met2", 0.2, WORDLINE_Y - 0.13, CENTRE + 0.185, WORDLINE_Y + 0.13)
-        cell.box("met2", CENTRE - 0.185, WORDLINE_Y - 0.14, CENTRE + 0.185, WORDLINE_Y + 0.14)
-        cell.square("via2", CENTRE, WORDLINE_Y, 0.2)
+        # up in met1 and over to rwl's met3 clear of the wordline track, which crosses this column
+        cell.box("met1", 0.98, 0.9, 1.24, 2.12)
+        cell.via(WORDLINE_X, 1.95)
+        cell.box("met2", 0.96, 1.78, 1.26, 2.62)
+        cell.square("via2", WORDLINE_X, RWL_VIA_Y, 0.2)
     else:
         cell.box("li", -0.165, WORDLINE_Y - 0.085, 1.21, WORDLINE_Y + 0.085)
         cell.mcon(0, WORDLINE_Y)
     return cell
 
 
+def row_y(row, y):
+    """A cell's own height y in a physical row; odd rows are mirrored."""
+    return (row + 1) * HEIGHT - y if row % 2 else row * HEIGHT + y
+
+
 def wordline_y(row):
-    """The wordline track of a physical row; odd rows are mirrored."""
-    return (row + 1) * HEIGHT - WORDLINE_Y if row % 2 else row * HEIGHT + WORDLINE_Y
+    """The wordline track of a physical row."""
+    return row_y(row, WORDLINE_Y)
 
 
 def array(layout):
@@ -150,14 +159,15 @@ def array(layout):
     tied = replica(layout, base, "replica_tied", False)
     top = Drawing(layout, "array")
 
-    # physical columns: dummy, 8 data, replica, dummy; physical rows: dummy, 16 data, dummy
+    # physical columns: dummy, replica, 8 data, dummy; physical rows: dummy, 16 data, dummy. The replica
+    # column stands next to the decoder and the control, so that rwl, rbl and wl_en stay short.
     columns = COLUMNS + 3
     rows = ROWS + 2
-    replica_column = COLUMNS + 1
+    replica_column = REPLICA_COLUMN
     for row in range(rows):
         for column in range(columns):
             word = row - 1
-            if 0 <= word < ROWS and 1 <= column <= COLUMNS:
+            if 0 <= word < ROWS and FIRST_DATA <= column < FIRST_DATA + COLUMNS:
                 cell = data
             elif 0 <= word < REPLICAS and column == replica_column:
                 cell = replica_on
@@ -166,15 +176,16 @@ def array(layout):
             mirrored = row % 2 == 1
             top.place(cell, column * WIDTH, (row + mirrored) * HEIGHT, mirrored)
 
-    # wordlines run out over the left dummy column
+    # wordlines run out over the replica and the left dummy column
     for word in range(ROWS):
         y = wordline_y(word + 1)
-        top.box("met2", 0, y - 0.13, WIDTH, y + 0.13)
+        top.box("met2", 0, y - 0.13, FIRST_DATA * WIDTH, y + 0.13)
         top.label("met2", f"wl{word}", 0.3, y)
 
     # rwl comes in from below over the replica column
-    x = replica_column * WIDTH + CENTRE
-    top.box("met3", x - 0.165, -2.4, x + 0.165, wordline_y(REPLICAS) + 0.165)
+    x = replica_column * WIDTH + WORDLINE_X
+    last = max(row_y(row, RWL_VIA_Y) for row in range(1, REPLICAS + 1))
+    top.box("met3", x - 0.165, -2.4, x + 0.165, last + 0.165)
     top.label("met3", "rwl", x, -2.2)
 
     # supply straps below and above the array; the dummy bitlines and the replica blb go to vdd
@@ -202,7 +213,7 @@ def array(layout):
     # bitlines run on down past the straps to the column periphery, which starts at FOOT
     bitlines = {}
     for column in range(COLUMNS):
-        x = (column + 1) * WIDTH
+        x = (column + FIRST_DATA) * WIDTH
         bitlines[f"bl{column}"] = x + BITLINE_X
         bitlines[f"blb{column}"] = x + WIDTH - BITLINE_X
     bitlines["rbl"] = replica_column * WIDTH + BITLINE_X

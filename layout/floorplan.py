@@ -87,11 +87,10 @@ def main():
     place(top, cells["array"], 0, 0)
     place(top, cells["decoder"], 0, 0)
 
-    # physical columns: dummy, 8 data, replica, dummy
-    data = list(range(1, bitcells.COLUMNS + 1))
+    data = list(range(bitcells.FIRST_DATA, bitcells.FIRST_DATA + bitcells.COLUMNS))
     for physical in data:
         landed = column(top, cells, physical * WIDTH, replica=False)
-    column(top, cells, (bitcells.COLUMNS + 1) * WIDTH, replica=True)
+    column(top, cells, bitcells.REPLICA_COLUMN * WIDTH, replica=True)
     bridges(layout, top, cells, landed, data)
     layout.write(str(BUILD / "floorplan.gds"))
 

@@ -107,22 +107,22 @@ xso_r sn_r snb_r vdd vss sense_output_dummy
 * The array, the column periphery and the decoder are drawn, and their extractions hold their own wiring:
 * the bitlines and column controls through every slice, the latch and output nodes between the leaves,
 * and the wordlines from their drivers. What follows are the routes between blocks that are not drawn
-* yet, at 0.2 fF/um on the floorplan's distances. The decoder stands left of the array, and the control,
-* the write clock and the ce and we latches stand right of the replica column's periphery, so that rbl
-* reaches the detector in about 5 um, as a data bitline's track crosses its detector dummy. The address
-* latches sit below the decoder, the data latches below the output latches. From that: rwl 50 um from
-* the decoder's foot to the replica column; wl_en 55 um and clk_int 50 um across to the decoder side;
-* pre_b, wen, iso and sae 5 um from the control to the first slice; each data latch's output 15 um up
-* its column to the write driver; dclk 50 um along the data latches; an input pin 20 um to its latch, an
+* yet, at 0.2 fF/um over the floorplan's distances. The replica column stands next to the decoder, and the
+* control, the write clock and the latches of ce, we and the address stand below the decoder, beside the
+* replica column's periphery, so that rbl reaches the detector in about 5 um, as a data bitline's track
+* crosses its detector dummy. rwl runs 20 um from the decoder's foot to the replica column, wl_en 10 um
+* and clk_int 15 um; pre_b 5 um to the first slice, and wen, iso and sae 10 um past the replica column to
+* the first data slice. A data latch stands below each output latch, and its output runs 15 um up the
+* column to the write driver; dclk 50 um along the data latches, an input pin 20 um to its latch, an
 * address latch's output 15 um to the predecoder, ce_q and we_q 10 um, and dout 20 um to its pin.
 crbl rbl vss 1f
-crwl rwl vss 10f
+crwl rwl vss 4f
 cpre_b pre_b vss 1f
-cwl_en wl_en vss 11f
-cwen wen vss 1f
-ciso iso vss 1f
-csae sae vss 1f
-cclk_int clk_int vss 10f
+cwl_en wl_en vss 2f
+cwen wen vss 2f
+ciso iso vss 2f
+csae sae vss 2f
+cclk_int clk_int vss 3f
 cdclk dclk vss 10f
 cclk clk vss 6f
 cce ce vss 4f
