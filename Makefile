@@ -63,9 +63,11 @@ LAYOUT_SCRIPTS := $(filter-out layout/drawing.py layout/floorplan.py,$(wildcard 
 layout:
 	@for script in $(LAYOUT_SCRIPTS); do echo "$(KLAYOUT_PYTHON) $$script"; $(KLAYOUT_PYTHON) $$script || exit 1; done
 
-# the drawn array's netlist as signoff extracts it, for the budget
+# the drawn blocks' netlists as signoff extracts them, which the project's own decks include
 extract: layout
-	signoff extract signoff/array.toml array
+	signoff extract signoff/array.toml array decoder
+	signoff extract signoff/column_bitline.toml precharge write_driver detector_dummy
+	signoff extract signoff/column_sense.toml sense_latch sense_output sense_output_dummy output_latch
 
 # block benches and the whole macro at the crossings of the supply and temperature ranges, outside ci
 crossings: decks

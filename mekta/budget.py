@@ -27,11 +27,6 @@ OFFSET_LIMIT_MV = spice.limit("sa_offset")[1]
 DIFFERENTIAL_AIM_MV = (110, 300, 180)
 WORKERS = int(os.environ.get("BUDGET_JOBS", "4"))
 ENERGY_LINES = 24
-# drawn periphery: about 5 um of metal1 at 0.2 fF/um on each net local to a column slice (4.96 um pitch) or a
-# decoder row (4.54 um pitch), counted on the nets that the metered read switches
-DRAWN_NET_F = 1e-15
-DRAWN_BLOCKS = ("xsa", "xol", "xpre", "xwd", "xdet", "xdecoder.", "out")
-SWITCHED_J = 1e-15
 
 
 def replicas():
@@ -53,12 +48,11 @@ def block_figures(corner, kit=None, out=OUT):
     """Capacitances, cell current and sense latch figures at one corner; under a kit (a command bench),
     signoff's header and netlist stand for the library, the schematics and the extracted array."""
     folder = out / corner["name"]
-    drawn = [] if kit else [spice.extracted_array()]
-    caps = spice.run(DECKS / "capacitance.sp", corner, folder / "capacitance", first=drawn, kit=kit)
-    spice.run(ROOT / "benches" / "replica_load.sp", corner, folder / "lines", first=drawn, kit=kit)
+    caps = spice.run(DECKS / "capacitance.sp", corner, folder / "capacitance", kit=kit)
+    spice.run(ROOT / "benches" / "replica_load.sp", corner, folder / "lines", kit=kit)
     lines = loads.post_replica_load(folder / "lines")
     wires = {"c_wire_wl": wire_load("wl0"), "c_wire_rwl": wire_load("rwl")}
-    wordlines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires, first=drawn, kit=kit)
+    wordlines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires, kit=kit)
     cell = spice.run(DECKS / "cell.sp", corner, folder / "cell", kit=kit)
     sense = spice.run(DECKS / "sense.sp", corner, folder / "sense", kit=kit)
     where = f"the budget decks at {corner['name']}"
@@ -166,7 +160,7 @@ def monte_carlo(point, seeds):
     def sample(seed):
         folder = OUT / "montecarlo" / point["name"] / f"seed{seed}"
         spice.run(ROOT / "benches" / "sa_offset.sp", point, folder / "offset", seed=seed)
-        spice.run(ROOT / "benches" / "read_mc.sp", point, folder / "read", seed=seed, minutes=30, first=[spice.extracted_array()])
+        spice.run(ROOT / "benches" / "read_mc.sp", point, folder / "read", seed=seed, minutes=30)
         return offset.post_sa_offset(folder / "offset")["offset_mv"], readout.post_read_mc(folder / "read")
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -258,11 +252,6 @@ def main():
         print("  read bench: no run found under build/signoff (signoff sim signoff/mekta.toml read --corner tt)")
     else:
         print(f"  {'read bench, worst read':38}{bench[0]:9.3f}  ({bench[1]}; the nets account for {read['total'] * 1e12 / bench[0]:.1%} of it)")
-    local = [net for net, value in read["nets"].items() if net.startswith(DRAWN_BLOCKS) and value > SWITCHED_J]
-    drawn = len(local) * DRAWN_NET_F * corners["tt"]["vdd"] ** 2
-    print(f"  {'likely addition of the drawn periphery':38}{drawn * 1e12:9.3f}  ({len(local)} nets of the column slices and the decoder"
-          f" switch in the read, each about {DRAWN_NET_F * 1e15:.0f} fF of local metal1 when drawn at the pitch)")
-    result |= {"energy_drawn_pj": drawn * 1e12}
     result |= {"energy_lines_pj": {name: value * 1e12 for name, _, value in read["lines"]}, "energy_pj": read["total"] * 1e12,
                "energy_supply_pj": read["supply"] * 1e12,
                "energy_wires_pj": read["wires"] * 1e12}

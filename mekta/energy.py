@@ -24,7 +24,7 @@ def write_deck(folder):
     """The short read deck and its metered macro in folder; returns the meters ({name: net})."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, meters = netlist.metered(netlist.spice_path(), drawn=[spice.extracted_array()])
+    text, meters = netlist.metered(netlist.spice_path(), drawn=spice.extracted_cells())
     (folder / "mekta_metered.spice").write_text(text)
     cycles, index = measured_read()
     currents = [f"i(v.xmacro.{meter})" for meter in meters]

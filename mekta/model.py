@@ -116,8 +116,7 @@ def access_error_pct(model_ns, transistor_ns):
 
 def transistor_read(corner, folder, kit=None):
     folder = Path(folder)
-    first = [] if kit else [spice.extracted_array()]
-    spice.run(READ_DECK, corner, folder, minutes=20, first=first, kit=kit)
+    spice.run(READ_DECK, corner, folder, minutes=20, kit=kit)
     found = readout.post_model_read(folder)
     if found["bit_errors"]:
         raise WaveformError(f"the transistor read has {found['bit_errors']} bit errors")

@@ -9,7 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mekta.limits.toml"
-EXTRACTED_ARRAY = ROOT / "build" / "extracted" / "array.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED_ARRAY = EXTRACTED / "array.spice"
+CONFIG = ROOT / "signoff" / "mekta.toml"
 SCHEMATICS = ROOT / "spice"
 TOP = SCHEMATICS / "mekta.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -24,6 +26,26 @@ def extracted_array():
     if not EXTRACTED_ARRAY.is_file():
         raise SimulationError(f"{EXTRACTED_ARRAY}: no extracted array; run make extract")
     return EXTRACTED_ARRAY
+
+
+def drawn_cells():
+    """The blocks that signoff/mekta.toml gives a layout, so that its benches simulate their extraction."""
+    cells = tomllib.loads(CONFIG.read_text()).get("cell", [])
+    return [cell["name"] for cell in cells if cell.get("layout")]
+
+
+def listed_cells():
+    """The blocks of signoff/mekta.toml's library, whose netlists signoff supplies to its benches."""
+    return tomllib.loads(CONFIG.read_text())["library"]["cells"]
+
+
+def extracted_cells():
+    """Every drawn block as signoff extracts it (make extract), which the project's own decks include first."""
+    paths = [EXTRACTED / f"{name}.spice" for name in drawn_cells()]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"no extraction of {', '.join(missing)} in {EXTRACTED}; run make extract")
+    return paths
 
 
 @dataclasses.dataclass(frozen=True)
@@ -46,8 +68,17 @@ class Kit:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         top = folder / "mekta_top.spice"
-        lines = TOP.read_text().split("\n")
-        top.write_text("\n".join(line for line in lines if not line.lower().startswith(".include")))
+        listed = set(listed_cells())
+        lines = []
+        for line in TOP.read_text().split("\n"):
+            # signoff's netlist holds the listed blocks; the levels above them (sense_amp) stay included
+            match = re.match(r"\.include\s+(\S+)", line, re.I)
+            if match:
+                if Path(match[1]).stem in listed:
+                    continue
+                line = f".include {(SCHEMATICS / match[1]).resolve()}"
+            lines.append(line)
+        top.write_text("\n".join(lines))
         return cls(found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], top)
 
     def include(self, path):
@@ -55,7 +86,7 @@ class Kit:
         path = Path(path).resolve()
         if path == TOP:
             return f".include {self.top}"
-        if path == EXTRACTED_ARRAY or path.parent == SCHEMATICS:
+        if path.parent == EXTRACTED or (path.parent == SCHEMATICS and path.stem in listed_cells()):
             return None
         return f".include {path}"
 
@@ -124,11 +155,13 @@ def header(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(path, corner, seed=None, params=None, first=(), kit=None):
+def deck_text(path, corner, seed=None, params=None, first=None, kit=None):
     """A deck with its includes made absolute, behind the corner's header and the files in first (extracted
-    layouts, whose subcircuits ngspice then keeps in place of the schematic's). Under a kit, signoff's header
-    and netlist stand for the kit's library, the schematics and first."""
+    layouts, whose subcircuits ngspice then keeps in place of the schematic's; every drawn block unless
+    given). Under a kit, signoff's header and netlist stand for the kit's library, the schematics and first."""
     path = Path(path)
+    if first is None and not kit:
+        first = extracted_cells()
     body = path.read_text().split("\n")
     if kit:
         out = [body[0], f".include {kit.header}", f".include {kit.netlist}"]
@@ -153,7 +186,7 @@ def deck_text(path, corner, seed=None, params=None, first=(), kit=None):
     return "\n".join(out)
 
 
-def run(path, corner, folder, seed=None, params=None, minutes=10, first=(), kit=None):
+def run(path, corner, folder, seed=None, params=None, minutes=10, first=None, kit=None):
     """Run a deck at a corner in its own folder; return {name: [values]} of its 'name = number' lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -620,7 +620,7 @@ def nominal_read(point, folder):
                       dout=sequence.checkerboard(WINDOW_WORD) ^ 0xFF)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "window.sp").write_text(text)
-    spice.run(folder / "window.sp", point, folder, first=[spice.extracted_array()], minutes=30)
+    spice.run(folder / "window.sp", point, folder, minutes=30)
     runlog.check_log(folder)
     table = read_table(folder / "window.dat", nets, until=stop * NS)
     # nodes.dat is linearized to the transient's 1 ns step

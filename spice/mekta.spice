@@ -114,7 +114,8 @@ xso_r sn_r snb_r vdd vss sense_output_dummy
 * and clk_int 15 um; pre_b 5 um to the first slice, and wen, iso and sae 10 um past the replica column to
 * the first data slice. A data latch stands below each output latch, and its output runs 15 um up the
 * column to the write driver; dclk 50 um along the data latches, an input pin 20 um to its latch, an
-* address latch's output 15 um to the predecoder, ce_q and we_q 10 um, and dout 20 um to its pin.
+* address latch's output 15 um to the predecoder, and ce_q and we_q 10 um. The dout pins are on the
+* macro's lower edge below their columns, 5 um from the output latch past the data latch.
 crbl rbl vss 1f
 crwl rwl vss 4f
 cpre_b pre_b vss 1f
@@ -153,12 +154,12 @@ cdin4_q din4_q vss 3f
 cdin5_q din5_q vss 3f
 cdin6_q din6_q vss 3f
 cdin7_q din7_q vss 3f
-cdout0 dout0 vss 4f
-cdout1 dout1 vss 4f
-cdout2 dout2 vss 4f
-cdout3 dout3 vss 4f
-cdout4 dout4 vss 4f
-cdout5 dout5 vss 4f
-cdout6 dout6 vss 4f
-cdout7 dout7 vss 4f
+cdout0 dout0 vss 1f
+cdout1 dout1 vss 1f
+cdout2 dout2 vss 1f
+cdout3 dout3 vss 1f
+cdout4 dout4 vss 1f
+cdout5 dout5 vss 1f
+cdout6 dout6 vss 1f
+cdout7 dout7 vss 1f
 .ends mekta

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from mekta import spice
@@ -20,14 +22,18 @@ def test_kit_stands_for_schematics_and_extraction(monkeypatch, tmp_path):
     text = spice.deck_text(spice.ROOT / "budget" / "capacitance.sp", {"name": "tt"}, kit=kit)
     includes = [line.split()[1] for line in text.split("\n") if line.lower().startswith(".include")]
     assert includes == [str(kit.header), str(kit.netlist), str(kit.top)]
-    assert ".include" not in kit.top.read_text().lower()
-    assert ".subckt mekta" in kit.top.read_text()
+    top = kit.top.read_text()
+    assert ".subckt mekta" in top
+    # only the level above the listed blocks stays included
+    kept = [line.split()[1] for line in top.split("\n") if line.lower().startswith(".include")]
+    assert [Path(name).name for name in kept] == ["sense_amp.spice"]
 
 
 def test_kit_keeps_other_files(monkeypatch, tmp_path):
     kit = kit_case(monkeypatch, tmp_path)
     assert kit.include(spice.ROOT / "spice" / "control.spice") is None
     assert kit.include(spice.EXTRACTED_ARRAY) is None
+    assert kit.include(spice.ROOT / "spice" / "sense_amp.spice") == f".include {spice.ROOT / 'spice' / 'sense_amp.spice'}"
     assert kit.include(CASES / "kit" / "header.spice") == f".include {(CASES / 'kit' / 'header.spice').resolve()}"
 
 
@@ -39,7 +45,7 @@ def test_kit_needs_both_files(monkeypatch, tmp_path):
 
 
 def test_given_parameters_follow_the_defaults():
-    text = spice.deck_text(spice.ROOT / "budget" / "detector.sp", spice.corner("tt"), params={"c_rbl": "20f"})
+    text = spice.deck_text(spice.ROOT / "budget" / "detector.sp", spice.corner("tt"), params={"c_rbl": "20f"}, first=[])
     lines = text.split("\n")
     default = max(index for index, line in enumerate(lines) if "c_rbl=30f" in line)
     given = lines.index(".param c_rbl=20f")
@@ -54,3 +60,9 @@ def test_corner_from_signoff(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "high")
     with pytest.raises(spice.SimulationError):
         spice.environment_corner()
+
+
+def test_drawn_blocks_are_the_configuration_layouts():
+    drawn = spice.drawn_cells()
+    assert "array" in drawn and "decoder" in drawn and "sense_latch" in drawn
+    assert "control" not in drawn and "sense_amp" not in drawn
