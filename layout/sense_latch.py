@@ -8,7 +8,7 @@ import klayout.db as db
 from drawing import Drawing
 
 WIDTH = 4.96
-HEIGHT = 5.02
+HEIGHT = 4.32
 CENTRE = WIDTH / 2
 BL_X = 0.625
 SN_X = 1.80
@@ -16,19 +16,14 @@ SNB_X = 3.16
 
 # sense pair xm5, xm6 and its end dummies at one pitch, all with the tail (or vss) left of the gate;
 # the dummies give both pair devices the same neighbours, and LVS drops them as shorted devices
-PAIR = (1.69, 3.69)
+PAIR = (1.69, 2.99)
 PITCH = 1.16
 PAIR_GATES = (CENTRE - 1.5 * PITCH, CENTRE - PITCH / 2, CENTRE + PITCH / 2, CENTRE + 1.5 * PITCH)
-PAIR_CONTACTS = [PAIR[0] + 0.31 + 0.37 * step for step in range(5)]
+PAIR_CONTACTS = [PAIR[0] + 0.31 + 0.37 * step for step in range(3)]
 GATE_JOG = 0.50
 GATE_Y = 1.415
-SN_TURN_Y = 2.40
-DRAIN_Y = 2.80
-
-# sn runs on over xm5 as far as it does past xm6, and snb runs on under the left dummy, so that both
-# nodes carry the same wire load (within 1 % extracted)
-SN_RUN_X = 1.30
-SNB_RUN_X = 0.90
+SN_TURN_Y = 1.95
+DRAIN_Y = 2.35
 
 # tail device xm7 on the centre line, its gate brought out to the left
 TAIL_DIFF = (0.315, 1.12)
@@ -38,9 +33,9 @@ SAE_X = 1.96
 SAE_Y = 0.655
 
 # pfets: iso (bl side) and latch, mirrored about the centre line
-PMOS = (4.285, 4.705)
+PMOS = (3.585, 4.005)
 ISO_GATE = (0.765, 0.915)
-ISO_CONTACT = (1.34, 3.965)
+ISO_CONTACT = (1.34, 3.265)
 LATCH_SN_X = 1.685
 VDD_X = 2.115
 WELL_TAP = (2.275, 2.685)
@@ -141,9 +136,9 @@ def latch(layout):
     cell.pair("tap", PAIR_GATES[0] - 0.415, 0.315, PAIR_GATES[0] + 0.415, 0.735)
 
     # cross-coupling: snb along the gate row to xm5's gate; sn over the pair and down to xm6's gate
-    cell.box("met1", SNB_RUN_X, GATE_Y - 0.16, SNB_X + 0.13, GATE_Y + 0.16)
+    cell.box("met1", snb_gate_x - 0.115, GATE_Y - 0.16, SNB_X + 0.13, GATE_Y + 0.16)
     track_via(cell, SNB_X, GATE_Y)
-    cell.box("met1", SN_RUN_X, SN_TURN_Y - 0.13, sn_gate_x + 0.115, SN_TURN_Y + 0.13)
+    cell.box("met1", SN_X - 0.16, SN_TURN_Y - 0.13, sn_gate_x + 0.115, SN_TURN_Y + 0.13)
     cell.box("met1", sn_gate_x - 0.115, GATE_Y - 0.145, sn_gate_x + 0.115, SN_TURN_Y)
     track_via(cell, SN_X, SN_TURN_Y)
     drains = [gate + 0.29 for gate in PAIR_GATES[1:3]]
@@ -169,8 +164,8 @@ def latch(layout):
     for gate in PAIR_GATES[1:3]:
         cell.box("poly", gate - 0.075, PAIR[1] + 0.13, gate + 0.075, PMOS[1] + 0.13)
     x, y = ISO_CONTACT
-    cell.pair("poly", ISO_GATE[0], 4.035, ISO_GATE[1], PMOS[1] + 0.13)
-    cell.pair("poly", ISO_GATE[0], 4.035, x + 0.165, 4.205)
+    cell.pair("poly", ISO_GATE[0], y + 0.07, ISO_GATE[1], PMOS[1] + 0.13)
+    cell.pair("poly", ISO_GATE[0], y + 0.07, x + 0.165, y + 0.24)
     cell.pair("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
     cell.pair("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
     for side in (x, WIDTH - x):
