@@ -8,7 +8,7 @@ import klayout.db as db
 from drawing import Drawing
 
 WIDTH = 4.96
-HEIGHT = 4.32
+HEIGHT = 5.02
 CENTRE = WIDTH / 2
 BL_X = 0.625
 SN_X = 1.80
@@ -16,10 +16,10 @@ SNB_X = 3.16
 
 # sense pair xm5, xm6 and its end dummies at one pitch, all with the tail (or vss) left of the gate;
 # the dummies give both pair devices the same neighbours, and LVS drops them as shorted devices
-PAIR = (1.69, 2.99)
+PAIR = (1.69, 3.69)
 PITCH = 1.16
 PAIR_GATES = (CENTRE - 1.5 * PITCH, CENTRE - PITCH / 2, CENTRE + PITCH / 2, CENTRE + 1.5 * PITCH)
-PAIR_CONTACTS = [PAIR[0] + 0.31 + 0.37 * step for step in range(3)]
+PAIR_CONTACTS = [PAIR[0] + 0.31 + 0.37 * step for step in range(5)]
 GATE_JOG = 0.50
 GATE_Y = 1.415
 SN_TURN_Y = 1.95
@@ -33,9 +33,9 @@ SAE_X = 1.96
 SAE_Y = 0.655
 
 # pfets: iso (bl side) and latch, mirrored about the centre line
-PMOS = (3.585, 4.005)
+PMOS = (4.285, 4.705)
 ISO_GATE = (0.765, 0.915)
-ISO_CONTACT = (1.34, 3.265)
+ISO_CONTACT = (1.34, 3.965)
 LATCH_SN_X = 1.685
 VDD_X = 2.115
 WELL_TAP = (2.275, 2.685)
