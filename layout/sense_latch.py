@@ -22,13 +22,8 @@ PAIR_GATES = (CENTRE - 1.5 * PITCH, CENTRE - PITCH / 2, CENTRE + PITCH / 2, CENT
 PAIR_CONTACTS = [PAIR[0] + 0.31 + 0.37 * step for step in range(5)]
 GATE_JOG = 0.50
 GATE_Y = 1.415
-SN_TURN_Y = 2.40
-DRAIN_Y = 2.80
-
-# sn runs on over xm5 as far as it does past xm6, and snb runs on under the left dummy, so that both
-# nodes carry the same wire load (within 1 % extracted)
-SN_RUN_X = 1.30
-SNB_RUN_X = 0.90
+SN_TURN_Y = 1.95
+DRAIN_Y = 2.35
 
 # tail device xm7 on the centre line, its gate brought out to the left
 TAIL_DIFF = (0.315, 1.12)
@@ -141,9 +136,9 @@ def latch(layout):
     cell.pair("tap", PAIR_GATES[0] - 0.415, 0.315, PAIR_GATES[0] + 0.415, 0.735)
 
     # cross-coupling: snb along the gate row to xm5's gate; sn over the pair and down to xm6's gate
-    cell.box("met1", SNB_RUN_X, GATE_Y - 0.16, SNB_X + 0.13, GATE_Y + 0.16)
+    cell.box("met1", snb_gate_x - 0.115, GATE_Y - 0.16, SNB_X + 0.13, GATE_Y + 0.16)
     track_via(cell, SNB_X, GATE_Y)
-    cell.box("met1", SN_RUN_X, SN_TURN_Y - 0.13, sn_gate_x + 0.115, SN_TURN_Y + 0.13)
+    cell.box("met1", SN_X - 0.16, SN_TURN_Y - 0.13, sn_gate_x + 0.115, SN_TURN_Y + 0.13)
     cell.box("met1", sn_gate_x - 0.115, GATE_Y - 0.145, sn_gate_x + 0.115, SN_TURN_Y)
     track_via(cell, SN_X, SN_TURN_Y)
     drains = [gate + 0.29 for gate in PAIR_GATES[1:3]]
@@ -169,8 +164,8 @@ def latch(layout):
     for gate in PAIR_GATES[1:3]:
         cell.box("poly", gate - 0.075, PAIR[1] + 0.13, gate + 0.075, PMOS[1] + 0.13)
     x, y = ISO_CONTACT
-    cell.pair("poly", ISO_GATE[0], 4.035, ISO_GATE[1], PMOS[1] + 0.13)
-    cell.pair("poly", ISO_GATE[0], 4.035, x + 0.165, 4.205)
+    cell.pair("poly", ISO_GATE[0], y + 0.07, ISO_GATE[1], PMOS[1] + 0.13)
+    cell.pair("poly", ISO_GATE[0], y + 0.07, x + 0.165, y + 0.24)
     cell.pair("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
     cell.pair("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
     for side in (x, WIDTH - x):
