@@ -35,9 +35,10 @@ OUTPUT = 3.6
 
 # columns in array coordinates: address lines, predecoders, predecoded tracks, row drivers
 # The tracks are spaced well beyond the rules, since coupling to the next track was most of a q
-# line's load at minimum pitch; q3, the longest, runs beside the drivers.
+# line's load at minimum pitch. q3, the longest, runs beside the drivers, with the widest gap to q2,
+# which runs beside it for 40 um.
 DRIVER_X = -3.4
-Q_TRACKS = [-7.2, -6.2, -5.2, -4.2]
+Q_TRACKS = [-7.4, -6.6, -5.8, -4.2]
 P_TRACKS = [-8.0, -8.7, -9.4, -10.1]
 GATE_X = -13.85
 INVERTER_PITCH = 1.02
@@ -199,7 +200,7 @@ def predecoder_p(layout):
 
 
 def predecoder_q(layout):
-    """Three-input nand of wl_en and two address lines, and its inverter (nmos in two fingers)."""
+    """Three-input nand of wl_en and two address lines, and its inverter in two fingers."""
     cell = Drawing(layout, "decoder_q")
     rails(cell, -0.145, 3.045)
 
@@ -223,15 +224,15 @@ def predecoder_q(layout):
 
     # inverter
     cell.box("diff", 1.835, 3.09, 3.045, NMOS_TOP)
-    cell.box("diff", 1.835, PMOS_BOTTOM, 2.585, 1.22)
+    cell.box("diff", 1.835, PMOS_BOTTOM, 3.045, PMOS_BOTTOM + 0.75)
     gate(cell, 2.21, long_pmos=True)
-    gate(cell, 2.67, bottom=BAR - 0.165)
+    gate(cell, 2.67, long_pmos=True)
     bar(cell, 2.135, 2.745, 2.44)
     cell.box("li", 0.345, JOIN[0], 2.525, JOIN[1])
-    nmos_column(cell, 1.98, 1.0, HEIGHT)
-    nmos_column(cell, 2.9, 1.0, HEIGHT)
-    pmos_column(cell, 1.98, 0.77, 0)
-    output(cell, 2.44, 0.77, 1.0)
+    for x in (1.98, 2.9):
+        nmos_column(cell, x, 1.0, HEIGHT)
+        pmos_column(cell, x, 0.75, 0)
+    output(cell, 2.44, 0.75, 1.0)
     return cell
 
 
@@ -402,19 +403,36 @@ def decoder(layout):
         if name in ("a0", "a1", "a2", "a3", "wl_en"):
             draw.label("met2", name, x, BOTTOM + 0.1)
 
-    # supply rails on every row edge, tied by met3 straps over the drivers
+    # supply rails on every row edge, tied by met3 straps over the drivers and over the predecoders
+    # Above the first row the rails stop short of the address lines and the tracks, since every crossing
+    # loads a line. The predecoders' rails are tied by straps of their own, clear of their wl_en pads.
     left = ADDRESS_X - 0.4
     right = DRIVER_X + 2.6
+    predecoder_top = 8
     straps = {"vdd": DRIVER_X + 0.5, "vss": DRIVER_X + 1.5}
+    gate_straps = {"vdd": GATE_X + 2.13, "vss": GATE_X + 1.5}
     for edge in range(-1, ROWS + 2):
         y = edge * HEIGHT
-        draw.box("met1", left, y - 0.17, right, y + 0.17)
-        x = straps["vdd" if edge % 2 == 0 else "vss"]
-        draw.via(x, y)
-        draw.square("met2", x, y, 0.4)
-        draw.square("via2", x, y, 0.2)
+        net = "vdd" if edge % 2 == 0 else "vss"
+        stacks = [straps[net]]
+        if edge <= 1:
+            draw.box("met1", left, y - 0.17, right, y + 0.17)
+        else:
+            draw.box("met1", DRIVER_X - 0.3, y - 0.17, right, y + 0.17)
+        if 1 < edge <= predecoder_top:
+            draw.box("met1", GATE_X - 0.3, y - 0.17, GATE_X + 3.2, y + 0.17)
+        if 0 <= edge <= predecoder_top:
+            stacks.append(gate_straps[net])
+        for x in stacks:
+            draw.via(x, y)
+            draw.square("met2", x, y, 0.4)
+            draw.square("via2", x, y, 0.2)
     draw.box("met3", straps["vdd"] - 0.3, -0.3, straps["vdd"] + 0.3, ROWS * HEIGHT + 0.3)
     draw.box("met3", straps["vss"] - 0.3, -HEIGHT - 0.3, straps["vss"] + 0.3, (ROWS + 1) * HEIGHT + 0.3)
+    x = gate_straps["vdd"]
+    draw.box("met3", x - 0.165, -0.2, x + 0.165, predecoder_top * HEIGHT + 0.2)
+    x = gate_straps["vss"]
+    draw.box("met3", x - 0.165, HEIGHT - 0.2, x + 0.165, (predecoder_top - 1) * HEIGHT + 0.2)
     draw.label("met1", "vdd", left + 0.3, 0)
     draw.label("met1", "vss", left + 0.3, -HEIGHT)
     return top
