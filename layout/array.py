@@ -131,11 +131,14 @@ def replica(layout, base, name, on_wordline):
     cell.box("li", WIDTH - 1.21, WORDLINE_Y - 0.085, WIDTH + 0.165, WORDLINE_Y + 0.085)
     cell.mcon(WIDTH, WORDLINE_Y)
     if on_wordline:
-        # up in met1 and over to rwl's met3 clear of the wordline track, which crosses this column
-        cell.box("met1", 0.98, 0.9, 1.24, 2.12)
-        cell.via(WORDLINE_X, 1.95)
-        cell.box("met2", 0.96, 1.78, 1.26, 2.62)
-        cell.square("via2", WORDLINE_X, RWL_VIA_Y, 0.2)
+        # up in met1 away from rbl, and across in met2 to rwl's met3, clear of the wordline track that
+        # crosses this column
+        cell.box("met1", 0.98, 0.9, 1.73, 1.26)
+        cell.box("met1", 1.47, 0.9, 1.73, 2.12)
+        cell.via(1.6, 1.95)
+        cell.box("met2", 1.45, 1.78, 1.75, 2.62)
+        cell.box("met2", 1.45, RWL_VIA_Y - 0.14, CENTRE + 0.185, RWL_VIA_Y + 0.14)
+        cell.square("via2", CENTRE, RWL_VIA_Y, 0.2)
     else:
         cell.box("li", -0.165, WORDLINE_Y - 0.085, 1.21, WORDLINE_Y + 0.085)
         cell.mcon(0, WORDLINE_Y)
@@ -182,8 +185,8 @@ def array(layout):
         top.box("met2", 0, y - 0.13, FIRST_DATA * WIDTH, y + 0.13)
         top.label("met2", f"wl{word}", 0.3, y)
 
-    # rwl comes in from below over the replica column
-    x = replica_column * WIDTH + WORDLINE_X
+    # rwl comes in from below over the replica column's centre, away from rbl
+    x = replica_column * WIDTH + CENTRE
     last = max(row_y(row, RWL_VIA_Y) for row in range(1, REPLICAS + 1))
     top.box("met3", x - 0.165, -2.4, x + 0.165, last + 0.165)
     top.label("met3", "rwl", x, -2.2)
