@@ -43,28 +43,29 @@ xrpre rbl pre_b vdd_replica vdd_replica sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=
 xrax rbl rwl rmid 0 sky130_fd_pr__nfet_01v8 w=4.2 l=2 ad=1.218 as=0.588 pd=8.98 ps=8.68
 xrpd rmid vdd_replica 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=0.7 ad=0.588 as=1.218 pd=8.68 ps=8.98
 
-* loads of the control lines and wordlines
+* loads of the control lines and wordlines; a wordline of the extracted array takes 51 to 56 fF over a
+* full swing (budget/wordline.sp at ss and tt), and the decoder's own stub is in its extraction
 cpre_b pre_b 0 70f
 ciso iso 0 50f
 csae sae 0 35f
 cwen wen 0 50f
 cclk_int clk_int 0 90f
-cwl0 wl0 0 130f
-cwl1 wl1 0 130f
-cwl2 wl2 0 130f
-cwl3 wl3 0 130f
-cwl4 wl4 0 130f
-cwl5 wl5 0 130f
-cwl6 wl6 0 130f
-cwl7 wl7 0 130f
-cwl8 wl8 0 130f
-cwl9 wl9 0 130f
-cwl10 wl10 0 130f
-cwl11 wl11 0 130f
-cwl12 wl12 0 130f
-cwl13 wl13 0 130f
-cwl14 wl14 0 130f
-cwl15 wl15 0 130f
+cwl0 wl0 0 60f
+cwl1 wl1 0 60f
+cwl2 wl2 0 60f
+cwl3 wl3 0 60f
+cwl4 wl4 0 60f
+cwl5 wl5 0 60f
+cwl6 wl6 0 60f
+cwl7 wl7 0 60f
+cwl8 wl8 0 60f
+cwl9 wl9 0 60f
+cwl10 wl10 0 60f
+cwl11 wl11 0 60f
+cwl12 wl12 0 60f
+cwl13 wl13 0 60f
+cwl14 wl14 0 60f
+cwl15 wl15 0 60f
 
 * the stand-in stack already puts about 70 fF of gate on rwl, so only its wire is added
 crwl rwl 0 20f

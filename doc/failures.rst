@@ -114,6 +114,15 @@ Layout
 Metal1 enclosure of the replica cell's qb contact
    The first drawn array failed both rule decks (KLayout m1.5, Magic met1.5) at every replica and dummy cell. The metal1 strap that ties qb to the vdd rail enclosed its contact by only 0.03 um on two adjacent sides, where the rule asks 0.06 um on one of them. Fix: the strap was widened to 0.06 um above and below the contact.
 
+Implant gap between stacked leaves
+   The column periphery's leaves each passed both rule decks on their own, but the floorplan that stacks them failed the KLayout deck's nsdm.1 and psdm.1 (0.38 um spacing) at every column, where the detector row meets the sense latch. Cause: the detector row's implants reach its lower edge, and the sense latch kept its own 0.19 um inside its upper edge. Fix: the sense latch's upper implants reach its edge, and on the replica column, whose detector is the control's, the floorplan puts the detector dummy's wells and implants alone in its place. The floorplan then passed both decks (scratch configuration around build/layout/floorplan.gds, ``--only drc``).
+
+Column controls shared with the replica column
+   The first column leaves drew wen, iso and sae in met3 across their full width, so side by side the replica column's, held at vss, would have joined the data columns'. Fix: those three lines stop 0.15 um short of each slice's edges, and the floorplan bridges them between data columns only. pre_b, which the replica column shares, still runs edge to edge.
+
+rbl heavier than a data bitline once wordlines cross it
+   Moving the replica column beside the decoder took rbl's share of the extracted array to 3.5 % over a data bitline's (bitline bench, all corners), beyond the 3 % row. Cause: rwl was brought up in met3 0.5 um from rbl, and its met1 jog from each replica cell's gate ran 0.24 um from it. Fix: rwl runs over the column's centre again, reached by a met2 jog clear of the wordline track, and the met1 jog stands 0.7 um from rbl. rbl now reads 2.0 % over (bitline bench at sf).
+
 Bitline capacitance read as zero
    The first bitline bench printed 0 fF for every bitline. Cause: in ``alter @v$line[acmag] = 1`` ngspice took ``$line[acmag]`` as an index into the loop variable, so no source received its ac magnitude. Fix: ``alter v$line acmag = 1``, which the bench now uses.
 
