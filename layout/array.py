@@ -9,7 +9,7 @@ from drawing import Drawing
 
 ROWS = 16
 COLUMNS = 8
-REPLICAS = 4
+REPLICAS = 6
 WIDTH = 4.96
 HEIGHT = 4.54
 CENTRE = WIDTH / 2

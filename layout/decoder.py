@@ -10,6 +10,8 @@ from array import HEIGHT, WORDLINE_Y, wordline_y
 from drawing import Drawing
 
 ROWS = 16
+# q pull-up, one finger of two
+Q_PULL_UP = 0.55
 GRID = 0.005
 
 # device rows in a slot, which has vdd on its bottom edge and vss on its top edge
@@ -224,15 +226,15 @@ def predecoder_q(layout):
 
     # inverter
     cell.box("diff", 1.835, 3.09, 3.045, NMOS_TOP)
-    cell.box("diff", 1.835, PMOS_BOTTOM, 3.045, PMOS_BOTTOM + 0.75)
+    cell.box("diff", 1.835, PMOS_BOTTOM, 3.045, PMOS_BOTTOM + Q_PULL_UP)
     gate(cell, 2.21, long_pmos=True)
     gate(cell, 2.67, long_pmos=True)
     bar(cell, 2.135, 2.745, 2.44)
     cell.box("li", 0.345, JOIN[0], 2.525, JOIN[1])
     for x in (1.98, 2.9):
         nmos_column(cell, x, 1.0, HEIGHT)
-        pmos_column(cell, x, 0.75, 0)
-    output(cell, 2.44, 0.75, 1.0)
+        pmos_column(cell, x, Q_PULL_UP, 0)
+    output(cell, 2.44, Q_PULL_UP, 1.0)
     return cell
 
 

@@ -46,7 +46,7 @@ XM36 qb0 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XM37 qb0 a3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
 XM38 qb0 a2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
 XM39 q0 qb0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall ends the wordline
-XM40 q0 qb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ raises q and its drawn line in step with rwl, long l since it is off in standby
+XM40 q0 qb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ sets when the wordline opens after rwl, so the differential stays inside its window at ff and above it at sf; long l, off in standby
 XM41 qb1 wl_en q1s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of three, wl_en nearest the output
 XM42 q1s1 a3b q1s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.96 ps=1.96 $ stack of three
 XM43 q1s2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of three
@@ -54,7 +54,7 @@ XM44 qb1 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XM45 qb1 a3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
 XM46 qb1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
 XM47 q1 qb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall ends the wordline
-XM48 q1 qb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ raises q and its drawn line in step with rwl, long l since it is off in standby
+XM48 q1 qb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ sets when the wordline opens after rwl, so the differential stays inside its window at ff and above it at sf; long l, off in standby
 XM49 qb2 wl_en q2s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of three, wl_en nearest the output
 XM50 q2s1 a3 q2s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.96 ps=1.96 $ stack of three
 XM51 q2s2 a2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of three
@@ -62,7 +62,7 @@ XM52 qb2 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XM53 qb2 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
 XM54 qb2 a2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
 XM55 q2 qb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall ends the wordline
-XM56 q2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ raises q and its drawn line in step with rwl, long l since it is off in standby
+XM56 q2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ sets when the wordline opens after rwl, so the differential stays inside its window at ff and above it at sf; long l, off in standby
 XM57 qb3 wl_en q3s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.96 $ stack of three, wl_en nearest the output
 XM58 q3s1 a3 q3s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.96 ps=1.96 $ stack of three
 XM59 q3s2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.96 ps=2.26 $ stack of three
@@ -70,7 +70,7 @@ XM60 qb3 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XM61 qb3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
 XM62 qb3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, address settles in the low phase
 XM63 q3 qb3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall ends the wordline
-XM64 q3 qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ raises q and its drawn line in step with rwl, long l since it is off in standby
+XM64 q3 qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ sets when the wordline opens after rwl, so the differential stays inside its window at ff and above it at sf; long l, off in standby
 
 * replica wordline
 * two stages from wl_en rather than a row's four, so that rwl ends soon after the trip
