@@ -37,11 +37,12 @@ xa3 a3 clk_int a3_q vdd 0 input_latch
 xdec a0_q a1_q a2_q a3_q wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 decoder
 xctl clk ce_q we_q rbl clk_int pre_b wl_en wen iso sae vdd 0 control
 
-* stand-in replica bitline: 65 fF, precharge device, ten cells as one stack near 230 uA
-crbl rbl 0 65f
+* stand-in replica bitline: rbl's whole load in the macro (31 fF, replica_load bench at tt), precharge
+* device, the six replica cells as one stack
+crbl rbl 0 31f
 xrpre rbl pre_b vdd_replica vdd_replica sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrax rbl rwl rmid 0 sky130_fd_pr__nfet_01v8 w=4.2 l=2 ad=1.218 as=0.588 pd=8.98 ps=8.68
-xrpd rmid vdd_replica 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=0.7 ad=0.588 as=1.218 pd=8.68 ps=8.98
+xrax rbl rwl rmid 0 sky130_fd_pr__nfet_01v8 w=2.52 l=2 ad=0.731 as=0.353 pd=5.6 ps=5.3
+xrpd rmid vdd_replica 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.7 ad=0.353 as=0.731 pd=5.3 ps=5.6
 
 * loads of the control lines and wordlines; a wordline of the extracted array takes 51 to 56 fF over a
 * full swing (budget/wordline.sp at ss and tt), and the decoder's own stub is in its extraction
