@@ -87,8 +87,21 @@ Detector slower at L = 0.18 um
 Wrong reads with a short clock low
    At ss a read returns the previous read's word when the clock has been low for less than 3.92 ns before it (1.98 ns at tt, 1.36 ns at ff; ``make timing`` of 2026-12-26). On a read the precharge is released at the clock fall, and the trip, and with it iso, clears only once rbl is restored, 2.8 ns after the clock fall at ss. Until then the sense latches stay off the precharged bitlines, so a read that starts sooner senses on nodes that still hold the last decision. A read right after a write has a second hazard. The access latch holds the write until the trip clears, so at an early edge write is still asserted with clk_buf high, iso rises for about 1 ns and sae fires before the wordline has risen. Both were seen in a run of the clock sequence at ss with the clock high for 8 ns and low for 2.86 ns (2026-12-26, circuits of commit ff5bbae). Neither occurs at 50 MHz, where the clock is low for 10 ns, and the figure stands as the macro's minimum clock low time in timing/macro.toml.
 
+Wordlines opened late on the drawn decoder
+   With the decoder drawn, the wordlines opened about 0.2 ns later after rwl at the 1.5 V corners than on the schematic, and the top rows later than the bottom ones, so the differential at sf fell to 121 to 162 mV (read bench, commit 21063e4) and the Monte Carlo row's mean minus 3 sigma of the smallest differential to 84.7 mV at sf, 0 C, under its 90 mV floor (sign-off spec check on the same circuits). Cause: each predecoded line q carries 9 to 13 fF of met2 up the decoder, and its pull-up was 0.77 um wide. Fix: the q pull-ups at 1.5 um brought the opening back but lifted the differential to 361 to 370 mV at tt, over the 350 mV limit. Six replica cells and the pull-ups at 1.1 um then gave 270 to 283 mV at tt, 312 to 322 mV at ff and 167 to 193 mV at sf (commit a889239).
+
+Write ended after the clock fall in the control bench
+   With the drawn decoder the control bench at ss ended a write's wordline 0.24 ns after the clock fell (write_end_before_clk_fall_ns, control_sequence 1 error; 2 errors at ss in the first sign-off spec check on the drawn blocks). Cause: rwl and the wordlines rise later through the drawn decoder, and the bench still drove stand-ins of an earlier design, a 130 fF wordline and a replica stack of ten cells on 65 fF, heavier than the present macro's. Fix: the stand-ins take the present macro's loads (a wordline's 51 to 56 fF from the extracted array, six replica cells on rbl's 31 fF). The write then ends 0.03 ns before the clock fall at ss (commit db89065), which leaves little room; in the read bench at ss the wordline of a write falls 0.25 ns before the clock.
+
 Whole macro
 -----------
+
+Read slower and costlier on the first floorplan of the drawn blocks
+   With the column periphery and decoder drawn and the control placed right of the replica column, then the array's last column, access at ss was 5.27 to 5.65 ns and the read cost 2.24 to 2.30 pJ at tt (read bench, commit 8582c7a), against 4.39 to 4.60 ns and 1.91 to 1.97 pJ on estimated loads. Cause: wl_en ran 55 um to the decoder, rwl 50 um back to the replica column and clk_int 50 um to the address latches. Fix: the replica column moved beside the decoder, with the control below the decoder, which cut those routes to 2 to 4 fF. The read energy stayed over its limit (Read energy, attempts 6 to 8, in signoff/attempts).
+
+Sense offset grew on the drawn latch
+   The offset sigma over the 60 samples at tt rose from 8.26 mV on the schematic to 11.49 mV on the first drawn sense latch, with a mean of +9.98 mV (sign-off spec check on commit 21063e4), and to 11.66 mV with a mean of +4.23 mV after the latch nodes lost their balancing runs (commit 6bce588), both under the 12 mV limit. The 1.3 um pair tried for energy gave 12.3 mV and was not kept. Cause (open): the latch nodes carry 3.2 fF of wire each besides their devices, and the output stage hangs on them; which mismatch the wire makes larger has not been separated.
+
 
 Read energy over the limit
    The first complete macro drew 3.84 pJ per read at tt, 1.8 V, 27 C against the 2 pJ limit. The control lines (pre_b, iso, sae, clk_int, wl_en) alone held about 215 fF, and the replica bitline was discharged to 0 V because rwl stayed on about 0.5 ns after the trip. Two recorded attempts (signoff/attempts) brought it to 2.84 pJ, and the later delay of the precharge release to 2.87 pJ: five replica cells on a smaller rbl capacitor, a two-stage rwl path that ends sooner after the trip, and smaller drivers, decoder gates, isolation devices, sense pair, output latch, precharge and write driver. The budget then accounted for the read net by net from a metered simulation of the bench's read, and the third attempt cut from the top of that ranking: the precharge release moved to the clock fall on reads, which removed the long-L delay stages, and the iso, sae and output stages were made smaller. It reached 2.70 pJ (read bench at tt on commit cb6abc6). Cause of what remains: 0.69 pJ goes into the estimated wire loads, 0.25 pJ into the access gates on the wordline and rwl, 0.14 pJ into the dout loads and 0.41 pJ into the bitline and rbl restore, all set by the cell, the replica count and the wire estimates, and the periphery's devices are near minimum size. The limit needed the drawn wiring well under its estimates together with a leaner control block. With the drawn array extracted, the read cost 2.38 to 2.52 pJ at tt. The fourth attempt (signoff/attempts) changed the read's sequence instead of its sizes: iso waits for the wordline to fall, so the cells stop near the sensed differential, iso holds through writes so the output gating could go, the data latches open only on a write, and rbl lost its capacitor and two of its replica cells. The figure met at tt is in the sign-off run of the README.
