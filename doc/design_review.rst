@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plans for the drawn array and for the model against the sign-off tool (R15 to R19), and the self-test controller's bench against its fault (R20). The landed macro was then reviewed on its own technique and its concern, from its netlists, a clean sign-off run and operating points of single devices (R21 to R25, R31), and the plan of its repair was reviewed before the work (R32, R34 to R36). Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plans for the drawn array and for the model against the sign-off tool (R15 to R19), and the self-test controller's bench against its fault (R20). The landed macro was then reviewed on its own technique and its concern, from its netlists, a clean sign-off run and operating points of single devices (R21 to R25, R31), and the plan of its repair was reviewed before the work (R32, R34 to R36), as was the plan for drawing the column periphery and the decoder (R33). Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +145,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R32
      - Loading rbl like a data bitline raises the tracked part of the differential by about half, so three replica cells would put tt near 350 mV. A column capacitor on rbl with more replica cells adds some 70 fJ to a read that had 40 fJ to spare, and a fixed 1.85 pJ ceiling could not be met either way.
      - high
-     - The budget's decks priced both ways with each replica count, the equalizer and the standby lengths at every corner before the sizes were frozen, and the read bench confirmed the chosen point. The ceiling is the specification's 2 pJ, with 1.85 pJ an aim, and the budget prints the likely addition of the drawn periphery.
+     - The budget's decks priced both ways with each replica count, the equalizer and the standby lengths at every corner before the sizes were frozen, and the read bench confirmed the chosen point. The ceiling is the specification's 2 pJ, with 1.85 pJ an aim, and the budget printed the likely addition of the drawn periphery until the periphery was drawn.
      - Row read_energy (read bench at tt); ``make budget``; the read energy record of the fifth attempt.
-   * - R34
+   * - R33
+     - Drawing the column periphery and the decoder adds configurations of kind analog, each about 40 s when run one after another, and extractions that slow every whole-macro deck, while CI already took 2222 s of its 30 minutes and the pattern bench, whose cycles the specification fixes, was the longest single run (863 s at tt on one thread).
+     - high
+     - ``make signoff`` runs every configuration side by side; the decoder is judged beside the array in signoff/array.toml, so the drawn blocks add two configurations, not three; the whole-macro decks are solved with KLU, which took the pattern bench on the drawn blocks from 19.5 to 9.5 minutes at tt on one thread. No corner, row or fault was dropped.
+     - CI_TIME_PLACEHOLDER
      - The residual-split row was to use the shortest clock low of timing/macro.toml at every corner, which holds only tt, ss and ff, and read as its 1.36 ns at ff the ss read returns the previous word because rbl is not yet restored, whatever the equalizer does.
      - medium
      - The row runs with the 3.92 ns clock low that the datasheet requires, at all five corners, and says so in its about line.

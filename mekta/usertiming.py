@@ -129,7 +129,7 @@ def pwl(points):
 def deck(run, macro, step_ns):
     """A whole-macro deck for a run; the table run.dat holds clk, vdd and dout."""
     lines = [f"mekta user timing, {run.kind}", "* written by timing/search.py through mekta/usertiming.py", "",
-             f".include {macro}", "", "* supply", "vsupply vdd 0 {vdd}", "vground vss 0 0", "",
+             ".options klu", f".include {macro}", "", "* supply", "vsupply vdd 0 {vdd}", "vground vss 0 0", "",
              "* clock and inputs through 1 kohm", f"vclk clk_drive 0 {pwl(run.clock())}", "rclk clk_drive clk 1k"]
     for pin in PINS:
         lines += [f"v{pin} {pin}_drive 0 {pwl(run.wave(pin))}", f"r{pin} {pin}_drive {pin} 1k"]

@@ -54,7 +54,7 @@ def simulate(run, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     source = folder / "timing.sp"
     source.write_text(timing.deck(run, MACRO, STEP_NS))
-    spice.run(source, spice.corner(corner), folder, minutes=60, first=[spice.extracted_array()])
+    spice.run(source, spice.corner(corner), folder, minutes=60)
     check_log(folder)
     table = timing.read_run(folder, run)
     return timing.cycle_words(table, run, spice.corner(corner)["vdd"])
@@ -137,7 +137,7 @@ def capacitance(corner):
     folder.mkdir(parents=True, exist_ok=True)
     source = folder / "capacitance.sp"
     source.write_text(timing.capacitance_deck(MACRO, spice.corner(corner)["vdd"]))
-    found = spice.run(source, spice.corner(corner), folder, minutes=60, first=[spice.extracted_array()])
+    found = spice.run(source, spice.corner(corner), folder, minutes=60)
     return {pin: timing.pin_capacitance(found, pin) for pin in timing.PINS}
 
 
@@ -167,26 +167,41 @@ def write(figures, caps, run):
     OUTPUT.write_text("\n".join(lines) + "\n")
 
 
+def write_clock(figures, run):
+    """Only the [clock] table, with a run line of its own; the pins keep the figures of their own run."""
+    lines = OUTPUT.read_text().split("\n")
+    start = lines.index("[clock]")
+    lines[start + 1] = f"high_ns = {table({corner: figures[corner]['clock', 'high'] for corner in CORNERS})}     # minimum clock high time"
+    lines[start + 2] = f"low_ns = {table({corner: figures[corner]['clock', 'low'] for corner in CORNERS})}      # minimum clock low time"
+    lines = [line for line in lines if not line.startswith("clock_run = ")]
+    lines.insert(start, f'clock_run = "{run}, clock only"')
+    OUTPUT.write_text("\n".join(lines))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once, one core each")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="search these corners only, and write nothing")
+    parser.add_argument("--clock", action="store_true", help="search the clock's high and low times only, and rewrite only those")
     arguments = parser.parse_args()
     corners = arguments.corner or CORNERS
-    spice.extracted_array()
+    spice.extracted_cells()
     run = stamp()
     started = time.time()
 
     # the slow corner and the searches with the widest brackets go first, so that a failure shows early
     order = sorted(corners, key=["ss", "tt", "ff"].index)
-    chains = [Chain(corner, kind) for kind in ("high", "low", "din") for corner in order]
-    chains += [Chain(corner, kind) for corner in order for kind in ("we", "address", "ce")]
+    kinds = ("high", "low") if arguments.clock else ("high", "low", "din")
+    chains = [Chain(corner, kind) for kind in kinds for corner in order]
+    if not arguments.clock:
+        chains += [Chain(corner, kind) for corner in order for kind in ("we", "address", "ce")]
     print(f"{sum(chain.count for chain in chains) + len(corners)} runs at most, {arguments.jobs} at a time", flush=True)
     figures = {corner: {} for corner in corners}
     caps, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         jobs = {pool.submit(chain): chain for chain in chains}
-        jobs |= {pool.submit(capacitance, corner): corner for corner in corners}
+        if not arguments.clock:
+            jobs |= {pool.submit(capacitance, corner): corner for corner in corners}
         for job in concurrent.futures.as_completed(jobs):
             owner = jobs[job]
             try:
@@ -223,6 +238,10 @@ def main():
         return 1
     if arguments.corner:
         print("some corners only, so timing/macro.toml is left as it was")
+        return 0
+    if arguments.clock:
+        write_clock(figures, run)
+        print(f"wrote the clock times of {OUTPUT.relative_to(ROOT)} ({run})")
         return 0
     write(figures, caps, run)
     print(f"wrote {OUTPUT.relative_to(ROOT)} ({run})")
