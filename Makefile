@@ -73,9 +73,13 @@ extract: layout
 crossings: decks
 	$(PYTHON) crossings/run.py
 
-# the whole-macro mismatch rows with many samples, outside CI
-montecarlo: decks
-	signoff sim $(CONFIG) read_mc --samples $(SAMPLES) -j $(JOBS) --out build/signoff/montecarlo
+# the whole-macro mismatch rows with many samples, outside CI: SAMPLES at sf, 1.5 V, 0 C, the worst point
+# of the CI rows, and OTHER_SAMPLES at the other three
+OTHER_SAMPLES ?= 20
+montecarlo: decks extract
+	signoff sim $(CONFIG) read_mc --corner sf --at temp=0 --samples $(SAMPLES) -j $(JOBS) --out build/signoff/montecarlo/sf_0c
+	signoff sim $(CONFIG) read_mc --corner sf --at temp=85 --samples $(OTHER_SAMPLES) -j $(JOBS) --out build/signoff/montecarlo/sf_85c
+	signoff sim $(CONFIG) read_mc --corner ss --samples $(OTHER_SAMPLES) -j $(JOBS) --out build/signoff/montecarlo/ss
 
 # self-test controller against the model, and its reset test, in Icarus
 bist:
