@@ -15,7 +15,7 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (
 # picture: GDS, window in um (none for the whole cell), size in pixels
 PICTURES = {
     "array.png": ("array.gds", None, (560, 800)),
-    "periphery.png": ("floorplan.gds", (33.0, -20.5, 55.5, 1.0), (720, 690)),
+    "periphery.png": ("floorplan.gds", (-1.0, -20.5, 21.5, 1.0), (720, 690)),
     "decoder.png": ("floorplan.gds", (-20.0, -6.0, 6.0, 22.0), (720, 780)),
 }
 
