@@ -1,7 +1,7 @@
 Mekta 16 x 8 self-timed SRAM macro
 ==================================
 
-Mekta is a single-port static RAM of 16 words of 8 bits in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Every access starts on the rising edge of clk. A read is timed by a replica bitline: four replica cells, drawn like the data cells, discharge the replica bitline rbl, which carries the same array share, periphery and route as a data bitline, and its trip through a detector inverter ends the wordline and fires the sense amplifiers. The bitline differential at sensing therefore follows the cell current over process, supply and temperature. The macro has no trim, and every offset in this manual is untrimmed.
+Mekta is a single-port static RAM of 16 words of 8 bits in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Every access starts on the rising edge of clk. A read is timed by a replica bitline: six replica cells, drawn like the data cells, discharge the replica bitline rbl, which carries the same array share, periphery and route as a data bitline, and its trip through a detector inverter ends the wordline and fires the sense amplifiers. The bitline differential at sensing therefore follows the cell current over process, supply and temperature. The macro has no trim, and every offset in this manual is untrimmed.
 
 The macro runs from 1.5 to 1.95 V between 0 and 85 C with a 50 MHz clock. A read at 1.5 V takes at most 4.6 ns from the clock edge to dout on the extracted array, against the specification's 6 ns.
 
@@ -27,7 +27,7 @@ input_latch         D latch, transparent while its clock is low; six hold ce, we
 write_clock         opens the data latches in a pulse after the rising edge of a write, and shuts them within 0.9 ns
 control             clock buffer, access latches, replica detector, wordline enable, write extension, pre_b, wen, iso and sae drivers
 decoder             two 2-to-4 predecoders, sixteen NAND2 gates with static drivers (wl0 to wl15), and an nfet stack of three with a driver for rwl
-array               16 x 8 6T cells, a replica column of 16 replica cells with four on rwl, and a ring of dummy cells
+array               16 x 8 6T cells, a replica column of 16 replica cells with six on rwl, and a ring of dummy cells
 precharge           two PMOS pull-ups and an equalizer on each bitline pair, on while pre_b is low; one more on rbl, with its blb side at vdd
 write_driver        NMOS pull-down stacks, bl low for a 0 and blb low for a 1, while wen is high
 sense_latch         PMOS isolation devices and a cross-coupled latch with an NMOS pair and tail
@@ -62,7 +62,7 @@ Operation
 
 While clk is low, pre_b holds every bitline and rbl at vdd, the input latches follow ce, we and the address, and the decoder settles on the next word. The rising edge shuts the input latches. With ce high, pre_b rises and then wl_en, so the addressed wordline and rwl rise together.
 
-On a read (we low), the selected cells and the four replica cells discharge their bitlines. When rbl falls through the detector's threshold, wl_en and rwl fall, and iso rises once the wordline is down, so the sense latches are cut off the bitlines. sae follows iso, each latch resolves the differential held on its own nodes, and the output latches take the result. dout holds the word until the next read. pre_b falls when clk falls.
+On a read (we low), the selected cells and the six replica cells discharge their bitlines. When rbl falls through the detector's threshold, wl_en and rwl fall, and iso rises once the wordline is down, so the sense latches are cut off the bitlines. sae follows iso, each latch resolves the differential held on its own nodes, and the output latches take the result. dout holds the word until the next read. pre_b falls when clk falls.
 
 On a write (we high), the data latches open in a pulse from the clock edge and shut within 0.9 ns, so din must be held until then. wen pulls one bitline of each column low while the wordline is open, and the wordline is held past the trip by a write extension of about 1 ns at typical before it ends. iso stays high through the write, so no sense latch follows a written bitline, and dout keeps the last word read. pre_b falls once the wordline is down.
 

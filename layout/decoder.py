@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from array import HEIGHT, WORDLINE_Y, wordline_y
+from bitcell_array import HEIGHT, WORDLINE_Y, wordline_y
 from drawing import Drawing
 
 ROWS = 16

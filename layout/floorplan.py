@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-import array as bitcells
+import bitcell_array as bitcells
 import detector_dummy
 import output_latch
 import precharge

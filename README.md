@@ -1,6 +1,6 @@
 # Mekta
 
-Mekta is a 16-word by 8-bit single-port SRAM macro in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Reads are self-timed by a replica bitline: four replica cells, built like the data cells, discharge a replica bitline that is loaded exactly as a data bitline is, and its trip ends the wordline and fires the sense amplifiers, so the bitline differential at sensing follows the cell current over process, supply and temperature. The supply range is 1.5 to 1.95 V and the temperature range 0 to 85 C, with a 50 MHz clock.
+Mekta is a 16-word by 8-bit single-port SRAM macro in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Reads are self-timed by a replica bitline: six replica cells, built like the data cells, discharge a replica bitline that is loaded exactly as a data bitline is, and its trip ends the wordline and fires the sense amplifiers, so the bitline differential at sensing follows the cell current over process, supply and temperature. The supply range is 1.5 to 1.95 V and the temperature range 0 to 85 C, with a 50 MHz clock.
 
 ```
  clk ce we a0-a3 din0-din7
@@ -145,9 +145,33 @@ The transistor access is the slowest dout of the two reads, the differential tha
 
 ## Layout
 
-The array is drawn by layout/array.py (`make layout`): 16 x 8 data cells, the replica column of 16 replica cells with four on rwl, and a ring of dummy cells, 11 x 18 cells of 4.96 x 4.54 um, 54.56 x 81.72 um in all. The replica column sits beside the data columns with the same cells, orientation, neighbours and bitline wiring. signoff/array.toml passes both rule decks, LVS and its two rows in the same run: each extracted data bitline holds 17.11 to 17.87 fF (limit 8.1 to 21.7 fF) and rbl sits 1.51 to 1.62 % below their mean (limit 3 %), in the sign-off run of commit 2fa4f73. The replica_load row then holds rbl's whole load in the macro, with its periphery, within 3 % of a data bitline's.
+Every block that a read passes through after the clock's control is drawn, each by a short klayout.db script in layout/ (`make layout`, GDS into build/layout), and judged on its own GDS:
+
+| Block | Script | Size (um) | Configuration | Row on the block alone |
+|---|---|---|---|---|
+| array | layout/bitcell_array.py | 54.56 x 81.72 | signoff/array.toml | bitline_capacitance, replica_bitline_match |
+| decoder | layout/decoder.py | 19.7 x 82.3, beside the array | signoff/array.toml | wordline_rise: word 0's wordline, 10 to 90 %, into the extracted array, at most 900 ps |
+| precharge | layout/precharge.py | 4.96 x 1.51 | signoff/column_bitline.toml | precharge_restore: a written bitline back within 30 mV of vdd, at most 2.6 ns |
+| write_driver | layout/write_driver.py | 4.96 x 2.45 | signoff/column_bitline.toml | write_pull: a precharged bitline below 0.1 vdd after wen, at most 1 ns |
+| detector_dummy | layout/detector_dummy.py | 2.48 x 2.73 | signoff/column_bitline.toml | detector_dummy_load: its load on a bitline with its stretch of track, 1.8 to 4 fF |
+| sense_latch | layout/sense_latch.py | 4.96 x 5.02 | signoff/column_sense.toml | sense_resolve: latch nodes 90 % apart from a 50 mV split, at most 800 ps |
+| sense_output | layout/sense_output.py | 4.96 x 2.02 | signoff/column_sense.toml | sense_output_delay, at most 250 ps |
+| sense_output_dummy | layout/sense_output_dummy.py | 4.96 x 2.02 | signoff/column_sense.toml | sense_output_dummy_load: within 10 % of the output stage's load |
+| output_latch | layout/output_latch.py | 4.96 x 2.445 | signoff/column_sense.toml | output_latch_delay, at most 450 ps |
+
+The array holds 16 x 8 data cells, the replica column of 16 replica cells with six on rwl, and a ring of dummy cells, 11 x 18 cells of 4.96 x 4.54 um. The replica column stands next to the left dummy column, beside the decoder, and the wordlines cross it on their way to the data columns; rwl comes up over its centre in met3. Under each data column and the replica column stands the column periphery, a stack of leaves at the 4.96 um pitch that abut the array's bitlines at its foot: precharge, write driver, detector row (a detector_dummy on bl and one mirrored on blb), sense latch, output stage and output latch, 16.18 um in all. Every leaf carries vdd and vss as met1 rails on its edges, shared with its neighbour, the bitlines in met2 down to the sense latch, and the column controls in met3 across its width. The replica column uses the same leaves with sense_output_dummy in place of the output stage and no output latch; its detector is the control's, so its place on rbl holds only the detector dummy's wells and implants, and wen, iso and sae stop short of the slice edges, so that the data columns' lines are bridged past it. The sense pair stands side by side in one orientation with shorted dummies at both ends, its gates at one pitch about the column's centre line, and the latch and isolation pfets mirror about that line. The decoder stands left of the array: the predecoders and address inverters below the rows, the predecoded lines in met2 along the rows, and each row's NAND2 and driver at the 4.54 um row pitch, mirrored as the array's rows are, meeting its wordline track at the array's edge.
+
+The floorplan (layout/floorplan.py) places the array, the decoder and the nine column stacks as they stand in the macro, into build/layout/floorplan.gds. It is not a sign-off view: the routes between the blocks, the control, the write clock and the latches are not drawn, and spice/mekta.spice estimates their loads from the floorplan's distances at 0.2 fF/um (rwl 20 um from the decoder's foot, wl_en 10 um, clk_int 15 um, the column controls 5 to 10 um, each dout 5 um to its pin). The floorplan passes both rule decks when it is run through a scratch configuration (Design failures, Implant gap between stacked leaves).
+
+The layout fault of signoff/array.toml (the via from the blb-side access gate to the wordline left out of the bitcell) stays. The new leaves got no planted fault of their own: they are judged by the same rule decks and LVS, and a fault there would guard nothing that the array's does not.
+
+![periphery](doc/periphery.png)
+
+![decoder](doc/decoder.png)
 
 ![array](doc/array.png)
+
+The plots are drawn from the GDS by doc/layout_png.py: the left end of the column periphery, with the replica column between the dummy column and the first data columns, and the decoder's predecoders and lower rows beside the array.
 
 ## Self-test controller
 
@@ -195,22 +219,22 @@ Only a last line of SIGNOFF PASS from `signoff` means that the macro is signed o
 | Command | What it does |
 |---|---|
 | `make setup` | ./setup.sh alone |
-| `make layout` | draws the array into build/layout/array.gds |
-| `make extract` | the drawn array's netlist as signoff extracts it, in build/extracted/array.spice |
+| `make layout` | draws every drawn block, then the floorplan, into build/layout |
+| `make extract` | every drawn block's netlist as signoff extracts it, in build/extracted; the project's own decks include these |
 | `make budget` | the read budget from short simulations at every corner, with the energy of every net at tt and the read margin under mismatch |
 | `make decks` | types out spice/array.spice and the whole-macro benches from their generators |
-| `make montecarlo` | the whole-macro mismatch rows with 50 samples (`SAMPLES`, `JOBS`), outside CI |
+| `make montecarlo` | the whole-macro mismatch rows with 50 samples at sf, 1.5 V, 0 C (`SAMPLES`) and 20 at the other three points (`OTHER_SAMPLES`), `JOBS` at once, outside CI |
 | `make bist` | the self-test bench and the reset test of the controller against the model, in Icarus |
 | `make flow` | the controller through the OpenROAD flow under build/flow, with its slack and routing figures |
 | `make gates` | both controller benches on the routed netlist, outside CI |
 | `make model` | the model bench at one corner (`CORNER`), the model beside its transistor read |
 | `make crossings` | block benches, and the whole-macro read and pattern, at the crossings of the supply and temperature ranges, outside CI; writes doc/crossings.rst |
 | `make yield` | the per-bit read margin at ss and sf, 1.5 V, 0 and 85 C from mismatched block decks, with its 95 % lower bound and the macro's read yield, outside CI; writes build/yield (`YIELD_JOBS` simulations at once, 2 by default) |
-| `make timing` | setup and hold of every input, minimum clock high and low times and input capacitance at tt, ss and ff, outside CI; writes timing/macro.toml (`TIMING_JOBS` runs at once, 3 by default) |
+| `make timing` | setup and hold of every input, minimum clock high and low times and input capacitance at tt, ss and ff, outside CI; writes timing/macro.toml (`TIMING_JOBS` runs at once, 3 by default); `python3 timing/search.py --clock` searches and rewrites the clock's phases alone |
 
 `CORNER=ss make sim` runs another corner.
 
-The datasheet plots are drawn from a sign-off output folder, whose run the label names, for example `python3 doc/plots.py build/signoff/mekta --run "sign-off run of DATE on commit HASH"`. The script needs matplotlib, which CI does not install, and draws what the folder holds: the tt read waveform (doc/read_tt.png) and access and differential against corner and supply (doc/access_corners.png) from the read bench, with the model's curves where `--model` names a model_blocks sweep over corners and supplies, a butterfly at 1.5 V (doc/butterfly_1v5.png) from the snm bench, and the offset histogram (doc/sa_offset.png) from the sa_offset samples. doc/array_png.py draws the layout.
+The datasheet plots are drawn from a sign-off output folder, whose run the label names, for example `python3 doc/plots.py build/signoff/mekta --run "sign-off run of DATE on commit HASH"`. The script needs matplotlib, which CI does not install, and draws what the folder holds: the tt read waveform (doc/read_tt.png) and access and differential against corner and supply (doc/access_corners.png) from the read bench, with the model's curves where `--model` names a model_blocks sweep over corners and supplies, a butterfly at 1.5 V (doc/butterfly_1v5.png) from the snm bench, and the offset histogram (doc/sa_offset.png) from the sa_offset samples. doc/layout_png.py draws the layout plots.
 
 `make timing` judges every figure by what the macro does in short whole-macro runs on the extracted array: the word read, the word written and read back, and dout at the end of each cycle. Each figure is searched to 20 ps, and a search that never brackets its figure, or a run that fails to simulate, fails the target. Times are taken between the midpoints of the 0.2 ns source edges, ahead of the 1 kOhm source resistance. The eight data pins are searched together, each at its own offset in every run, because their latches are one subcircuit on one clock net with the same loads. Input capacitance is the imaginary part of each pin's admittance at 100 MHz with the macro idle and the clock low, the larger of the pin low and high.
 
@@ -218,15 +242,15 @@ The datasheet plots are drawn from a sign-off output folder, whose run the label
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top level spice/mekta.spice with the estimated loads of the routes outside the array; spice/array.spice is generated by spice/array.py |
-| layout/ | layout/array.py, the klayout.db script that draws the array |
+| spice/ | one subcircuit a block, and the top level spice/mekta.spice with the estimated loads of the routes between blocks that are not drawn; spice/array.spice is generated by spice/array.py |
+| layout/ | one klayout.db script a drawn block, their shared drawing helpers (drawing.py), and the floorplan that places them |
 | benches/ | ngspice testbenches; read.sp, read_mc.sp, model_read.sp, pattern.sp, standby.sp and restore_split.sp are generated by benches/decks.py from mekta/sequence.py |
 | budget/ | the short block simulations that the budget and the model's benches run |
 | yield/ | the mismatched block decks of `make yield` |
 | model/ | the real-number SystemVerilog model of the macro |
 | mekta/ | measurement code used by the benches, the cycle sequences, the budget and the model's parameter writer |
 | tests/ | unit tests of the measurement code; the inputs they write are in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (the macro in mekta.toml, the drawn array in array.toml), the specification's limits and the list of open items |
+| signoff/ | the sign-off configurations (the macro in mekta.toml; the drawn array and decoder in array.toml; the column periphery's leaves in column_bitline.toml and column_sense.toml), the specification's limits, the list of open items and the records of attempts on unmet rows |
 | rtl/ | the March C- self-test controller |
 | tb/ | the model's testbench, the controller's testbenches in Icarus and tb/run.sh, which runs them |
 | flow/ | the OpenROAD flow's design configuration and flow/run.py |
