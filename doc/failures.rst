@@ -136,6 +136,9 @@ Column controls shared with the replica column
 rbl heavier than a data bitline once wordlines cross it
    Moving the replica column beside the decoder took rbl's share of the extracted array to 3.5 % over a data bitline's (bitline bench, all corners), beyond the 3 % row. Cause: rwl was brought up in met3 0.5 um from rbl, and its met1 jog from each replica cell's gate ran 0.24 um from it. Fix: rwl runs over the column's centre again, reached by a met2 jog clear of the wordline track, and the met1 jog stands 0.7 um from rbl. rbl now reads 2.0 % over (bitline bench at sf).
 
+Array script shadowed by a built-in module
+   The first ``.ci/run`` with the drawn decoder stopped at ``make layout``: the decoder's script imports the array's pitch and wordline places from the array's script, then named array.py, and the virtual environment's python took its built-in array module instead (ImportError, commit ce069b7). The kit's python, used while working, loads array from a shared library, which a script's own folder shadows. Fix: the script is layout/bitcell_array.py, and the layout fault's patch names it.
+
 Bitline capacitance read as zero
    The first bitline bench printed 0 fF for every bitline. Cause: in ``alter @v$line[acmag] = 1`` ngspice took ``$line[acmag]`` as an index into the loop variable, so no source received its ac magnitude. Fix: ``alter v$line acmag = 1``, which the bench now uses.
 
