@@ -29,14 +29,17 @@ test:
 generated: decks
 	git diff --exit-code -- spice/array.spice benches/read.sp benches/read_mc.sp benches/model_read.sp benches/pattern.sp benches/standby.sp benches/restore_split.sp
 
-# every configuration in signoff/, side by side, each to its own verdict; the drawn blocks' configurations
-# take a minute or two each, and run while the macro's takes half an hour
+# every configuration in signoff/, each to its own verdict. The drawn blocks' configurations run side by
+# side, in about three minutes, and then the macro's. Beside the macro's eight whole-macro simulations the
+# array's bitline decks ran out of memory on a 23 GB machine, which killed them.
+BLOCK_CONFIGS := $(filter-out signoff/mekta.toml,$(CONFIGS))
 signoff: generated layout
 	@echo "open items (signoff/pending):"
 	@sed -e '/^\s*$$/d' -e 's/^/  /' signoff/pending
 	@rm -rf build/logs; mkdir -p build/logs
-	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	@for config in $(BLOCK_CONFIGS); do name=$$(basename $$config .toml); \
 	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & done; wait
+	@signoff run signoff/mekta.toml > build/logs/mekta.log 2>&1; echo $$? > build/logs/mekta.status
 	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "signoff run $$config"; \
 	  cat build/logs/$$name.log; [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; done; exit $$status
 

@@ -39,7 +39,7 @@ detector_dummy      the detector inverter's devices with no path between the sup
 
 The replica column carries the data column's own periphery, held inactive: a precharge with its equalizer, a write driver and a sense latch with iso and sae at vss, so that the latch node stays on rbl as a data column's does until the trip, and the output stage as sense_output_dummy, which carries its gate load without drawing current as rbl ramps through the inverters' threshold. The detector inverter's gate load sits on rbl only, so every data bitline carries a detector_dummy. No bitline carries a capacitor, and rbl and the mean data bitline differ by at most 0.90 % in the macro (replica_load bench, sign-off run of 2026-12-26 on commit 2fa4f73). rbl therefore tracks the data bitlines at every capacitor corner.
 
-The array is drawn by a klayout.db script. Every other block is a hand-written SPICE subcircuit, and the top level carries estimated loads of the routes outside the array.
+The array, the decoder and the column periphery (precharge, write driver, detector dummy, sense latch, output stage and its dummy, output latch) are drawn, each by a short klayout.db script at the array's pitch, and every whole-macro figure below simulates their extractions. The control, the write clock and the input latches are hand-written SPICE subcircuits not yet drawn, and the top level carries estimated loads of the routes between blocks, taken from the floorplan's distances.
 
 Pins
 ----
@@ -421,24 +421,27 @@ Read butterflies of 100 mismatched cells at tt, 1.5 V, 85 C, and the sense-ampli
 
 .. image:: sa_offset.png
 
-The drawn array (54.56 x 81.72 um), with the replica column beside the data columns and the ring of dummy cells:
+The drawn array (54.56 x 81.72 um), with the replica column next to the left dummy column and the ring of dummy cells; the left end of the column periphery under it, with the replica column's stack between the dummy column and the first data columns; and the decoder's predecoders and lower rows beside the array:
 
 .. image:: array.png
 
-Every plot except the layout was drawn by doc/plots.py from the sign-off run's output folder and names that run in its title; the layout was drawn by doc/array_png.py from the GDS that the same commit builds.
+.. image:: periphery.png
+
+.. image:: decoder.png
+
+Every plot except the layout was drawn by doc/plots.py from the sign-off run's output folder and names that run in its title; the layout was drawn by doc/layout_png.py from the GDS that the same commit builds.
 
 Not measured
 ------------
 
 The following were not measured, and no figure in this manual stands for them:
 
-- the periphery's layout: only the array is drawn, and the other blocks are simulated as schematics with estimated loads of the routes outside the array;
+- the layout of the control, the write clock and the input latches, and of the routes between blocks, whose loads are estimated from the floorplan;
 - noise in transient, since ngspice's devices are silent there; the read budget's kT/C term is an estimate from the latch node's capacitance;
 - data retention at low supply, and the supply at which a cell loses its state;
 - the clock pin's capacitance, input slew and source impedance other than 1 kOhm with 0.2 ns edges;
-- user timing at the skewed corners sf and fs, and at the crossings of the supply and temperature ranges;
+- user timing at the skewed corners sf and fs, and at the crossings of the supply and temperature ranges, and the pins' setup, hold and capacitance on the present circuits (only the clock's phases were searched again);
 - whole-macro figures at the crossings of the supply and temperature ranges beyond those recorded in the crossing runs (document Crossings);
 - supply drop, electromigration and latch-up;
 - the state after power-up beyond the statement that dout and every word are unknown until read or written;
-- the 50-sample whole-macro Monte Carlo on the present circuits (the last was on the schematic before the array was drawn);
 - the controller's power, and its timing against the macro on the transistors (the flow's constraints carry the macro's measured pin timing, and the self-test runs against the model).
