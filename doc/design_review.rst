@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R33
      - Drawing the column periphery and the decoder adds configurations of kind analog, each about 40 s when run one after another, and extractions that slow every whole-macro deck, while CI already took 2222 s of its 30 minutes and the pattern bench, whose cycles the specification fixes, was the longest single run (863 s at tt on one thread).
      - high
-     - ``make signoff`` runs every configuration side by side; the decoder is judged beside the array in signoff/array.toml, so the drawn blocks add two configurations, not three; the whole-macro decks are solved with KLU, which took the pattern bench on the drawn blocks from 19.5 to 9.5 minutes at tt on one thread. No corner, row or fault was dropped.
+     - ``make signoff`` runs the drawn blocks' configurations side by side, about three minutes, and the macro's after them, since beside it the array's bitline decks ran out of memory; the decoder is judged beside the array in signoff/array.toml, so the drawn blocks add two configurations, not three; the whole-macro decks are solved with KLU, which took the pattern bench on the drawn blocks from 19.5 to 9.5 minutes at tt on one thread. No corner, row or fault was dropped.
      - CI_TIME_PLACEHOLDER
      - The residual-split row was to use the shortest clock low of timing/macro.toml at every corner, which holds only tt, ss and ff, and read as its 1.36 ns at ff the ss read returns the previous word because rbl is not yet restored, whatever the equalizer does.
      - medium

@@ -211,6 +211,9 @@ make check over 30 minutes
 Model benches out of memory
    In the third run (2026-12-26, commit d2da614) model_access had no value at two corners: the kernel's out-of-memory killer had ended their capacitance decks. Cause: with KLU the capacitance deck holds about 2.7 GB and a whole-macro read about 1.5 GB, and each of the ten model benches ran up to four simulations at once, beyond the one core that signoff counts for a bench. Fix: the model benches run one simulation at a time again, keeping KLU and the coarser steps. The fourth run took 1735 s (commit 293b397): the spec check 1466 s and the faults 226 s.
 
+Array's bitline decks killed beside the macro's run
+   The first ``.ci/run`` with the drawn blocks' configurations side by side with the macro's (commit e47feb1) lost the bitline bench of signoff/array.toml at two corners: the kernel ended both ngspice runs for want of memory (exit code -9), so bitline_capacitance and replica_bitline_match had no value there. Cause: the macro's run holds eight whole-macro simulations of about 1.8 GB each, and the array's five bitline decks of the extracted array came on top of them on a machine of 23 GB. Fix: ``make signoff`` runs the drawn blocks' three configurations side by side first, about three minutes, and the macro's after them.
+
 Read yield estimate
 -------------------
 
