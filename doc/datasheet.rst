@@ -89,7 +89,7 @@ The address, ce and we must be stable from the setup time before each rising edg
 Timing for the user
 -------------------
 
-The figures below were found by ``make timing`` (2026-12-26, commit 4e20731, on the circuits before the replica load, the equalizer and the standby lengths of the present macro, and not searched again on them) in short whole-macro runs on the transistors with the extracted array, at tt, ss and ff. Each figure was bisected to 20 ps and judged by what the macro did: the word read, the word written and read back, and dout at the end of every cycle. Times are taken between the midpoints of 0.2 ns source edges, ahead of the 1 kOhm source resistance of the benches. A setup time is counted before the rising edge of clk and a hold time after it, so a negative setup time means that the input may settle after the edge. The skewed corners sf and fs were not searched.
+The pins' figures below were found by ``make timing`` (2026-12-26, commit 4e20731, on the circuits before the replica load, the equalizer, the standby lengths and the drawn periphery of the present macro, and not searched again on them), and the clock's phases by the same search on the drawn blocks (``timing/search.py --clock``, 2026-12-26, commit 7e9f30d), in short whole-macro runs on the transistors with the extracted blocks of their commit, at tt, ss and ff. Each figure was bisected to 20 ps and judged by what the macro did: the word read, the word written and read back, and dout at the end of every cycle. Times are taken between the midpoints of 0.2 ns source edges, ahead of the 1 kOhm source resistance of the benches. A setup time is counted before the rising edge of clk and a hold time after it, so a negative setup time means that the input may settle after the edge. The skewed corners sf and fs were not searched.
 
 =========================  ======  ======  ======  ==========================================
 Figure                     tt      ss      ff      Requirement over the three corners
@@ -102,12 +102,12 @@ a0 to a3 setup (ns)        0.06    0.14    0.04    0.14 before the edge
 a0 to a3 hold (ns)         0.12    0.22    0.10    0.22 after the edge
 din0 to din7 setup (ns)    -0.25   -0.45   -0.21   valid by 0.21 after the edge
 din0 to din7 hold (ns)     0.41    0.79    0.31    0.79 after the edge
-clk high, minimum (ns)     1.84    3.32    1.72    3.32
-clk low, minimum (ns)      1.98    3.92    1.36    3.92
+clk high, minimum (ns)     1.96    3.72    1.72    3.72
+clk low, minimum (ns)      1.80    3.64    1.24    3.64
 input capacitance (fF)     5.84    5.81    5.96    at most 5.96, every input but clk
 =========================  ======  ======  ======  ==========================================
 
-Each address pin was searched on its own, and all four gave the same figures. The eight data pins were searched together, each at its own offset in every run, since their latches are one subcircuit on one clock net with the same loads; at tt two of them differed by about 20 ps, and the table gives the figure that holds for all. The minimum clock low time at ss is set by a read that follows a read or a write, because the sense latches stay off the bitlines until rbl is restored, about 2.8 ns after the clock fall. At 50 MHz every phase is 10 ns, well clear of these minimums. The input capacitance is the imaginary part of each pin's admittance at 100 MHz with the macro idle and clk low, the larger of the pin low and high. The capacitance of clk itself was not measured.
+Each address pin was searched on its own, and all four gave the same figures. The eight data pins were searched together, each at its own offset in every run, since their latches are one subcircuit on one clock net with the same loads; at tt two of them differed by about 20 ps, and the table gives the figure that holds for all. On the drawn blocks the minimum clock high at ss grew from 3.32 to 3.72 ns, as the drawn decoder opens the wordline later after the edge; with the old 3.32 ns high, the restore_split bench at ss found a cell written in it still short of its new state at the next read (commit a889239). At 50 MHz every phase is 10 ns, well clear of these minimums. The input capacitance is the imaginary part of each pin's admittance at 100 MHz with the macro idle and clk low, the larger of the pin low and high. The capacitance of clk itself was not measured.
 
 Electrical characteristics
 --------------------------

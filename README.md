@@ -203,7 +203,7 @@ Two logic faults are planted. march_direction joins the two terms that select th
 
 ## Timing for the user
 
-`make timing` (outside CI) searches the setup and hold time of every input, the minimum clock high and low times and the input capacitance at tt, ss and ff, and writes timing/macro.toml, which the controller's flow reads for its port constraints. The committed file comes from `make timing` of 2026-12-26 on commit 4e20731 (55 minutes on 3 cores). Its circuits predate the replica load, the equalizer and the standby lengths of the present macro, and the search has not been run again on them; it stands in signoff/pending until it is. Over the three corners the address needs 0.14 ns of setup and 0.22 ns of hold, ce 0.40 and 0.12 ns, and we 0.86 and 0.12 ns. din may settle up to 0.21 ns after the edge and must be held 0.79 ns after it. clk must stay high for 3.32 ns and low for 3.92 ns at ss, and every input but clk loads its driver with at most 5.96 fF. The datasheet gives the table of every corner.
+`make timing` (outside CI) searches the setup and hold time of every input, the minimum clock high and low times and the input capacitance at tt, ss and ff, and writes timing/macro.toml, which the controller's flow reads for its port constraints. The pins' figures come from `make timing` of 2026-12-26 on commit 4e20731 (55 minutes on 3 cores), whose circuits predate the replica load, the equalizer, the standby lengths and the drawn periphery; they have not been searched again and stand in signoff/pending. Over the three corners the address needs 0.14 ns of setup and 0.22 ns of hold, ce 0.40 and 0.12 ns, and we 0.86 and 0.12 ns. din may settle up to 0.21 ns after the edge and must be held 0.79 ns after it, and every input but clk loads its driver with at most 5.96 fF. The clock's phases were searched again on the drawn blocks (`python3 timing/search.py --clock`, 2026-12-26, commit 7e9f30d, 480 s on 6 cores), since a write in the old 3.32 ns clock high at ss left its cell short of its new state before the next read: clk must stay high for 3.72 ns and low for 3.64 ns at ss (1.96 and 1.80 ns at tt, 1.72 and 1.24 ns at ff). The restore_split row runs at these phases. The datasheet gives the table of every corner.
 
 ## Use
 
