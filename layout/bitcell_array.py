@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Draws the bitcell array of spice/array.spice into build/layout/array.gds."""
 
-from pathlib import Path
-
-import klayout.db as db
-
-from drawing import Drawing
+from drawing import Drawing, write
 
 ROWS = 16
 COLUMNS = 8
@@ -226,14 +222,5 @@ def array(layout):
     return top
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    array(layout)
-    path = Path(__file__).resolve().parent.parent / "build" / "layout" / "array.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-
-
 if __name__ == "__main__":
-    main()
+    write("array", array)

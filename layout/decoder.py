@@ -2,12 +2,8 @@
 """Draws the row decoder of spice/decoder.spice into build/layout/decoder.gds."""
 
 import math
-from pathlib import Path
-
-import klayout.db as db
-
 from bitcell_array import HEIGHT, WORDLINE_Y, wordline_y
-from drawing import Drawing
+from drawing import Drawing, write
 
 ROWS = 16
 # q pull-up, one finger of two
@@ -440,14 +436,5 @@ def decoder(layout):
     return top
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    decoder(layout)
-    path = Path(__file__).resolve().parent.parent / "build" / "layout" / "decoder.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-
-
 if __name__ == "__main__":
-    main()
+    write("decoder", decoder)

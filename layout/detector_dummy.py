@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Draws the detector's dummy input devices of spice/detector_dummy.spice into build/layout/detector_dummy.gds."""
 
-from pathlib import Path
-
-import klayout.db as db
-
-from drawing import Drawing
+from drawing import Drawing, write
 
 WIDTH = 2.48
 HEIGHT = 2.73
@@ -85,14 +81,5 @@ def detector_dummy(layout):
     return cell
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    detector_dummy(layout)
-    path = Path(__file__).resolve().parent.parent / "build" / "layout" / "detector_dummy.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-
-
 if __name__ == "__main__":
-    main()
+    write("detector_dummy", detector_dummy)

@@ -1,6 +1,10 @@
 """Boxes, contacts and labels on the sky130 layers, for the drawing scripts in this folder."""
 
+from pathlib import Path
+
 import klayout.db as db
+
+BUILD = Path(__file__).resolve().parent.parent / "build" / "layout"
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -45,3 +49,12 @@ class Drawing:
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def write(name, draw):
+    """Draws a block with draw(layout) into build/layout/NAME.gds."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    layout.write(str(BUILD / f"{name}.gds"))

@@ -4,8 +4,6 @@
 Each block is judged on its own GDS; this assembly is not a sign-off view. Routes between blocks, the
 control and the latches are not drawn."""
 
-from pathlib import Path
-
 import klayout.db as db
 
 import bitcell_array as bitcells
@@ -15,8 +13,8 @@ import precharge
 import sense_latch
 import sense_output
 import write_driver
+from drawing import BUILD
 
-BUILD = Path(__file__).resolve().parent.parent / "build" / "layout"
 BLOCKS = ["array", "decoder", "precharge", "write_driver", "detector_dummy", "sense_latch", "sense_output",
           "sense_output_dummy", "output_latch"]
 BRIDGED = ["write_driver", "sense_latch"]

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Draws the bitline precharge and equalizer of spice/precharge.spice into build/layout/precharge.gds."""
 
-from pathlib import Path
-
-import klayout.db as db
-
-from drawing import Drawing
+from drawing import Drawing, write
 
 WIDTH = 4.96
 HEIGHT = 1.51
@@ -86,14 +82,5 @@ def precharge(layout):
     return cell
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    precharge(layout)
-    path = Path(__file__).resolve().parent.parent / "build" / "layout" / "precharge.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-
-
 if __name__ == "__main__":
-    main()
+    write("precharge", precharge)

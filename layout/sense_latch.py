@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Draws the sense latch of spice/sense_latch.spice into build/layout/sense_latch.gds."""
 
-from pathlib import Path
-
-import klayout.db as db
-
-from drawing import Drawing
+from drawing import Drawing, write
 
 WIDTH = 4.96
 HEIGHT = 5.02
@@ -208,14 +204,5 @@ def latch(layout):
     return cell
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    latch(layout)
-    path = Path(__file__).resolve().parent.parent / "build" / "layout" / "sense_latch.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-
-
 if __name__ == "__main__":
-    main()
+    write("sense_latch", latch)

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Draws the sense output stage of spice/sense_output.spice into build/layout/sense_output.gds."""
 
-from pathlib import Path
-
-import klayout.db as db
-
-from drawing import Drawing
+from drawing import Drawing, write
 
 WIDTH = 4.96
 HEIGHT = 2.02
@@ -117,14 +113,9 @@ def stage(layout, name, dummy=False):
     return cell
 
 
-def write(name, dummy):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    stage(layout, name, dummy)
-    path = Path(__file__).resolve().parent.parent / "build" / "layout" / f"{name}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
+def draw(name, dummy):
+    write(name, lambda layout: stage(layout, name, dummy))
 
 
 if __name__ == "__main__":
-    write("sense_output", dummy=False)
+    draw("sense_output", dummy=False)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the replica column's output stage of spice/sense_output_dummy.spice into build/layout/sense_output_dummy.gds."""
 
-from sense_output import write
+from sense_output import draw
 
 if __name__ == "__main__":
-    write("sense_output_dummy", dummy=True)
+    draw("sense_output_dummy", dummy=True)

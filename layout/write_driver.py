@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Draws the write driver of spice/write_driver.spice into build/layout/write_driver.gds."""
 
-from pathlib import Path
-
-import klayout.db as db
-
-from drawing import Drawing
+from drawing import Drawing, write
 
 WIDTH = 4.96
 HEIGHT = 2.45
@@ -152,14 +148,5 @@ def write_driver(layout):
     return cell
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    write_driver(layout)
-    path = Path(__file__).resolve().parent.parent / "build" / "layout" / "write_driver.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-
-
 if __name__ == "__main__":
-    main()
+    write("write_driver", write_driver)
