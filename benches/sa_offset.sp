@@ -36,7 +36,8 @@ Rsae sae_drive sae 1k
 
 .save v(bl) v(blb) v(iso) v(sae) v(dout) v(out) v(outb)
 .control
-tran 10p 303n
+* 30 ps steps: each strobe decides as at 10 ps, in under half the time
+tran 30p 303n
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -12,20 +12,21 @@ cout_idle out_idle 0 2f
 coutb_idle outb_idle 0 2f
 inode 0 xidle.sn dc 0 ac 1
 
-* firing, with the two nodes held at the latch's balance point
+* firing, with the two nodes held at the latch's balance point; 1 V of ac across them, half a volt on
+* each node, draws the pair's regenerative conductance, so gm = gm_n + gm_p less the output conductances
+* comes from the source's current, whatever the devices are named in an extraction
 xfire vdd vdd vdd vdd out_fire outb_fire vdd vss sense_amp
 cout_fire out_fire 0 2f
 coutb_fire outb_fire 0 2f
-vbalance xfire.sn xfire.snb 0
+vbalance xfire.sn xfire.snb dc 0 ac 1
 
 .control
 ac lin 1 1e8 1e8
 let c_node = imag(1 / v(xidle.sn)) / (2 * pi * 1e8)
-print c_node
+let gm = 2 * real(i(vbalance))
+print c_node gm
 op
 let v_balance = v(xfire.sn)
-let gm_n = @m.xfire.xlatch.xm5.msky130_fd_pr__nfet_01v8[gm]
-let gm_p = @m.xfire.xlatch.xm3.msky130_fd_pr__pfet_01v8[gm]
-print v_balance gm_n gm_p
+print v_balance
 .endc
 .end

@@ -37,7 +37,15 @@ def replicas():
     return int(match[1])
 
 
+# routes that are drawn end to end: each wordline runs from its driver on the array's edge across the array,
+# and each bitline runs in met2 from the array through the column periphery, so their extractions hold them
+DRAWN_ROUTES = ("wl0", "bl0")
+
+
 def wire_load(net):
+    """The estimated load of a route that is not drawn, from spice/mekta.spice; none for a drawn route."""
+    if net in DRAWN_ROUTES:
+        return 0.0
     match = re.search(rf"(?m)^c\w+ {net} vss (\S+)f\s*$", (ROOT / "spice" / "mekta.spice").read_text())
     if not match:
         raise spice.SimulationError(f"spice/mekta.spice has no wire load on {net}")
@@ -61,7 +69,7 @@ def block_figures(corner, kit=None, out=OUT):
     found |= {"bl": lines["c_mean_ff"] * 1e-15, "rbl": lines["c_rbl_ff"] * 1e-15}
     found |= {"wl": spice.one(wordlines, "c_wl", where), "rwl": spice.one(wordlines, "c_rwl", where)}
     found |= {"i_cell": spice.one(cell, "i_cell0", where), "c_node": spice.one(sense, "c_node", where),
-              "gm": spice.one(sense, "gm_n", where) + spice.one(sense, "gm_p", where)}
+              "gm": spice.one(sense, "gm", where)}
     return found
 
 
