@@ -3,6 +3,10 @@ mekta replica bitline load against the data bitlines, whole macro
 .options klu
 .include ../spice/mekta.spice
 
+* every_line = 0 measures only the middle column's pair and rbl, all that the budget and the model take
+.param every_line=1
+.csparam every_line={every_line}
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
@@ -77,7 +81,12 @@ foreach net pre_b iso sae wen wl_en rwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 
   unlet level
 end
 destroy all
-foreach line bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 rbl
+if every_line > 0
+  set lines = ( bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 rbl )
+else
+  set lines = ( bl3 blb3 rbl )
+end
+foreach line $lines
   alter v$line acmag = 1
   ac lin 1 1e8 1e8
   let c_ff = -imag(i(v$line)) / (2 * pi * 1e8) * 1e15

@@ -5,6 +5,8 @@ wordline driver rising into its extracted wordline, word 0 selected
 .include spice/replica_cell.spice
 .include spice/array.spice
 
+.options klu
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
@@ -17,7 +19,8 @@ xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 
 .control
 save v(vdd) v(wl_en) v(wl0)
-tran 2p 6n
+* 5 ps steps and KLU: the rise moved by 0.2 ps against 2 ps steps, at a quarter of the time
+tran 5p 4n
 let low = 0.1 * v(vdd)[0]
 let high = 0.9 * v(vdd)[0]
 meas tran started when v(wl0)=$&low rise=1

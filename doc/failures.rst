@@ -169,6 +169,9 @@ Planted slip inside the mean-offset row
 Tail reset on the replica column (open)
    A pfet on iso (0.42/0.18 um) from vdd to the tail held the tail at vdd before every decision. The ramp and the search from rest then agreed within 1.5 mV at tt with XM6 at L = 0.36 um (means +46.3 and +46.1 mV over 60 samples) and within 2.3 mV on clean samples at ss and sf. It cost sense time and delayed sae through the eight gates that it added to iso: the column bench's sense time of the reads of 1 and 0 went from 0.165 and 0.172 ns to 0.188 and 0.186 ns at tt and from 0.349 and 0.376 ns to 0.414 and 0.415 ns at ss, and in the read bench access grew by 50 ps at tt and 105 ps at ss and read energy at tt by 62 fJ, from 1.98 to 2.04 pJ to 2.04 to 2.11 pJ. On the replica column, whose sense_latch has iso and sae at vss and blb at vdd, the pfet is always on, and XM5, with its gate on snb at vdd, passes its current to sn and XM1 on to rbl once rbl falls below about 1.1 V (0.5 uA at 1 V, 1.6 uA at 0.7 V and 2.2 uA at 0 V in a dc sweep at tt). At tt it cost 11 fJ of the 62 fJ. At fs (1.95 V, 85 C) it recharged rbl from 0.52 to 1.14 V in the 5 ns after rwl had closed, the trip cleared, and a second rwl, iso and sae pulse followed in the same clock-high phase, with the supply drawing 167 uA against 1.3 uA without the pfet (transistor read of the model bench, ``signoff sim signoff/mekta.toml model --corner fs``). The reset was removed. Resets that draw nothing on the replica column were worse: a pfet from sn to the tail gave a systematic offset near -52 mV (9 samples), a pfet from bl to the tail left the ramp and the search from rest 3.6 mV apart on average (12 samples), and separate tails for the two halves, each reset from its own node, left 8 of 12 samples beyond a ramp of plus or minus 60 mV. A defined tail state needs the replica column to carry a load without the reset. Figures from ``signoff sim`` of the read, column and model benches at tt, ss and fs, 2026-12-26, on the circuits of commit ea47f7c with and without the pfet.
 
+Sense-pair faults on the schematic
+   In the same run neither sense-pair fault moved sa_offset_mean. Cause: both patched spice/sense_latch.spice, while the offset bench simulates the drawn latch from its extraction, so the longer gate never reached the bench. Fix: the faults draw XM6's gate 0.36 and 0.38 um long in layout/sense_latch.py and rebuild the layout. On the extracted latch the mean offset of 60 samples then moves to 40.8 and 55.2 mV at tt (``signoff sim`` on patched copies of commit 96d2b39).
+
 Set-up
 ------
 
@@ -199,6 +202,9 @@ Budget differential at the supply extremes (open)
 Rising outputs miscounted in Icarus
    The model's read energy counts the bits of dout that rise. Icarus 13 evaluated ``$countones(~from & to)`` at a wider width than the 8-bit operands and returned 11 for four rising bits. Fix: the rising bits are assigned to an 8-bit variable first. The model's known-answer test in ``tests/test_model.py`` holds the count.
 
+Model decks on the drawn blocks
+   The first ``.ci/run`` on the drawn blocks (2026-12-26, commit 96d2b39) gave no value for model_access and model_swing at any corner, so the wordline_end_length fault could catch nothing. Cause: the budget took the wordline's wire load from spice/mekta.spice, whose wordline estimate had left it when the decoder was drawn, and its sense deck read the pair's gm by the schematic's device names, which the extracted latch does not carry. Fix: the drawn wordline and bitline routes carry no estimate, since their extractions hold them, and the sense deck takes gm as the latch's regenerative conductance, from 1 V of ac across its two nodes held at balance (169.9 uS at tt on the extracted latch, against 177.2 uS for gm_n + gm_p of the schematic's pair).
+
 Sign-off run time
 -----------------
 
@@ -213,6 +219,12 @@ Model benches out of memory
 
 Array's bitline decks killed beside the macro's run
    The first ``.ci/run`` with the drawn blocks' configurations side by side with the macro's (commit e47feb1) lost the bitline bench of signoff/array.toml at two corners: the kernel ended both ngspice runs for want of memory (exit code -9), so bitline_capacitance and replica_bitline_match had no value there. Cause: the macro's run holds eight whole-macro simulations of about 1.8 GB each, and the array's five bitline decks of the extracted array came on top of them on a machine of 23 GB. Fix: ``make signoff`` runs the drawn blocks' three configurations side by side first, about three minutes, and the macro's after them.
+
+Offset faults bound the fault run
+   With the sense-pair faults drawn in the layout, each fault reruns the offset bench's 60 samples on one core, and in the first run on the drawn blocks they took 420 and 434 s, the longest of the faults (commit 96d2b39). Most of a sample was the 303 ns ramp at 10 ps steps. Fix: the ramp runs at 30 ps steps. At tt the 60 offsets agree with the 10 ps run within 0.011 mV, sigma and mean stay at 11.66 and 4.23 mV, and a sample takes about 2.4 s in place of 6 s. One ramp crossing moved by 2 mV, in a sample whose figure the search from rest sets.
+
+CI over 30 minutes on the drawn blocks
+   The first ``.ci/run`` with every row and fault running on the drawn blocks took 37.4 minutes (``make check`` 2245 s, 2026-12-26, commit 38a1214): the array's configuration 150 s before the macro's could start, the spec check 1516 s and the faults 571 s. Cause: the wordline_rise bench ran 6 ns at 2 ps steps on the extracted array, about 100 s a corner, and held back the macro's run; each model bench ran the replica_load deck's seventeen ac analyses, about 49 s a corner, of which the model takes only the mean data bitline and rbl, and the wordline_end_length fault reruns model_blocks at the five corners one after another. Fix: wordline_rise runs 4 ns at 5 ps steps with KLU (647.86 against 647.53 ps at sf), and the model's decks measure only the middle column's pair and rbl (15.6 s at tt, a swing of 271.65 against 271.61 mV).
 
 Read yield estimate
 -------------------

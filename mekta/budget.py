@@ -57,8 +57,8 @@ def block_figures(corner, kit=None, out=OUT):
     signoff's header and netlist stand for the library, the schematics and the extracted array."""
     folder = out / corner["name"]
     caps = spice.run(DECKS / "capacitance.sp", corner, folder / "capacitance", kit=kit)
-    spice.run(ROOT / "benches" / "replica_load.sp", corner, folder / "lines", kit=kit)
-    lines = loads.post_replica_load(folder / "lines")
+    spice.run(ROOT / "benches" / "replica_load.sp", corner, folder / "lines", params={"every_line": "0"}, kit=kit)
+    lines = loads.post_middle_lines(folder / "lines")
     wires = {"c_wire_wl": wire_load("wl0"), "c_wire_rwl": wire_load("rwl")}
     wordlines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires, kit=kit)
     cell = spice.run(DECKS / "cell.sp", corner, folder / "cell", kit=kit)

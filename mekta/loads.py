@@ -76,3 +76,22 @@ def post_replica_load(folder):
     pct, mean = mismatch(capacitances)
     return {"c_bitline_ff": [capacitances[line] for line in BITLINES], "c_mean_ff": mean,
             "c_rbl_ff": capacitances["rbl"], "rbl_mismatch_pct": pct}
+
+
+# the budget and the model take the middle column's pair for a data bitline, within 0.01 % of the mean
+# of all sixteen lines at tt
+MIDDLE_LINES = ["bl3", "blb3", "rbl"]
+
+
+def post_middle_lines(folder):
+    """The middle column's mean bitline and rbl, from a replica_load run with every_line = 0."""
+    found = read_log(Path(folder) / "run.log")
+    check_controls(found["state"])
+    capacitances = found["capacitance"]
+    missing = [line for line in MIDDLE_LINES if line not in capacitances]
+    if missing:
+        raise WaveformError(f"{folder}: no capacitance for {', '.join(missing)}")
+    small = [line for line in MIDDLE_LINES if capacitances[line] < LEAST_FF]
+    if small:
+        raise WaveformError(f"{folder}: lines with almost no load: {', '.join(small)}")
+    return {"c_mean_ff": (capacitances["bl3"] + capacitances["blb3"]) / 2, "c_rbl_ff": capacitances["rbl"]}

@@ -102,3 +102,14 @@ def test_simulator_error_fails():
         loads.post_replica_load(load_case("loads_error", text))
     with pytest.raises(WaveformError, match="cannot read 'state iso'"):
         loads.post_replica_load(load_case("loads_no_number", text.replace('Error: RHS "v(xmacro.iso)" invalid\n', "")))
+
+
+def test_middle_lines():
+    middle = {"bl3": 43.0, "blb3": 44.0, "rbl": 44.2}
+    figures = loads.post_middle_lines(load_case("loads_middle", log_text(middle)))
+    assert figures["c_mean_ff"] == pytest.approx(43.5)
+    assert figures["c_rbl_ff"] == pytest.approx(44.2)
+    with pytest.raises(WaveformError, match="no capacitance for blb3"):
+        loads.post_middle_lines(load_case("loads_middle_missing", log_text({"bl3": 43.0, "rbl": 44.2})))
+    with pytest.raises(WaveformError, match="almost no load: rbl"):
+        loads.post_middle_lines(load_case("loads_middle_empty", log_text(middle | {"rbl": 0.2})))
