@@ -3,7 +3,7 @@ Mekta 16 x 8 self-timed SRAM macro
 
 Mekta is a single-port static RAM of 16 words of 8 bits in SKY130, built from nfet_01v8 and pfet_01v8 devices under ordinary logic rules. It holds the black-level offset codes of a group of 16 column ADCs in an image sensor. Every access starts on the rising edge of clk. A read is timed by a replica bitline: six replica cells, drawn like the data cells, discharge the replica bitline rbl, which carries the same array share, periphery and route as a data bitline, and its trip through a detector inverter ends the wordline and fires the sense amplifiers. The bitline differential at sensing therefore follows the cell current over process, supply and temperature. The macro has no trim, and every offset in this manual is untrimmed.
 
-The macro runs from 1.5 to 1.95 V between 0 and 85 C with a 50 MHz clock. A read at 1.5 V takes at most 4.6 ns from the clock edge to dout on the extracted array, against the specification's 6 ns.
+The macro runs from 1.5 to 1.95 V between 0 and 85 C with a 50 MHz clock. A read at 1.5 V takes at most 5.15 ns from the clock edge to dout with every drawn block extracted, against the specification's 6 ns.
 
 Block diagram
 -------------
@@ -37,7 +37,7 @@ sense_output_dummy  the output inverters' devices with no path between the suppl
 detector_dummy      the detector inverter's devices with no path between the supplies, on each of the 16 data bitlines
 ==================  ==========================================================================================
 
-The replica column carries the data column's own periphery, held inactive: a precharge with its equalizer, a write driver and a sense latch with iso and sae at vss, so that the latch node stays on rbl as a data column's does until the trip, and the output stage as sense_output_dummy, which carries its gate load without drawing current as rbl ramps through the inverters' threshold. The detector inverter's gate load sits on rbl only, so every data bitline carries a detector_dummy. No bitline carries a capacitor, and rbl and the mean data bitline differ by at most 0.90 % in the macro (replica_load bench, sign-off run of 2026-12-26 on commit 2fa4f73). rbl therefore tracks the data bitlines at every capacitor corner.
+The replica column carries the data column's own periphery, held inactive: a precharge with its equalizer, a write driver and a sense latch with iso and sae at vss, so that the latch node stays on rbl as a data column's does until the trip, and the output stage as sense_output_dummy, which carries its gate load without drawing current as rbl ramps through the inverters' threshold. The detector inverter's gate load sits on rbl only, so every data bitline carries a detector_dummy. No bitline carries a capacitor, and rbl and the mean data bitline differ by at most 1.93 % in the macro (replica_load bench, sign-off run of 2026-12-26 on commit 3f070f4). rbl therefore tracks the data bitlines at every capacitor corner.
 
 The array, the decoder and the column periphery (precharge, write driver, detector dummy, sense latch, output stage and its dummy, output latch) are drawn, each by a short klayout.db script at the array's pitch, and every whole-macro figure below simulates their extractions. The control, the write clock and the input latches are hand-written SPICE subcircuits not yet drawn, and the top level carries estimated loads of the routes between blocks, taken from the floorplan's distances.
 
@@ -112,9 +112,9 @@ Each address pin was searched on its own, and all four gave the same figures. Th
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone of commit 2fa4f73 on 2026-12-26 (``signoff run signoff/mekta.toml``, from its spec/values.csv), except where a row names another run. The minimum and maximum are taken over the five corners and every read, bit or sample of each corner, and the typical value at tt. The corners are tt (1.8 V, 27 C), ss (1.5 V, 0 C, high resistors and capacitors), ff (1.95 V, 85 C, low resistors and capacitors), sf (1.5 V, 0 C) and fs (1.95 V, 85 C). The whole-macro benches simulate the drawn array as extracted (capacitance only) with the other blocks as schematics and estimated loads of the routes outside the array; the source column says "extracted array" for them. sign-off's own table labels every row of this configuration "on the schematic", since it is of kind models.
+Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone of commit 3f070f4 on 2026-12-26 (``signoff run signoff/mekta.toml``, from its spec/values.csv), except where a row names another run. The minimum and maximum are taken over the five corners and every read, bit or sample of each corner, and the typical value at tt. The corners are tt (1.8 V, 27 C), ss (1.5 V, 0 C, high resistors and capacitors), ff (1.95 V, 85 C, low resistors and capacitors), sf (1.5 V, 0 C) and fs (1.95 V, 85 C). The whole-macro benches simulate every drawn block as extracted (capacitance only): the array, the decoder and each column's periphery. The control, the write clock and the input latches are schematics, and the routes between them and the drawn blocks carry estimated loads. The source column says "extracted" for these benches, and "extracted latch" for the offset bench, which simulates the drawn precharge, sense latch, output stage and output latch. sign-off's own table labels every row of this configuration "on the schematic", since it is of kind models.
 
-The budget column is the bound that ``make budget`` sets for the figure, from the run of 2026-12-26 on commit f3e9ba0 (BUDGET_SAMPLES=0, on the same circuits).
+BUDGET_INTRO_PLACEHOLDER
 
 .. list-table::
    :header-rows: 1
@@ -128,47 +128,47 @@ The budget column is the bound that ``make budget`` sets for the figure, from th
      - Budget
      - Source
    * - Read access, clock edge to dout at half rail (ns)
-     - 1.78 (ff)
-     - 2.32 to 2.42
-     - 4.60 (ss)
+     - 1.88 (ff)
+     - 2.49 to 2.67
+     - 5.15 (ss)
      - at most 6
      - none
-     - extracted array
+     - extracted
    * - Bitline differential at sense enable (mV)
-     - 200.4 (sf)
-     - 290.0 to 299.0
-     - 335.4 (ff)
+     - 167.3 (sf)
+     - 269.7 to 283.5
+     - 321.5 (ff)
      - 90 to 350
-     - 247 (sf) to 280 (ff); needed 49.1 at tt
-     - extracted array
+     - BUDGET_DV
+     - extracted
    * - Read energy per access, tt (pJ)
-     - 1.91
-     - 1.97
+     - 2.18
+     - 2.24
      -
-     - at most 2
-     - 1.972, every net of the metered read; the drawn periphery likely adds 0.13
-     - extracted array
+     - at most 2 (not met)
+     - BUDGET_ENERGY
+     - extracted
    * - Sense-amplifier offset sigma, 60 samples, tt, worse of ramp and decision from rest (mV)
      -
-     - 8.26
+     - 11.66
      -
      - at most 12
-     - 6.18 (24 seeds), 6 sigma of it in the needed differential
-     - schematic
+     - BUDGET_OFFSET
+     - extracted latch
    * - Sense-amplifier mean offset, tt (mV)
      -
-     - -0.83
+     - +4.23
      -
      - -30 to 30 (project row)
-     - +0.04
-     - schematic
+     - BUDGET_MEAN
+     - extracted latch
    * - Sense time, C/gm ln(VDD/dV) (ps)
-     - 29 (ff)
-     - 48
-     - 423 (sf)
+     - BUDGET_SENSE_MIN
+     - BUDGET_SENSE_TYP
+     - BUDGET_SENSE_MAX
      - none
      - budget figure only
-     - schematic
+     - extracted latch
    * - Read static noise margin at 1.5 V, 0 and 85 C, mean minus 4 sigma (mV)
      - 303.8 (sf, 85 C)
      - 341.8 to 364.0
@@ -189,7 +189,7 @@ The budget column is the bound that ``make budget`` sets for the figure, from th
      - 0
      - 0
      - none
-     - extracted array
+     - extracted
    * - Data latches shut after a write's clock edge (ns)
      - 0.35 (ff)
      - 0.45
@@ -197,64 +197,69 @@ The budget column is the bound that ``make budget`` sets for the figure, from th
      - at most 0.9 (project row)
      - none
      - schematic
-   * - Split of a just-written column at the next read, clock low 3.92 ns (mV)
-     - 0.001
-     - 0.001 to 0.057
-     - 0.068 (ff)
+   * - Split of a just-written column at the next read, shortest clock phases (mV)
+     - 0.003 (ff)
+     - 0.005 to 0.105
+     - 0.338 (sf)
      - at most 3 (project row)
      - a sixteenth of the needed differential
-     - extracted array
+     - extracted
    * - rbl's whole load against the mean data bitline (%)
-     - -0.90 (sf)
-     - -0.85
-     - +0.21 (ff)
+     - +1.13 (ss)
+     - +1.23
+     - +1.93 (ff)
      - -3 to 3 (project row)
      - none
-     - extracted array
+     - extracted
    * - Standby leakage, ff, 1.95 V, 85 C (uA)
      -
      -
-     - 0.52
+     - 0.57
      - at most 1 (stretch)
      - none
-     - extracted array
+     - extracted
 
 Yield at low supply
 -------------------
 
-The whole-macro read was simulated under mismatch at ss and sf, 1.5 V, 0 and 85 C, with 4 fixed-seed samples at each point, two reads of unlike words a sample, on the extracted array, in the same sign-off run.
+The whole-macro read was simulated under mismatch at ss and sf, 1.5 V, 0 and 85 C, two reads of unlike words a sample, on the drawn blocks as extracted, with fixed seeds: 50 samples at sf, 0 C, the worst point, and 20 at each of the other three (``make montecarlo``, 2026-12-26, commit 3f070f4). The sign-off run's four samples a point gave the same verdicts.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 18 20 20
+   :widths: 14 10 10 18 20 20
 
    * - Point
+     - Samples
      - Bit errors
      - Smallest differential (mV)
      - Smallest, mean minus 3 sigma (mV)
      - Largest, mean plus 3 sigma (mV)
-   * - ss, 0 C
-     - 0
-     - 204.5
-     - 191.9
-     - 277.0
-   * - ss, 85 C
-     - 0
-     - 234.5
-     - 227.6
-     - 285.4
    * - sf, 0 C
+     - 50
      - 0
-     - 169.4
-     - 154.6
-     - 249.7
+     - 108.9
+     - 91.7
+     - 261.3
    * - sf, 85 C
+     - 20
      - 0
-     - 226.8
-     - 218.3
-     - 275.9
+     - 185.3
+     - 178.9
+     - 267.3
+   * - ss, 0 C
+     - 20
+     - 0
+     - 149.0
+     - 142.7
+     - 255.4
+   * - ss, 85 C
+     - 20
+     - 0
+     - 195.6
+     - 190.5
+     - 264.0
 
-The limits are 0 bit errors and 90 to 350 mV. Four samples a point show the spread, not a yield. The read margin of one bit comes from ``make yield`` (2026-12-26, commit 958b9f0), which draws mismatch in hundreds of cells, sense amplifiers deciding from rest, replica columns and decoders at each point, replays the macro's own read window, and bounds every mean and sigma at 95 % at once:
+The limits are 0 bit errors and 90 to 350 mV. At sf, 0 C the smallest differential's mean minus 3 sigma clears 90 mV by 1.7 mV. Its spread comes from the read window of single rows: in the smallest sample every column of one read sat near 110 mV, and every column of the other near 150 mV. The read margin of one bit comes from ``make yield`` (2026-12-26, commit 3f070f4), which draws mismatch in hundreds of cells, sense amplifiers deciding from rest, replica columns and decoders at each point on the drawn blocks, replays the macro's own read window, and bounds every mean and sigma at 95 % at once:
 
 .. list-table::
    :header-rows: 1
@@ -268,35 +273,35 @@ The limits are 0 bit errors and 90 to 350 mV. Four samples a point show the spre
      - 95 % lower bound (sigma)
      - Read yield of 128 bits at the bound
    * - ss, 0 C
-     - 238.6, 4.40
-     - -0.53, 9.50
-     - 12.6
-     - 14.6
-     - 11.4
-     - 1 - 3.1e-28
+     - 214.2, 3.64
+     - +4.23, 9.58
+     - 17.2
+     - 10.5
+     - 7.8
+     - 1 - 3.1e-13
    * - ss, 85 C
-     - 259.6, 4.10
-     - -0.51, 9.55
-     - 8.5
-     - 19.3
-     - 15.7
-     - 1 - 6.2e-54
+     - 234.6, 3.35
+     - +5.17, 9.44
+     - 11.0
+     - 15.4
+     - 12.1
+     - 1 - 9.3e-32
    * - sf, 0 C
-     - 204.7, 3.99
-     - -0.48, 9.34
-     - 14.7
-     - 11.5
-     - 8.8
-     - 1 - 1.0e-16
+     - 192.9, 3.54
+     - +4.31, 9.58
+     - 21.1
+     - 8.0
+     - 5.9
+     - 1 - 3.1e-7
    * - sf, 85 C
-     - 249.3, 3.94
-     - -0.45, 9.41
-     - 9.8
-     - 17.6
-     - 14.1
-     - 1 - 1.8e-43
+     - 233.6, 3.40
+     - +4.93, 9.32
+     - 13.0
+     - 14.0
+     - 10.8
+     - 1 - 2.4e-25
 
-The worst bit margin is 8.8 sigma at its 95 % lower bound, at sf, 1.5 V, 0 C. Past about 7 sigma the probabilities are Gaussian extrapolations. The timing term is mostly the spread of the wordline's opening after rwl in the decoder (22 to 31 ps), where the replica's trip spreads 6.5 to 8.8 ps. The 50-sample whole-macro run (``make montecarlo``) has not been made on the present circuits.
+The worst bit margin is 5.9 sigma at its 95 % lower bound, at sf, 1.5 V, 0 C, short of the 6-sigma aim. Past about 7 sigma the probabilities are Gaussian extrapolations. The timing term is mostly the spread of the wordline's opening after rwl in the decoder (33 to 48 ps), where the replica's trip spreads 5.3 to 6.6 ps.
 
 Model
 -----
@@ -307,9 +312,9 @@ model/mekta.sv is a real-number SystemVerilog model of the macro with the pins a
 
    t_{access} = t_{pre} + t_{wl} + \frac{C_{RBL}(V_{DD} - V_{TRIP})}{N\,I_{CELL}} + t_{sae} + \frac{C}{g_m}\ln\frac{V_{DD}}{\Delta V} + t_{out}
 
-The swing is the budget's differential, :math:`\Delta V = V_{SW} C_{RBL}/(N C_{BL}) + I_{CELL} t_W / C_{BL}`, computed by the same function that ``make budget`` uses. The model's read energy counts the bitlines, rbl and the control lines that a read charges, and leaves out the clock buffers, the input latches, the decoder's inner nodes and crowbar current, so it reads 37 to 45 % below the transistors.
+The swing is the budget's differential, :math:`\Delta V = V_{SW} C_{RBL}/(N C_{BL}) + I_{CELL} t_W / C_{BL}`, computed by the same function that ``make budget`` uses. The model's read energy counts the bitlines, rbl and the control lines that a read charges, and leaves out the clock buffers, the input latches, the decoder's inner nodes and crowbar current, so it reads 45 to 51 % below the transistors' costlier read.
 
-The model bench (every corner in sign-off) runs the block decks, the model and a two-read transistor deck on the extracted array, and compares the model's access with the slowest dout of the transistor read. From the sign-off run above:
+The model bench (every corner in sign-off) runs the block decks, the model and a two-read transistor deck on the drawn blocks as extracted, and compares the model's access with the slowest dout of the transistor read. From the sign-off run above:
 
 .. list-table::
    :header-rows: 1
@@ -323,47 +328,47 @@ The model bench (every corner in sign-off) runs the block decks, the model and a
      - Model energy (pJ)
      - Transistor energy (pJ)
    * - tt, 1.8 V, 27 C
-     - 2.189
-     - 2.405
-     - 9.0 %
-     - 216.3
-     - 235.8 to 239.0
-     - 1.368
-     - 2.107
+     - 2.541
+     - 2.691
+     - 5.6 %
+     - 271.7
+     - 273.8 to 292.8
+     - 1.362
+     - 2.633
    * - ss, 1.5 V, 0 C
-     - 4.539
-     - 4.486
-     - 1.2 %
-     - 209.5
-     - 198.8 to 202.2
-     - 0.989
-     - 1.432
+     - 5.511
+     - 5.164
+     - 6.7 %
+     - 239.2
+     - 192.1 to 213.0
+     - 0.949
+     - 1.774
    * - ff, 1.95 V, 85 C
-     - 1.666
-     - 1.881
-     - 11.4 %
-     - 218.2
-     - 254.6 to 258.0
-     - 1.571
-     - 2.747
+     - 1.864
+     - 2.027
+     - 8.0 %
+     - 277.7
+     - 307.7 to 320.4
+     - 1.586
+     - 3.256
    * - sf, 1.5 V, 0 C
-     - 3.937
-     - 3.755
-     - 4.8 %
-     - 197.8
-     - 176.5 to 181.0
-     - 0.955
-     - 1.378
+     - 5.042
+     - 4.536
+     - 11.2 %
+     - 243.2
+     - 168.1 to 194.7
+     - 0.943
+     - 1.721
    * - fs, 1.95 V, 85 C
-     - 1.971
-     - 2.240
-     - 12.0 %
-     - 208.5
-     - 244.2 to 246.7
-     - 1.602
-     - 2.673
+     - 2.212
+     - 2.425
+     - 8.8 %
+     - 255.2
+     - 294.8 to 310.1
+     - 1.583
+     - 3.263
 
-The limit on the access error is 15 % at every corner. The model's swing is held to the specification's 90 to 350 mV by a project row on the model_blocks bench, which runs the block decks and the model alone, and which a planted fault (the stack that ends wl_en at the trip drawn at L = 1.5 um) takes out of the window at every corner. Against supply, the model gives a read access of 4.54 ns at ss and 1.5 V and 1.67 ns at ff and 1.95 V, and a swing of 179 to 225 mV over all five process and temperature corners from 1.5 to 1.95 V (model_blocks over the corners at 1.5, 1.65, 1.8 and 1.95 V, 2026-12-26, commit a16179b, drawn in the access plot below).
+The limit on the access error is 15 % at every corner. The model's swing is held to the specification's 90 to 350 mV by a project row on the model_blocks bench, which runs the block decks and the model alone, and which a planted fault (the stack that ends wl_en at the trip drawn at L = 1.5 um) takes out of the window at every corner. On the drawn blocks the model runs 0.35 ns slow at ss and 0.51 ns slow at sf, and fast at the other corners. Against supply, before the periphery was drawn, the model gave a read access of 4.54 ns at ss and 1.5 V and 1.67 ns at ff and 1.95 V, and a swing of 179 to 225 mV over all five process and temperature corners from 1.5 to 1.95 V (model_blocks over the corners at 1.5, 1.65, 1.8 and 1.95 V, 2026-12-26, commit a16179b). That sweep was not repeated on the drawn blocks.
 
 Self-test controller
 --------------------

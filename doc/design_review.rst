@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plans for the drawn array and for the model against the sign-off tool (R15 to R19), and the self-test controller's bench against its fault (R20). The landed macro was then reviewed on its own technique and its concern, from its netlists, a clean sign-off run and operating points of single devices (R21 to R25, R31), and the plan of its repair was reviewed before the work (R32, R34 to R36), as was the plan for drawing the column periphery and the decoder (R33). Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second review of the plan added cases R9 and R10. The first complete macro was reviewed from its netlists and read waveforms (R11 to R14), and the plans for the drawn array and for the model against the sign-off tool (R15 to R19), and the self-test controller's bench against its fault (R20). The landed macro was then reviewed on its own technique and its concern, from its netlists, a clean sign-off run and operating points of single devices (R21 to R25, R31), and the plan of its repair was reviewed before the work (R32, R34 to R36), as was the plan for drawing the column periphery and the decoder (R33). The read waveforms of the drawn macro gave R37. Each finding below names the test or run that covers it. Runs named "sign-off" are rows of ``signoff run signoff/mekta.toml``; tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -151,18 +151,24 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Drawing the column periphery and the decoder adds configurations of kind analog, each about 40 s when run one after another, and extractions that slow every whole-macro deck, while CI already took 2222 s of its 30 minutes and the pattern bench, whose cycles the specification fixes, was the longest single run (863 s at tt on one thread).
      - high
      - ``make signoff`` runs the drawn blocks' configurations side by side, about three minutes, and the macro's after them, since beside it the array's bitline decks ran out of memory; the decoder is judged beside the array in signoff/array.toml, so the drawn blocks add two configurations, not three; the whole-macro decks are solved with KLU, which took the pattern bench on the drawn blocks from 19.5 to 9.5 minutes at tt on one thread. No corner, row or fault was dropped.
-     - CI_TIME_PLACEHOLDER
+     - ``.ci/run`` in a clean clone with an empty HOME (2026-12-26, commit 3f070f4): 37.3 minutes on 8 cores, over the 30 aimed at, with every configuration passing or open only on its listed rows. The CI time stands in signoff/pending.
+   * - R34
      - The residual-split row was to use the shortest clock low of timing/macro.toml at every corner, which holds only tt, ss and ff, and read as its 1.36 ns at ff the ss read returns the previous word because rbl is not yet restored, whatever the equalizer does.
      - medium
-     - The row runs with the 3.92 ns clock low that the datasheet requires, at all five corners, and says so in its about line.
+     - The row runs at all five corners with the longest of the minimum phases in timing/macro.toml, which the datasheet requires at every corner (clock high 3.72 ns and low 3.64 ns, both set at ss).
      - Project row restore_split.
    * - R35
      - The standby lengths of the detector pfet and the rwl and wordline drivers set the trip level and the wordline's timing, from which the replica count is derived, and the long Monte Carlo would run on estimated loads that the drawn periphery then replaces.
      - medium
-     - The standby lengths changed together with the replica load, before the sizes were frozen. The whole-macro ``make montecarlo`` is left for the drawn periphery, on the netlists it will simulate.
-     - ``make budget``; the read bench at every corner; ``make montecarlo`` on the drawn macro (not run here).
+     - The standby lengths changed together with the replica load, before the sizes were frozen. The whole-macro ``make montecarlo`` waited for the drawn periphery and ran on its extractions.
+     - ``make budget``; the read bench at every corner; ``make montecarlo`` on the drawn macro (2026-12-26, commit 3f070f4: 50 samples at sf, 1.5 V, 0 C and 20 at each other point, every row met, the smallest differential's mean minus 3 sigma 91.7 mV at sf, 0 C).
    * - R36
      - The replica column carried the sense latch without its output stage, whose inverters drew 92.8 fJ of crowbar current on the slow rbl ramp; drawing the data column's blocks would bring it back, and leaving the stage out leaves rbl short of the output stage's gate load.
      - medium
      - The output stage is its own leaf, sense_output, and the replica column carries sense_output_dummy, the same devices with no path between the supplies, beside sense_latch, precharge and write_driver. These are the leaves that the drawn periphery draws.
      - Project row replica_load.
+   * - R37
+     - With rbl floating after the precharge lets go, the gates of the six replica access devices couple rwl's edges onto it: rbl rises up to 0.31 V above vdd as rwl rises and falls to -0.43 to -0.51 V as rwl falls, then stays below ground until pre_b falls, forward-biasing the n+ junctions on it at 85 C. A data bitline, with one access device on its wordline, moves by about 30 mV.
+     - medium
+     - None yet. A clamp to vss on rbl once the detector trips, or rbl's precharge released at the trip, would hold it at ground; either changes the trip's load or the read energy, and neither has been designed.
+     - rbl in the read bench's tables at every corner (sign-off run on commit 3f070f4); listed in signoff/pending.
