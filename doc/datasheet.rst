@@ -37,7 +37,7 @@ sense_output_dummy  the output inverters' devices with no path between the suppl
 detector_dummy      the detector inverter's devices with no path between the supplies, on each of the 16 data bitlines
 ==================  ==========================================================================================
 
-The replica column carries the data column's own periphery, held inactive: a precharge with its equalizer, a write driver and a sense latch with iso and sae at vss, so that the latch node stays on rbl as a data column's does until the trip, and the output stage as sense_output_dummy, which carries its gate load without drawing current as rbl ramps through the inverters' threshold. The detector inverter's gate load sits on rbl only, so every data bitline carries a detector_dummy. No bitline carries a capacitor, and rbl and the mean data bitline differ by at most 1.93 % in the macro (replica_load bench, sign-off run of 2026-12-26 on commit 3f070f4). rbl therefore tracks the data bitlines at every capacitor corner.
+The replica column carries the data column's own periphery, held inactive: a precharge with its equalizer, a write driver and a sense latch with iso and sae at vss, so that the latch node stays on rbl as a data column's does until the trip, and the output stage as sense_output_dummy, which carries its gate load without drawing current as rbl ramps through the inverters' threshold. The detector inverter's gate load sits on rbl only, so every data bitline carries a detector_dummy. No bitline carries a capacitor, and rbl and the mean data bitline differ by at most 1.93 % in the macro (replica_load bench, sign-off run of 2026-12-26 on commit 3f070f4). rbl therefore tracks the data bitlines at every capacitor corner. The gates of the six replica access devices couple rwl's edges onto rbl, which rises up to 0.31 V above vdd as rwl rises and falls to as low as -0.51 V as rwl falls, where it stays until pre_b falls (Design review, R37). No row bounds this excursion yet.
 
 The array, the decoder and the column periphery (precharge, write driver, detector dummy, sense latch, output stage and its dummy, output latch) are drawn, each by a short klayout.db script at the array's pitch, and every whole-macro figure below simulates their extractions. The control, the write clock and the input latches are hand-written SPICE subcircuits not yet drawn, and the top level carries estimated loads of the routes between blocks, taken from the floorplan's distances.
 
@@ -114,7 +114,7 @@ Electrical characteristics
 
 Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone of commit 3f070f4 on 2026-12-26 (``signoff run signoff/mekta.toml``, from its spec/values.csv), except where a row names another run. The minimum and maximum are taken over the five corners and every read, bit or sample of each corner, and the typical value at tt. The corners are tt (1.8 V, 27 C), ss (1.5 V, 0 C, high resistors and capacitors), ff (1.95 V, 85 C, low resistors and capacitors), sf (1.5 V, 0 C) and fs (1.95 V, 85 C). The whole-macro benches simulate every drawn block as extracted (capacitance only): the array, the decoder and each column's periphery. The control, the write clock and the input latches are schematics, and the routes between them and the drawn blocks carry estimated loads. The source column says "extracted" for these benches, and "extracted latch" for the offset bench, which simulates the drawn precharge, sense latch, output stage and output latch. sign-off's own table labels every row of this configuration "on the schematic", since it is of kind models.
 
-BUDGET_INTRO_PLACEHOLDER
+The budget column is the bound that ``make budget`` sets for the figure, from the run of 2026-12-26 on commit 3f070f4 (BUDGET_SAMPLES=0, on the same circuits).
 
 .. list-table::
    :header-rows: 1
@@ -139,33 +139,33 @@ BUDGET_INTRO_PLACEHOLDER
      - 269.7 to 283.5
      - 321.5 (ff)
      - 90 to 350
-     - BUDGET_DV
+     - 239 (ss) to 278 (ff); needed 92.7 at tt
      - extracted
    * - Read energy per access, tt (pJ)
      - 2.18
      - 2.24
      -
      - at most 2 (not met)
-     - BUDGET_ENERGY
+     - 2.232, every net of the metered read, 0.074 of it the estimated wire loads
      - extracted
    * - Sense-amplifier offset sigma, 60 samples, tt, worse of ramp and decision from rest (mV)
      -
      - 11.66
      -
      - at most 12
-     - BUDGET_OFFSET
+     - 12.78 (24 seeds), 6 sigma of it in the needed differential
      - extracted latch
    * - Sense-amplifier mean offset, tt (mV)
      -
      - +4.23
      -
      - -30 to 30 (project row)
-     - BUDGET_MEAN
+     - +5.04 (24 seeds)
      - extracted latch
    * - Sense time, C/gm ln(VDD/dV) (ps)
-     - BUDGET_SENSE_MIN
-     - BUDGET_SENSE_TYP
-     - BUDGET_SENSE_MAX
+     - 49 (ff)
+     - 81
+     - 737 (sf)
      - none
      - budget figure only
      - extracted latch
