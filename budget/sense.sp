@@ -25,8 +25,5 @@ ac lin 1 1e8 1e8
 let c_node = imag(1 / v(xidle.sn)) / (2 * pi * 1e8)
 let gm = 2 * real(i(vbalance))
 print c_node gm
-op
-let v_balance = v(xfire.sn)
-print v_balance
 .endc
 .end

@@ -6,7 +6,8 @@ mekta wordline and replica wordline charge over a full swing
 .include ../spice/replica_cell.spice
 .include ../spice/array.spice
 
-.param c_wire_wl=14f c_wire_rwl=12f
+* the wordline runs from the drawn decoder across the drawn array; rwl's route from the decoder is not drawn
+.param c_wire_rwl=4f
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -16,7 +17,6 @@ xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 * each line swings rail to rail on its own, with the bitlines held at vdd
 vwl wl0 0 pwl(0 0 1n 0 1.2n {vdd} 3n {vdd} 3.2n 0)
 vrwl rwl 0 pwl(0 0 5n 0 5.2n {vdd} 7n {vdd} 7.2n 0)
-cwire_wl wl0 0 {c_wire_wl}
 cwire_rwl rwl 0 {c_wire_rwl}
 
 .tran 20p 8n

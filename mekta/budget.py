@@ -37,15 +37,7 @@ def replicas():
     return int(match[1])
 
 
-# routes that are drawn end to end: each wordline runs from its driver on the array's edge across the array,
-# and each bitline runs in met2 from the array through the column periphery, so their extractions hold them
-DRAWN_ROUTES = ("wl0", "bl0")
-
-
 def wire_load(net):
-    """The estimated load of a route that is not drawn, from spice/mekta.spice; none for a drawn route."""
-    if net in DRAWN_ROUTES:
-        return 0.0
     match = re.search(rf"(?m)^c\w+ {net} vss (\S+)f\s*$", (ROOT / "spice" / "mekta.spice").read_text())
     if not match:
         raise spice.SimulationError(f"spice/mekta.spice has no wire load on {net}")
@@ -59,8 +51,7 @@ def block_figures(corner, kit=None, out=OUT):
     caps = spice.run(DECKS / "capacitance.sp", corner, folder / "capacitance", kit=kit)
     spice.run(ROOT / "benches" / "replica_load.sp", corner, folder / "lines", params={"every_line": "0"}, kit=kit)
     lines = loads.post_middle_lines(folder / "lines")
-    wires = {"c_wire_wl": wire_load("wl0"), "c_wire_rwl": wire_load("rwl")}
-    wordlines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params=wires, kit=kit)
+    wordlines = spice.run(DECKS / "wordline.sp", corner, folder / "wordline", params={"c_wire_rwl": wire_load("rwl")}, kit=kit)
     cell = spice.run(DECKS / "cell.sp", corner, folder / "cell", kit=kit)
     sense = spice.run(DECKS / "sense.sp", corner, folder / "sense", kit=kit)
     where = f"the budget decks at {corner['name']}"

@@ -57,14 +57,18 @@ def check_controls(states):
         raise WaveformError("controls off their read state: " + ", ".join(wrong))
 
 
-def mismatch(capacitances):
-    """rbl against the mean of the 16 data bitlines, in percent."""
-    missing = [line for line in LINES if line not in capacitances]
+def check_lines(capacitances, lines):
+    missing = [line for line in lines if line not in capacitances]
     if missing:
         raise WaveformError(f"no capacitance for {', '.join(missing)}")
-    small = [f"{line} {capacitances[line]:.3g} fF" for line in LINES if capacitances[line] < LEAST_FF]
+    small = [f"{line} {capacitances[line]:.3g} fF" for line in lines if capacitances[line] < LEAST_FF]
     if small:
         raise WaveformError("lines with almost no load: " + ", ".join(small))
+
+
+def mismatch(capacitances):
+    """rbl against the mean of the 16 data bitlines, in percent."""
+    check_lines(capacitances, LINES)
     mean = sum(capacitances[line] for line in BITLINES) / len(BITLINES)
     return 100 * (capacitances["rbl"] / mean - 1), mean
 
@@ -88,10 +92,5 @@ def post_middle_lines(folder):
     found = read_log(Path(folder) / "run.log")
     check_controls(found["state"])
     capacitances = found["capacitance"]
-    missing = [line for line in MIDDLE_LINES if line not in capacitances]
-    if missing:
-        raise WaveformError(f"{folder}: no capacitance for {', '.join(missing)}")
-    small = [line for line in MIDDLE_LINES if capacitances[line] < LEAST_FF]
-    if small:
-        raise WaveformError(f"{folder}: lines with almost no load: {', '.join(small)}")
+    check_lines(capacitances, MIDDLE_LINES)
     return {"c_mean_ff": (capacitances["bl3"] + capacitances["blb3"]) / 2, "c_rbl_ff": capacitances["rbl"]}

@@ -700,7 +700,7 @@ def estimate(point):
     sense = spice.run(budget.DECKS / "sense.sp", point, folder / "sense")
     noise = budget.kt_c_noise(spice.one(sense, "c_node", f"budget/sense.sp at {point['name']}"), point["temp"])
     drawn = spice.extracted_array().read_text()
-    route_bl, route_rbl = budget.wire_load("bl0"), budget.wire_load("rbl")
+    route_rbl = budget.wire_load("rbl")
 
     # replica trip
     trip_nominal, trips = nominal_and_samples(
@@ -713,7 +713,7 @@ def estimate(point):
     edges_nominal, edges = nominal_and_samples(
         lambda where, count: decoder_deck(where, window, events, count, replicas),
         lambda table, count: decoder_edges(table, count, vdd), DECODERS, point, folder / "decoder", SEEDS["decoder"],
-        {"c_wl": f"{wiring(drawn, 'wl0') + budget.wire_load('wl0'):.4g}", "c_rwl": f"{wiring(drawn, 'rwl') + budget.wire_load('rwl'):.4g}"})
+        {"c_wl": f"{wiring(drawn, 'wl0'):.4g}", "c_rwl": f"{wiring(drawn, 'rwl') + budget.wire_load('rwl'):.4g}"})
     opening = np.concatenate([found[0] for found in edges]) - edges_nominal[0][0]
     closing = np.concatenate([found[1] for found in edges]) - edges_nominal[1][0]
     decoder = Spread.of(closing - opening, "decoder's lengthening of the window")
@@ -722,12 +722,12 @@ def estimate(point):
     cell_nominal, found = nominal_and_samples(
         lambda where, count: cell_deck(where, window, events, count),
         lambda table, count: cell_figures(table, count, vdd), CELL_COLUMNS, point, folder / "cells", SEEDS["cells"],
-        {"c_share": f"{loads['bitline']:.4g}", "c_route": f"{route_bl:.4g}"})
+        {"c_share": f"{loads['bitline']:.4g}"})
     differentials = np.concatenate([part["differential"] for part in found])
     slope = float(np.mean(np.concatenate([part["slope"] for part in found])))
     cell = Spread.of(differentials, "differential at sae")
 
-    found_offsets = np.concatenate([offsets(point, window, events, loads["bitline"] + route_bl, folder / f"offset{seed}", seed)
+    found_offsets = np.concatenate([offsets(point, window, events, loads["bitline"], folder / f"offset{seed}", seed)
                                     for seed in SEEDS["offset"]])
     offset = Spread.of(found_offsets, "offset")
 
@@ -740,7 +740,7 @@ def estimate(point):
                header="opening after rwl, closing after wl_en, each less its nominal (ps)")
     return {"point": point["name"], "corner": point["process"], "vdd": vdd, "temp": point["temp"], "replicas": replicas,
             "bitline_share_ff": loads["bitline"] * 1e15, "bitline_largest_ff": loads["largest"] * 1e15,
-            "rbl_share_ff": loads["rbl"] * 1e15, "route_ff": route_bl * 1e15,
+            "rbl_share_ff": loads["rbl"] * 1e15, "rbl_route_ff": route_rbl * 1e15,
             "window_ns": (events["wl_close"] - events["wl_on"]) / NS,
             "trip_macro_ns": (events["trip"] - events["rwl_on"]) / NS, "trip_nominal_ns": trip_nominal[0] / NS,
             "opening_macro_ns": (events["wl_on"] - events["rwl_on"]) / NS, "opening_nominal_ns": edges_nominal[0][0] / NS,

@@ -9,8 +9,9 @@ mekta read of one mismatched data cell onto a data column, one column a cell
 .include ../spice/sense_amp.spice
 .include ../spice/detector_dummy.spice
 
-* c_share is the extracted array's bitline less the read cell's own share, c_route the route to the periphery
-.param c_share=17f c_route=4f
+* c_share is the extracted array's bitline less the read cell's own share; the bitline's run through the
+* periphery is in the leaves' extractions
+.param c_share=17f
 * klu about halves the run of many independent columns
 .options klu
 
@@ -27,8 +28,6 @@ rsae sae_drive sae 100
 xcell bl blb wl vdd vss bitcell
 cshare_bl bl vss {c_share}
 cshare_blb blb vss {c_share}
-croute_bl bl vss {c_route}
-croute_blb blb vss {c_route}
 xpre bl blb pre_b vdd precharge
 xwd bl blb vss vss vdd vss write_driver
 xsa bl blb iso sae out outb vdd vss sense_amp

@@ -6,7 +6,7 @@ mekta wordline and replica wordline edges from wl_en, one mismatched decoder an 
 .include ../spice/bitcell.spice
 .include ../spice/replica_cell.spice
 
-* c_wl and c_rwl are the extracted array's wiring on wl0 and rwl with their routes
+* c_wl is the extracted array's wiring on wl0, c_rwl that on rwl with its route from the decoder
 .param c_wl=17f c_rwl=7f
 * klu about halves the run of many independent decoders
 .options klu

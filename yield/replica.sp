@@ -7,7 +7,7 @@ mekta replica bitline trip, one mismatched replica column and detector an instan
 .include ../spice/sense_latch.spice
 .include ../spice/sense_output_dummy.spice
 
-* c_share is the extracted array's rbl less the replica cells on rwl, c_route the route to the periphery
+* c_share is the extracted array's rbl less the replica cells on rwl, c_route rbl's route to the detector
 .param c_share=15f c_route=4f
 * klu about halves the run of many independent columns
 .options klu
