@@ -416,7 +416,7 @@ The tt read (word 15 after a write to word 0) shows pre_b rising, then wl_en, rw
 
 .. image:: read_tt.png
 
-Read access and differential at the five corners of the sign-off run, with the model's curves against supply:
+Read access and differential at the five corners of the sign-off run on the drawn blocks. The model's sweep against supply predates the drawn blocks and is not drawn:
 
 .. image:: access_corners.png
 
