@@ -44,18 +44,18 @@ The array, the decoder and the column periphery (precharge, write driver, detect
 Pins
 ----
 
-==============  =========  ==============================================================
+==============  =========  =========================================================================================================================================
 Pin             Direction  Function
-==============  =========  ==============================================================
+==============  =========  =========================================================================================================================================
 clk             input      the rising edge starts an access
 ce              input      chip enable, taken at the rising edge; low leaves the macro idle
 we              input      write enable, taken at the rising edge
 a0 to a3        input      word address, a0 the least significant bit, taken at the rising edge
 din0 to din7    input      write data, taken in a pulse after the rising edge of a write
-dout0 to dout7  output     read data, held until the next read
+dout0 to dout7  output     read data, held until the next read; the access figures are with 10 fF on each pin, and a heavier load is to be buffered beside the macro
 vdd             supply     1.5 to 1.95 V
 vss             supply     ground
-==============  =========  ==============================================================
+==============  =========  =========================================================================================================================================
 
 Operation
 ---------
@@ -112,7 +112,7 @@ Each address pin was searched on its own, and all four gave the same figures. Th
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone of commit 3f070f4 on 2026-12-26 (``signoff run signoff/mekta.toml``, from its spec/values.csv), except where a row names another run. The minimum and maximum are taken over the five corners and every read, bit or sample of each corner, and the typical value at tt. The corners are tt (1.8 V, 27 C), ss (1.5 V, 0 C, high resistors and capacitors), ff (1.95 V, 85 C, low resistors and capacitors), sf (1.5 V, 0 C) and fs (1.95 V, 85 C). The whole-macro benches simulate every drawn block as extracted (capacitance only): the array, the decoder and each column's periphery. The control, the write clock and the input latches are schematics, and the routes between them and the drawn blocks carry estimated loads. The source column says "extracted" for these benches, and "extracted latch" for the offset bench, which simulates the drawn precharge, sense latch, output stage and output latch. sign-off's own table labels every row of this configuration "on the schematic", since it is of kind models.
+Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone of commit 3f070f4 on 2026-12-26 (``signoff run signoff/mekta.toml``, from its spec/values.csv), except where a row names another run. The minimum and maximum are taken over the five corners and every read, bit or sample of each corner, and the typical value at tt. The corners are tt (1.8 V, 27 C), ss (1.5 V, 0 C, high resistors and capacitors), ff (1.95 V, 85 C, low resistors and capacitors), sf (1.5 V, 0 C) and fs (1.95 V, 85 C). The whole-macro benches simulate every drawn block as extracted (capacitance only): the array, the decoder and each column's periphery. Each dout pin carries 10 fF in these benches. The control, the write clock and the input latches are schematics, and the routes between them and the drawn blocks carry estimated loads. The source column says "extracted" for these benches, and "extracted latch" for the offset bench, which simulates the drawn precharge, sense latch, output stage and output latch. sign-off's own table labels every row of this configuration "on the schematic", since it is of kind models.
 
 The budget column is the bound that ``make budget`` sets for the figure, from the run of 2026-12-26 on commit 3f070f4 (BUDGET_SAMPLES=0, on the same circuits).
 

@@ -172,3 +172,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - None yet. A clamp to vss on rbl once the detector trips, or rbl's precharge released at the trip, would hold it at ground; either changes the trip's load or the read energy, and neither has been designed.
      - rbl in the read bench's tables at every corner (sign-off run on commit 3f070f4); listed in signoff/pending.
+   * - R38
+     - No document named the 10 fF on each dout pin behind the access, nor what a pin drives.
+     - low
+     - The pin tables name it and ask for a buffer beside the macro for more.
+     - The whole-macro benches' dout loads.

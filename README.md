@@ -20,7 +20,7 @@ Mekta is a 16-word by 8-bit single-port SRAM macro in SKY130, built from nfet_01
 | we | input | write enable, sampled at the rising edge |
 | a0 to a3 | input | word address (a0 is the least significant bit) |
 | din0 to din7 | input | write data, taken in a pulse that follows the rising edge of a write |
-| dout0 to dout7 | output | read data, held until the next read |
+| dout0 to dout7 | output | read data, held until the next read; the access figures are with 10 fF on each pin, and a heavier load is to be buffered beside the macro |
 | vdd, vss | supply | 1.5 to 1.95 V |
 
 The address, ce and we pass input latches that are transparent while clk is low and shut at the rising edge. The data latches stay shut through reads and open only in a pulse from the rising edge of a write, so din must stay valid until they shut again, at most 0.81 ns after the edge over the five corners (write_clock bench). The benches change every input 1 ns after the edge. On a read, iso turns the sense latches off the bitlines once the wordline has fallen, and on a write iso stays up until the clock falls, so no latch node follows a written bitline and the output stage needs no gating.
