@@ -175,5 +175,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R38
      - No document named the 10 fF on each dout pin behind the access, nor what a pin drives.
      - low
-     - The pin tables name it and ask for a buffer beside the macro for more.
+     - The pin tables name it; a heavier load takes a buffer beside the macro.
      - The whole-macro benches' dout loads.
