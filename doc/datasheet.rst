@@ -37,7 +37,7 @@ sense_output_dummy  the output inverters' devices with no path between the suppl
 detector_dummy      the detector inverter's devices with no path between the supplies, on each of the 16 data bitlines
 ==================  ==========================================================================================
 
-The replica column carries the data column's own periphery, held inactive: a precharge with its equalizer, a write driver and a sense latch with iso and sae at vss, so that the latch node stays on rbl as a data column's does until the trip, and the output stage as sense_output_dummy, which carries its gate load without drawing current as rbl ramps through the inverters' threshold. The detector inverter's gate load sits on rbl only, so every data bitline carries a detector_dummy. No bitline carries a capacitor, and rbl and the mean data bitline differ by at most 1.93 % in the macro (replica_load bench, sign-off run of 2026-12-26 on commit 3f070f4). rbl therefore tracks the data bitlines at every capacitor corner. The gates of the six replica access devices couple rwl's edges onto rbl, which rises up to 0.31 V above vdd as rwl rises and falls to as low as -0.51 V as rwl falls, where it stays until pre_b falls (Design review, R37). No row bounds this excursion yet.
+The replica column carries the data column's own periphery, held inactive: a precharge with its equalizer, a write driver and a sense latch with iso and sae at vss, so that the latch node stays on rbl as a data column's does until the trip, and the output stage as sense_output_dummy, which carries its gate load without drawing current as rbl ramps through the inverters' threshold. The detector inverter's gate load sits on rbl only, so every data bitline carries a detector_dummy. No bitline carries a kit capacitor, and rbl and the mean data bitline differ by at most 1.93 % in the macro (replica_load bench, sign-off run of 2026-12-26 on commit 3f070f4). rbl therefore tracks the data bitlines at every capacitor corner. The gates of the six replica access devices couple rwl's edges onto rbl, which rises up to 0.31 V above vdd as rwl rises and falls to as low as -0.51 V as rwl falls, where it stays until pre_b falls (Design review, R37). No row bounds this excursion yet.
 
 The array, the decoder and the column periphery (precharge, write driver, detector dummy, sense latch, output stage and its dummy, output latch) are drawn, each by a short klayout.db script at the array's pitch, and every whole-macro figure below simulates their extractions. The control, the write clock and the input latches are hand-written SPICE subcircuits not yet drawn, and the top level carries estimated loads of the routes between blocks, taken from the floorplan's distances.
 

@@ -118,7 +118,7 @@ At sf, 1.5 V, 0 C the lower bound is 5.9 sigma a bit, short of the 6-sigma aim, 
 
 ### The replica bitline and the budget
 
-rbl carries exactly what a data bitline carries: its array share, a precharge with its equalizer, a write driver and a sense latch held inactive, the sense output stage's gate load (sense_output_dummy), each drawn at the data column's pitch with the same neighbours, and the 1 fF route from the replica column's foot to the detector. The detector inverter's gate sits on rbl alone, so every data bitline carries its twin, detector_dummy. No bitline carries a capacitor. The differential therefore does not move with the kit's capacitor corner: the read bench on the drawn blocks gives 193.4 to 213.6 mV at ss and 312.1 to 321.5 mV at ff in the sign-off run above, and the same figures at ss with low capacitors and at ff with high capacitors (`signoff sim crossings/crossings.toml read` at ss_cap_low and ff_cap_high, 2026-12-26, commit 3f070f4). doc/crossings.rst stays the record of `make crossings` on commit b1674b0, before the periphery was drawn. Six replica cells on rwl discharge it. The column capacitor on every bitline and on rbl was priced beside this at every corner and cost 0.105 pJ more a read (Read energy, attempt 5, in signoff/attempts).
+rbl carries exactly what a data bitline carries: its array share, a precharge with its equalizer, a write driver and a sense latch held inactive, the sense output stage's gate load (sense_output_dummy), each drawn at the data column's pitch with the same neighbours, and the 1 fF route from the replica column's foot to the detector. The detector inverter's gate sits on rbl alone, so every data bitline carries its twin, detector_dummy. No bitline carries a kit capacitor. The differential therefore does not move with the kit's capacitor corner: the read bench on the drawn blocks gives 193.4 to 213.6 mV at ss and 312.1 to 321.5 mV at ff in the sign-off run above, and the same figures at ss with low capacitors and at ff with high capacitors (`signoff sim crossings/crossings.toml read` at ss_cap_low and ff_cap_high, 2026-12-26, commit 3f070f4). doc/crossings.rst stays the record of `make crossings` on commit b1674b0, before the periphery was drawn. Six replica cells on rwl discharge it. The column capacitor on every bitline and on rbl was priced beside this at every corner and cost 0.105 pJ more a read (Read energy, attempt 5, in signoff/attempts).
 
 The read budget (`make budget`, 2026-12-26, with BUDGET_SAMPLES=0, on commit 3f070f4, 5.8 minutes) beside the read bench of the sign-off run:
 
@@ -134,7 +134,7 @@ The read budget (`make budget`, 2026-12-26, with BUDGET_SAMPLES=0, on commit 3f0
 
 The budget's differential is V_SW C_RBL / (N C_BL) plus I_CELL t_W / C_BL, where t_W is the wordline's close after the trip less its opening after rwl, both taken where the wordline passes 0.65 vdd, and C_BL and C_RBL come from the replica_load deck. Its error follows the supply (high at 1.5 V, low at 1.95 V), and on the drawn blocks it reads 26 to 45 % high at sf, so the replica count is set from the read bench (Design failures, Budget differential at the supply extremes). The 24 seeds of the budget's offset give a sigma of 12.78 mV, over the 11.66 mV of the sign-off row's 60 samples and over the specification's 12 mV, so the offset row holds with little room. The largest shares of the metered read energy are the wordlines (0.213 pJ), the bitline pairs (0.368 pJ), the outputs (0.166 pJ) and rwl with rbl (0.276 pJ).
 
-The tt read waveform (doc/read_tt.png, drawn by doc/plots.py from the read tables of the same sign-off run) shows pre_b up, wl_en, rwl and then the wordline up, rbl falling to the trip, wl_en, rwl and the wordline down, then iso and sae, and dout. pre_b falls at the clock fall. The wordline rises about 0.2 ns after rwl and falls with it, so the data bitlines stop near the sensed differential. rbl is lifted from 1.83 to 2.03 V as rwl rises and pushed from 0.29 to -0.32 V as it falls, through the gates of the six replica access devices, where a data bitline, with one access device on its wordline, moves by about 30 mV. The detector has tripped before rwl falls, and rbl is back at vdd once pre_b falls, but until then rbl sits below ground, down to -0.51 V at fs and -0.43 V at sf over the five corners of the same run, which forward-biases the n+ junctions on it. No row bounds this yet, and it stands in signoff/pending.
+The tt read waveform (doc/read_tt.png, drawn by doc/plots.py from the read tables of the same sign-off run) shows pre_b up, wl_en, rwl and then the wordline up, rbl falling to the trip, wl_en, rwl and the wordline down, then iso and sae, and dout. pre_b falls at the clock fall. The wordline passes half rail 0.31 to 0.34 ns after rwl and falls with it, so the data bitlines stop near the sensed differential. rbl is lifted from 1.83 to 2.06 V as rwl rises and pushed from 0.29 to -0.32 V as it falls, through the gates of the six replica access devices, where a data bitline, with one access device on its wordline, moves by about 30 mV. The detector has tripped before rwl falls, and rbl is back at vdd once pre_b falls, but until then rbl sits below ground, down to -0.51 V at fs and -0.43 V at sf over the five corners of the same run, which forward-biases the n+ junctions on it. No row bounds this yet, and it stands in signoff/pending. The wordline's opening and rbl's lift at tt were read again from the read bench's tt tables of `.ci/run` on commit 2af18b1 (2026-12-27), on the same circuits.
 
 ![tt read](doc/read_tt.png)
 
